@@ -1,0 +1,106 @@
+"""Design files: load, validate with clear errors, save. SI units throughout; schema version 1."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import yaml
+
+SCHEMA = 1
+KIT = "ihp-sg13g2"
+CORNERS = ("tt", "ss", "ff")
+
+
+class DesignError(ValueError):
+    """A design file or argument that can't be used; the message names the field and what is allowed."""
+
+
+class Namespace(dict):
+    """A dict whose keys read as attributes, for templates."""
+
+    __getattr__ = dict.__getitem__
+
+    @classmethod
+    def wrap(cls, value):
+        if isinstance(value, dict):
+            return cls({key: cls.wrap(item) for key, item in value.items()})
+        return value
+
+
+def check_kit(kit: str) -> str:
+    if kit != KIT:
+        raise DesignError(f"kit: {kit!r} is not on this machine; allowed: {KIT}")
+    return kit
+
+
+def check_corner(name: str) -> str:
+    if name not in CORNERS:
+        raise DesignError(f"corner: {name!r} is not a corner of {KIT}; allowed: {', '.join(CORNERS)}")
+    return name
+
+
+def number(table: dict, key: str, where: str, low: float = 0.0, high: float = math.inf, integer: bool = False):
+    """table[key] as a finite number with low < value <= high (an integer if asked)."""
+    if key not in table:
+        raise DesignError(f"{where}{key}: missing; a number is needed")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{where}{key}: {value!r} is not a number")
+    if integer and int(value) != value:
+        raise DesignError(f"{where}{key}: {value!r} must be a whole number")
+    if not low < value <= high:
+        raise DesignError(f"{where}{key}: {value!r} must lie above {low:g} and at most {high:g}")
+    return int(value) if integer else float(value)
+
+
+def read_yaml(path: str | Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design: {path} does not exist")
+    try:
+        values = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DesignError(f"design: {path} is not YAML ({str(error).splitlines()[0]})") from None
+    if not isinstance(values, dict):
+        raise DesignError(f"design: {path} holds no table of fields")
+    if values.get("schema") != SCHEMA:
+        raise DesignError(f"schema: {values.get('schema')!r}; allowed: {SCHEMA}")
+    check_kit(values.get("kit", ""))
+    return values
+
+
+def load_negres(path: str | Path) -> dict:
+    """The sized generator pair (written by `tatra negres`), every field checked."""
+    values = read_yaml(path)
+    if values.get("cell") != "negres":
+        raise DesignError(f"cell: {values.get('cell')!r}; allowed: negres")
+    number(values, "f0_hz", "", 0, 100e9)
+    gneg = values.get("gneg_target_s")
+    if not isinstance(gneg, (int, float)) or isinstance(gneg, bool) or not gneg < 0:
+        raise DesignError(f"gneg_target_s: {gneg!r} must be a negative conductance in S")
+    for part in ("generator", "tail", "reference", "dummy"):
+        table = values.get(part)
+        if not isinstance(table, dict):
+            raise DesignError(f"{part}: missing; a table with l_m, finger_w_m and ng is needed")
+        number(table, "l_m", f"{part}.", 0.13e-6 - 1e-12, 10e-6)
+        number(table, "finger_w_m", f"{part}.", 0.15e-6 - 1e-12, 10e-6)
+        number(table, "ng", f"{part}.", 0, 200, integer=True)
+    for key in ("rppd_w_m", "rppd_l_m"):
+        number(values["reference"], key, "reference.", 0.5e-6 - 1e-12, 1e-3)
+    number(values["reference"], "rppd_b", "reference.", -1, 20, integer=True)
+    for part in ("c1", "c2"):
+        table = values.get(part)
+        if not isinstance(table, dict):
+            raise DesignError(f"{part}: missing; a table with w_m and l_m is needed")
+        for key in ("w_m", "l_m"):
+            number(table, key, f"{part}.", 1.14e-6 - 1e-12, 75e-6)
+    return values
+
+
+def save(path: str | Path, values: dict, header: str, force: bool = False) -> None:
+    path = Path(path)
+    if path.exists() and not force:
+        raise DesignError(f"output: {path} exists; give --force to overwrite it")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = "".join(f"# {line}\n" for line in header.splitlines())
+    path.write_text(lines + yaml.safe_dump(values, sort_keys=False))
