@@ -104,3 +104,24 @@ def save(path: str | Path, values: dict, header: str, force: bool = False) -> No
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = "".join(f"# {line}\n" for line in header.splitlines())
     path.write_text(lines + yaml.safe_dump(values, sort_keys=False))
+
+
+def numbers_joined(argv: list[str]) -> list[str]:
+    """argv with '--name -3e-3' (and '--temp -30,22,100') joined as '--name=-3e-3': argparse would take a
+    leading '-' with an exponent or a comma for an option of its own."""
+    joined: list[str] = []
+    for word in argv:
+        previous = joined[-1] if joined else ""
+        if previous.startswith("--") and "=" not in previous and word.startswith("-") and _is_number_list(word):
+            joined[-1] = f"{previous}={word}"
+        else:
+            joined.append(word)
+    return joined
+
+
+def _is_number_list(word: str) -> bool:
+    try:
+        [float(part) for part in word.split(",")]
+    except ValueError:
+        return False
+    return True

@@ -1,0 +1,62 @@
+* nmos_gmid: characterisation of sg13_lv_nmos for the sizer of the negres generator (tatra.negres.size).
+* Generator bias: drain and gate at VDD, current forced out of the source (the tail's mirror current);
+* prints the source voltage and the small-signal figures per um of width; Cgs and Cgd include the
+* overlap capacitances (cgsol, cgdol) and Csb the source junction (cjs). Diode bias (tail mirror and
+* reference): gate = drain, current forced in; prints Vgs and Vdsat. Fixed list of points:
+* L = 130, 200, 300 nm (generator), 500, 1000 nm (mirror); current density 2 to 48 uA/um. The mirror's
+* output device (drain at 0.6 V, the generator's source) prints its output conductance and current.
+* Each device is 10 fingers of 5 um (W = 50 um), the finger width the sizer draws.
+.param lg=0.13u jd=10
+VDD vdd 0 {vdd}
+XG vdd vdd sg 0 sg13_lv_nmos w=50u l={lg} ng=10 m=1
+IG sg 0 {jd*50e-6}
+XD dd dd 0 0 sg13_lv_nmos w=50u l={lg} ng=10 m=1
+ID vdd dd {jd*50e-6}
+* mirror output at the generator's source voltage (about 0.6 V): its output conductance
+XT dt dd 0 0 sg13_lv_nmos w=50u l={lg} ng=10 m=1
+VT dt 0 0.6
+* the cell whose sizer uses the table, biased as in the filter (N1, N2 at VDD): its supply current
+VDUT vdut 0 {vdd}
+XDUT vdut vdut vdut 0 negres
+.control
+set num_threads=1
+op
+let idd = -i(vdut) * 1e3
+echo "negres_idd_ma = $&idd"
+foreach l 130 200 300 500 1000
+  foreach j 2 4 6 8 12 16 24 32 48
+    let lv = $l * 1e-9
+    alterparam lg = $&lv
+    alterparam jd = $j
+    reset
+    op
+    let name = $l
+    if $l < 400
+      let vs = v(sg)
+      let gm = @n.xg.nsg13_lv_nmos[gm] / 50
+      let gmb = @n.xg.nsg13_lv_nmos[gmb] / 50
+      let gds = @n.xg.nsg13_lv_nmos[gds] / 50
+      let cgs = (@n.xg.nsg13_lv_nmos[cgs] + @n.xg.nsg13_lv_nmos[cgsol]) / 50
+      let cgd = (@n.xg.nsg13_lv_nmos[cgd] + @n.xg.nsg13_lv_nmos[cgdol]) / 50
+      let csb = (@n.xg.nsg13_lv_nmos[csb] + @n.xg.nsg13_lv_nmos[cjs]) / 50
+      echo "gen_l{$l}_j{$j}_vs = $&vs"
+      echo "gen_l{$l}_j{$j}_gm_per_um = $&gm"
+      echo "gen_l{$l}_j{$j}_gmb_per_um = $&gmb"
+      echo "gen_l{$l}_j{$j}_gds_per_um = $&gds"
+      echo "gen_l{$l}_j{$j}_cgs_per_um = $&cgs"
+      echo "gen_l{$l}_j{$j}_cgd_per_um = $&cgd"
+      echo "gen_l{$l}_j{$j}_csb_per_um = $&csb"
+    else
+      let vgs = v(dd)
+      let vdsat = @n.xd.nsg13_lv_nmos[vdss]
+      let gout = @n.xt.nsg13_lv_nmos[gds] / 50
+      let iout = -i(vt) * 1e6 / 50
+      echo "diode_l{$l}_j{$j}_vgs = $&vgs"
+      echo "diode_l{$l}_j{$j}_vdsat = $&vdsat"
+      echo "diode_l{$l}_j{$j}_gout_per_um = $&gout"
+      echo "diode_l{$l}_j{$j}_jout_ua_per_um = $&iout"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+"""The `tatra` command. Built so far: negres (size the generator pair) and netlist (write a cell's
+schematic). size, bench, layout, signoff and lna are listed in signoff/pending."""
+from __future__ import annotations
+
+import sys
+
+USAGE = """usage: tatra COMMAND [ARGS]
+  negres    size the loss-compensation generator pair from a Gneg target (writes a design file)
+  netlist   write a cell's SPICE schematic from its design file
+"""
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] in ("-h", "--help"):
+        print(USAGE, end="")
+        return 0 if argv else 2
+    command, rest = argv[0], argv[1:]
+    if command == "negres":
+        from tatra.negres import size
+        return size.main(rest)
+    if command == "netlist":
+        from tatra import netlist
+        return netlist.main(rest)
+    print(f"tatra: command {command!r} is not built; allowed: negres, netlist", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+import sys
+
+from tatra.netlist import main
+
+sys.exit(main())
