@@ -8,7 +8,7 @@ JOBS   ?= $(shell nproc)
 DESIGN := designs/negres.yaml
 LAYOUT_SOURCES := $(wildcard src/tatra/layout/*.py) src/tatra/design.py
 
-.PHONY: all demo test pytest bpf negres nr2x check-rings signoff pending clean-build clean
+.PHONY: all demo test pytest bpf negres nr2x negres-study check-rings signoff pending clean-build clean
 
 all: bpf
 
@@ -41,6 +41,16 @@ build/nr2x/negres/negres.gds: build/nr2x/negres.yaml $(LAYOUT_SOURCES)
 
 nr2x: build/nr2x/negres/negres.spice build/nr2x/negres/negres.gds
 
+# docs/negres.md's table: bench rneg after extraction over tt, ss, ff x -30, 22, 100 C, as drawn and at 2 x W.
+STUDY_ARGS := --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j $(JOBS)
+negres-study: negres nr2x
+	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS)
+	rm -rf build/study && mkdir -p build/study && cp -r build/signoff/bpf.sim.rneg/spec/rneg build/study/drawn
+	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) -D build=build/nr2x
+	cp -r build/signoff/bpf.sim.rneg/spec/rneg build/study/doubled
+	$(RUN) -m tatra.negres.study build/study/drawn build/study/doubled --doc docs/negres.md \
+	    --runs "signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) (extracted negres), then the same with -D build=build/nr2x, on $$(date -u +%Y-%m-%d)"
+
 # The sizer's table of sg13_lv_nmos (committed; remade only on demand).
 data/sg13_lv_nmos_gmid.csv: benches/nmos_gmid.sp build/negres/negres.spice
 	signoff sim signoff/bpf.toml nmos_gmid --schematic --corner tt,ss,ff --at temp=-30,22,100 -j $(JOBS)
@@ -67,6 +77,7 @@ pending:
 # The tests: pytest, every netlist and layout rebuilt from source, then the whole sign-off run.
 test: pytest clean-build
 	$(MAKE) bpf
+	$(MAKE) check-rings
 	signoff run signoff/bpf.toml -j $(JOBS)
 
 # The main job on the reference design: build the cells and sign them off.
