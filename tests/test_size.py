@@ -85,3 +85,14 @@ def test_garbled_or_missing_table(tmp_path):
     garbled.write_text("corner,temp_c,bias,l_nm,j_ua_per_um,vs\ntt,hot,generator,130,2,0.7\n")
     with pytest.raises(DesignError, match="garbled"):
         size.Table(garbled)
+
+
+def test_table_point_matches_a_separate_simulation(tmp_path):
+    # The committed table at tt 22 C, L = 130 nm, 8 uA/um against ngspice run apart from signoff: a swapped
+    # column, a lost per-um scaling or a wrong corner would show as far more than 2 %.
+    from kit import run_ngspice
+    from pathlib import Path
+    seen = run_ngspice(Path(__file__).parent / "cases" / "nmos_point.sp", tmp_path)
+    assert TABLE.at("tt", 22, "generator", 130, 8, "vs") == pytest.approx(seen["vs"], rel=0.02)
+    assert TABLE.at("tt", 22, "generator", 130, 8, "gm_per_um") * 50 == pytest.approx(seen["gm"], rel=0.02)
+    assert TABLE.at("tt", 22, "generator", 130, 8, "gds_per_um") * 50 == pytest.approx(seen["gds"], rel=0.02)
