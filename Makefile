@@ -46,7 +46,9 @@ STUDY_ARGS := --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j $(JOBS)
 negres-study: negres nr2x
 	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS)
 	rm -rf build/study && mkdir -p build/study && cp -r build/signoff/bpf.sim.rneg/spec/rneg build/study/drawn
-	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) -D build=build/nr2x
+	# The doubled generator misses the cell's own Gneg rows by design, so this status is not the study's;
+	# tatra.negres.study refuses a run whose log lacks any figure or holds one that is not a number.
+	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) -D build=build/nr2x || true
 	cp -r build/signoff/bpf.sim.rneg/spec/rneg build/study/doubled
 	$(RUN) -m tatra.negres.study build/study/drawn build/study/doubled --doc docs/negres.md \
 	    --runs "signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) (extracted negres), then the same with -D build=build/nr2x, on $$(date -u +%Y-%m-%d)"

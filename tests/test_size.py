@@ -18,7 +18,7 @@ def test_reference_sizing_reaches_target_on_the_rising_branch():
                               size.cmim_farads(values["c1"]), size.cmim_farads(values["c2"]))
     assert found["gneg_s"] <= -3.1e-3 * 0.99
     assert found["a"] <= 0.5 and found["dgneg_dgm"] < 0
-    assert g["ng"] % 4 == 0 and values["tail"]["ng"] % 2 == 0
+    assert g["ng"] % 4 == 0 and values["tail"]["ng"] % 4 == 0
     assert g["id_a"] <= 1.5e-3
 
 
@@ -96,3 +96,9 @@ def test_table_point_matches_a_separate_simulation(tmp_path):
     assert TABLE.at("tt", 22, "generator", 130, 8, "vs") == pytest.approx(seen["vs"], rel=0.02)
     assert TABLE.at("tt", 22, "generator", 130, 8, "gm_per_um") * 50 == pytest.approx(seen["gm"], rel=0.02)
     assert TABLE.at("tt", 22, "generator", 130, 8, "gds_per_um") * 50 == pytest.approx(seen["gds"], rel=0.02)
+
+
+@pytest.mark.parametrize("ratio", [3, 5, 6, 7, 8])
+def test_tail_fingers_split_in_four_quarters_for_any_ratio(ratio):
+    bias = size.mirror(size.Request(ratio=ratio), TABLE)
+    assert bias["ng_tail"] % 4 == 0 and bias["ng_tail"] == ratio * bias["ng_ref"]

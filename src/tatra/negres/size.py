@@ -119,10 +119,9 @@ def check(request: Request) -> None:
 
 def mirror(request: Request, table: Table) -> dict:
     fw = request.finger_w_um
-    ng_ref = max(1, round(request.id_a * 1e6 / (request.ratio * request.mirror_j * fw)))
+    step = 4 // math.gcd(request.ratio, 4)                 # the tail is drawn as four equal quarters
+    ng_ref = step * max(1, round(request.id_a * 1e6 / (request.ratio * request.mirror_j * fw * step)))
     ng_tail = ng_ref * request.ratio
-    if ng_tail % 2:
-        ng_ref, ng_tail = ng_ref * 2, ng_tail * 2           # each half of the tail in the common-centroid row
     w_tail, w_ref = ng_tail * fw, ng_ref * fw
     j_out = request.id_a * 1e6 / w_tail
     j_ref = table.inverse("tt", 22, "diode", request.mirror_l_nm, "jout_ua_per_um", j_out)
