@@ -14,7 +14,7 @@ or the signoff/pending row under which it stays open. "Open" means that the part
 | DR-7 | a fallback extractor that annotates the schematic hides shorts | negres has no spiral, so signoff's own Magic extraction serves it; the project's extraction comes with qres | open: `brief:cell:qres`, `brief:fault:coupling_cap_bridged` |
 | DR-8 | tatra bench could pass over failed runs; `--temp -30,22,100` | tatra.design.numbers_joined reads '--temp -30,22,100' and '--gneg -3.1e-3' as values (tests/test_design.py, tests/test_size.py); the bench command is not built | open: `brief:command:bench` |
 | DR-9 | a shared decap couples the resonators | bench rneg feeds VDD through 1 nH; the per-spiral decaps belong to bpf | open: `brief:cell:bpf` |
-| DR-10 | one cmim unit size makes about 1,000 units | negres draws C1 and C2 as four single cap_cmim of about 35 um (MIM.g: at most 75 um) | covered for negres; open for bpf |
+| DR-10 | one cmim unit size makes about 1,000 units | negres draws C1 and C2 as four single cap_cmim of about 35 um (MIM.g: at most 75 um); Magic's extraction of negres took 20 to 33 s (docs/negres.md) | covered for negres; open for bpf |
 | DR-11 | run counts and P1dB time | bench rneg: 9 runs per corner-temperature sweep and 30 mismatch samples; the filter's benches are not built | open: `brief:bench:noise`, `brief:bench:p1db`, `bpf:spec:*` |
 | DR-12 | the feedback caps eat the tank's capacitance | the sizer reports Cadd (0.93 to 0.95 pF predicted; docs/negres.md post-layout); the trade of L against C1, C2 belongs to the solver | open: `brief:command:size` |
 

@@ -132,3 +132,6 @@ fault guard_ring_gap is caught ("guard ring open"); the cell's own rows are met:
 | negres_match_mc | at most 5 % | 1.375 % | tt 22 C, sample 2 of 30 |
 
 The verdict is SIGNOFF OPEN: the filter's rows wait for bpf and its benches (signoff/pending).
+
+Time: Magic's extraction of negres (pex) took 20 s in that run and 33 s in a run of `.ci/run` from a
+clean clone with an empty HOME and `-j 2`, whose whole CI took 2 min 41 s on this machine.
