@@ -16,7 +16,9 @@ def run_ngspice(deck: Path, folder: Path, corner: str = "tt") -> dict[str, float
     osdi = sorted((root / "osdi").glob("*.osdi"))
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
     lines = deck.read_text().splitlines()
-    text = "\n".join([lines[0], f".lib {root}/models/cornerMOSlv.lib mos_{corner}", *lines[1:]]) + "\n"
+    libraries = [f".lib {root}/models/cornerMOSlv.lib mos_{corner}", f".lib {root}/models/cornerRES.lib res_typ",
+                 f".lib {root}/models/cornerCAP.lib cap_typ"]
+    text = "\n".join([lines[0], *libraries, *lines[1:]]) + "\n"
     (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"})

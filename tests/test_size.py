@@ -102,3 +102,17 @@ def test_table_point_matches_a_separate_simulation(tmp_path):
 def test_tail_fingers_split_in_four_quarters_for_any_ratio(ratio):
     bias = size.mirror(size.Request(ratio=ratio), TABLE)
     assert bias["ng_tail"] % 4 == 0 and bias["ng_tail"] == ratio * bias["ng_ref"]
+
+
+def test_sized_supply_current_matches_the_schematic(tmp_path):
+    # The sizer's currents (2 generators at Id and the reference Iref, set through rppd) against ngspice on
+    # the schematic written from the reference design; 3 % catches a mirror ratio or an rppd off by 2.
+    from pathlib import Path
+    from kit import run_ngspice
+    from tatra import design, netlist
+    reference = Path(__file__).parents[1] / "designs" / "negres.yaml"
+    assert netlist.main(["negres", str(reference), "-o", str(tmp_path / "negres.spice")]) == 0
+    seen = run_ngspice(Path(__file__).parent / "cases" / "negres_idd.sp", tmp_path)
+    values = design.load_negres(reference)
+    sized = 2 * values["generator"]["id_a"] + values["reference"]["i_ref_a"]
+    assert seen["idd"] == pytest.approx(sized, rel=0.03)
