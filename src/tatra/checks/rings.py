@@ -14,9 +14,8 @@ import sys
 
 import klayout.db as kdb
 
-# GDS layer/datatype of the SG13G2 drawing layers
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-          "NWell": (31, 0)}
+from tatra.layout.pcells import LAYERS  # GDS layer/datatype of the SG13G2 drawing layers
+
 # gaps up to twice this wide are bridged, only to say where a ring is open
 GAP_SEARCH_UM = 1.0
 

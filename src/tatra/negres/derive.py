@@ -14,6 +14,7 @@ Gneg = -gm w^2 C1 C2 / (gm^2 + w^2 (C1 + C2)^2) and Cadd = C1 C2/(C1 + C2) / (1 
 from __future__ import annotations
 
 import functools
+import math
 
 import sympy as sp
 
@@ -52,19 +53,19 @@ def figures(f_hz, gm_s, c1_f, c2_f, gmb_s=0.0, gds_s=0.0, go_s=0.0, cgs_f=0.0, c
     """{'gneg_s', 'cadd_f', 'dgneg_dgm'} at frequency f_hz; capacitances in F, conductances in S."""
     if not f_hz > 0:
         raise ValueError(f"f0: {f_hz!r} must be above 0 Hz")
-    values = (2 * 3.141592653589793 * f_hz, gm_s, gmb_s, gds_s, go_s, c1_f, c2_f, cgs_f, csb_f, cgd_f)
+    values = (2 * math.pi * f_hz, gm_s, gmb_s, gds_s, go_s, c1_f, c2_f, cgs_f, csb_f, cgd_f)
     gneg, cadd, slope = _numeric()
     return {"gneg_s": gneg(*values), "cadd_f": cadd(*values), "dgneg_dgm": slope(*values)}
 
 
 def gneg_ideal(f_hz, gm_s, c1_f, c2_f):
     """Closed form without gds, gmb, go and Cgd (architecture section 3.3)."""
-    omega = 2 * 3.141592653589793 * f_hz
+    omega = 2 * math.pi * f_hz
     return -gm_s * omega**2 * c1_f * c2_f / (gm_s**2 + omega**2 * (c1_f + c2_f) ** 2)
 
 
 def cadd_ideal(f_hz, gm_s, c1_f, c2_f):
-    omega = 2 * 3.141592653589793 * f_hz
+    omega = 2 * math.pi * f_hz
     return c1_f * c2_f / (c1_f + c2_f) / (1 + (gm_s / (omega * (c1_f + c2_f))) ** 2)
 
 
