@@ -1,5 +1,4 @@
-# tatra-qtune: builds of the filter's cells, their checks and sign-off.
-# `make test` and `make demo` each set up what they need (a venv with the package) on a fresh machine.
+# tatra-qtune: cells, checks and sign-off
 
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -8,16 +7,22 @@ JOBS   ?= $(shell nproc)
 DESIGN := designs/negres.yaml
 LAYOUT_SOURCES := $(wildcard src/tatra/layout/*.py) src/tatra/design.py
 
-.PHONY: all demo test pytest bpf negres nr2x negres-study check-rings signoff pending clean-build clean
+.PHONY: all demo test pytest bpf bpf-design bpf-study negres nr2x negres-study check-rings signoff pending clean-build clean
 
 all: bpf
 
+# Venv on Python 3.11
+python_version = $(shell $(1) -c 'import platform; print(platform.python_version())' 2>/dev/null)
+python_found = $(if $(call python_version,$(1)),$(1) $(call python_version,$(1)),no $(1))
+VENV_PYTHON = $(firstword $(foreach p,python3 python3.11,$(if $(filter 3.11.%,$(call python_version,$(p))),$(p))))
+
 $(VENV)/installed: pyproject.toml
-	python3 -m venv $(VENV)
+	$(if $(VENV_PYTHON),,$(error the venv needs Python 3.11 (python3.11 or a python3 of version 3.11); found $(call python_found,python3) and $(call python_found,python3.11)))
+	$(VENV_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# Cell negres: schematic and layout from the sized design file.
+# Cell negres
 build/negres/negres.spice: $(DESIGN) src/tatra/netlist/templates/negres.spice.j2 src/tatra/netlist/__init__.py $(VENV)/installed
 	$(RUN) -m tatra.netlist negres $(DESIGN) -o $@ --force
 
@@ -26,10 +31,32 @@ build/negres/negres.gds: $(DESIGN) $(LAYOUT_SOURCES) $(VENV)/installed
 
 negres: build/negres/negres.spice build/negres/negres.gds
 
-# The block: for now its one built cell is negres (bpf's own netlist and layout are listed in signoff/pending).
-bpf: negres
+# Block bpf: its schematic from the sized design file (the layout comes later)
+BPF := designs/bpf.yaml
+build/bpf/bpf.spice: $(BPF) src/tatra/netlist/templates/bpf.spice.j2 src/tatra/netlist/__init__.py src/tatra/design.py $(VENV)/installed
+	$(RUN) -m tatra.netlist bpf $(BPF) -o $@ --force
 
-# The generator drawn and netlisted at twice its width (DR-6 study): signoff sim ... -D build=build/nr2x
+bpf: negres build/bpf/bpf.spice
+
+# Sizing of bpf and its report, remade only on demand
+# Every candidate misses the worst-point current budget, so the nearest is kept (status 3).
+bpf-design: $(VENV)/installed
+	$(RUN) -m tatra.cli size --f0 1.9e9 --bw 200e6 --order 2 --topology top-c --z0 50 --keep-best \
+	    -o $(BPF) --report doc/bpf_sizing.md --force || [ $$? -eq 3 ]
+
+# Schematic table of doc/bpf_sizing.md
+# At the present fixed bias the filter misses rows by design, so the status of each run is ignored;
+# tatra.synth.study refuses a run that lacks a figure or holds one that is not a number.
+bpf-study: bpf
+	rm -rf build/study/bpf && mkdir -p build/study/bpf
+	for bench in sp op rneg; do \
+	    signoff sim signoff/bpf.toml $$bench $(STUDY_ARGS) --schematic || true; \
+	    cp -r build/signoff/bpf.sim.$$bench/spec/$$bench build/study/bpf/$$bench; \
+	done
+	$(RUN) -m tatra.synth.study $(BPF) build/study/bpf/sp build/study/bpf/op build/study/bpf/rneg --doc doc/bpf_sizing.md \
+	    --runs "signoff sim signoff/bpf.toml BENCH $(STUDY_ARGS) --schematic for BENCH sp, op and rneg, on $$(date -u +%Y-%m-%d)"
+
+# negres at twice its width, for -D build=build/nr2x
 build/nr2x/negres.yaml: $(DESIGN) $(VENV)/installed
 	$(RUN) -m tatra.negres.variant $(DESIGN) --generator-width 2 -o $@ --force
 
@@ -41,28 +68,29 @@ build/nr2x/negres/negres.gds: build/nr2x/negres.yaml $(LAYOUT_SOURCES)
 
 nr2x: build/nr2x/negres/negres.spice build/nr2x/negres/negres.gds
 
-# docs/negres.md's table: bench rneg after extraction over tt, ss, ff x -30, 22, 100 C, as drawn and at 2 x W.
+# Corner table of doc/negres.md
+# The doubled generator misses negres's own Gneg rows by design, so the status of its run is ignored.
+# tatra.negres.study still refuses a log that lacks a figure or holds one that is not a number.
 STUDY_ARGS := --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j $(JOBS)
 negres-study: negres nr2x
 	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS)
 	rm -rf build/study && mkdir -p build/study && cp -r build/signoff/bpf.sim.rneg/spec/rneg build/study/drawn
-	# The doubled generator misses the cell's own Gneg rows by design, so this status is not the study's;
-	# tatra.negres.study refuses a run whose log lacks any figure or holds one that is not a number.
 	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) -D build=build/nr2x || true
 	cp -r build/signoff/bpf.sim.rneg/spec/rneg build/study/doubled
-	$(RUN) -m tatra.negres.study build/study/drawn build/study/doubled --doc docs/negres.md \
+	$(RUN) -m tatra.negres.study build/study/drawn build/study/doubled --doc doc/negres.md \
 	    --runs "signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) (extracted negres), then the same with -D build=build/nr2x, on $$(date -u +%Y-%m-%d)"
 
-# The sizer's table of sg13_lv_nmos (committed; remade only on demand).
+# Sizer's sg13_lv_nmos table
+# The table is committed and is remade only on demand.
 data/sg13_lv_nmos_gmid.csv: benches/nmos_gmid.sp build/negres/negres.spice
 	signoff sim signoff/bpf.toml nmos_gmid --schematic --corner tt,ss,ff --at temp=-30,22,100 -j $(JOBS)
 	$(RUN) -m tatra.negres.chartable build/signoff/bpf.sim.nmos_gmid/spec/nmos_gmid -o $@
 
-# The project's own layout check: the guard ring of the generator pair is one closed piece.
+# Guard ring check
 check-rings: build/negres/negres.gds
 	$(RUN) -m tatra.checks.rings build/negres/negres.gds --cell negres
 
-# pytest's status 5 (no tests collected) is a failure here, not a pass.
+# pytest exits 5 when it collects no tests, which must fail here.
 pytest: $(VENV)/installed
 	$(RUN) -m pytest -q -p no:cacheprovider tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
@@ -76,13 +104,13 @@ signoff: bpf
 pending:
 	@cat signoff/pending
 
-# The tests: pytest, every netlist and layout rebuilt from source, then the whole sign-off run.
+# Tests: pytest, rebuild, sign-off
 test: pytest clean-build
 	$(MAKE) bpf
 	$(MAKE) check-rings
 	signoff run signoff/bpf.toml -j $(JOBS)
 
-# The main job on the reference design: build the cells and sign them off.
+# Main job on the reference design
 demo: $(VENV)/installed
 	$(MAKE) bpf
 	signoff run signoff/bpf.toml -j $(JOBS)

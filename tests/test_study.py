@@ -10,8 +10,8 @@ def runs(folder, text=LOG, leave_out=None):
     for corner in ("tt", "ss", "ff"):
         for temp in study.TEMPS:
             if (corner, temp) != leave_out:
-                (folder / f"{corner}_temp_{temp}").mkdir(parents=True)
-                (folder / f"{corner}_temp_{temp}" / "run.log").write_text(text)
+                (folder / f"{corner}_temp_{temp:g}").mkdir(parents=True)
+                (folder / f"{corner}_temp_{temp:g}" / "run.log").write_text(text)
     return folder
 
 
@@ -33,6 +33,14 @@ def test_window_edges(x, temp, word):
 def test_table_rows(tmp_path):
     text = study.table(runs(tmp_path / "a"), runs(tmp_path / "b"), "test")
     assert text.count("\n| ") == 9 + 1
+
+
+def test_both_folder_names_read(tmp_path):
+    (tmp_path / "tt_temp_-30.0").mkdir()
+    (tmp_path / "tt_temp_-30.0" / "run.log").write_text(LOG)
+    (tmp_path / "tt_temp_22").mkdir()
+    (tmp_path / "tt_temp_22" / "run.log").write_text(LOG)
+    assert study.read(tmp_path, "tt", -30.0)["idd_ma"] == study.read(tmp_path, "tt", 22.0)["idd_ma"] == 2.79
 
 
 def test_missing_run_fails(tmp_path):

@@ -1,10 +1,10 @@
-"""The `tatra` command. Built so far: negres (size the generator pair) and netlist (write a cell's
-schematic). size, bench, layout, signoff and lna are listed in signoff/pending."""
+"""The `tatra` command: size, negres and netlist; bench, layout, signoff and lna come later."""
 from __future__ import annotations
 
 import sys
 
 USAGE = """usage: tatra COMMAND [ARGS]
+  size      size the filter from f0, bandwidth and port impedance (writes a design file and a report)
   negres    size the loss-compensation generator pair from a Gneg target (writes a design file)
   netlist   write a cell's SPICE schematic from its design file
 """
@@ -16,13 +16,16 @@ def main(argv: list[str] | None = None) -> int:
         print(USAGE, end="")
         return 0 if argv else 2
     command, rest = argv[0], argv[1:]
+    if command == "size":
+        from tatra.synth import size
+        return size.main(rest)
     if command == "negres":
         from tatra.negres import size
         return size.main(rest)
     if command == "netlist":
         from tatra import netlist
         return netlist.main(rest)
-    print(f"tatra: command {command!r} is not built; allowed: negres, netlist", file=sys.stderr)
+    print(f"tatra: command {command!r} is not built; allowed: size, negres, netlist", file=sys.stderr)
     return 2
 
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import tomllib
 from pathlib import Path
 
 import yaml
@@ -53,6 +54,17 @@ def number(table: dict, key: str, where: str, low: float = 0.0, high: float = ma
     return int(value) if integer else float(value)
 
 
+def read_limits(path: str | Path) -> dict:
+    """A signoff limits file (TOML) as a table; missing or garbled is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"limits: {path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"limits: {path} is not TOML ({error})") from None
+
+
 def read_yaml(path: str | Path) -> dict:
     path = Path(path)
     if not path.is_file():
@@ -97,6 +109,62 @@ def load_negres(path: str | Path) -> dict:
     return values
 
 
+TOPOLOGIES = ("top-c",)
+ORDERS = (2,)
+
+
+def check_request(values: dict, where: str = "") -> dict:
+    """The filter's own request: order, topology, f0, bandwidth and port impedance."""
+    order = values.get("order")
+    if isinstance(order, bool) or order not in ORDERS:
+        raise DesignError(f"{where}order: {order!r} is not built; allowed: {', '.join(map(str, ORDERS))}")
+    topology = values.get("topology")
+    if topology not in TOPOLOGIES:
+        raise DesignError(f"{where}topology: {topology!r} is not built; allowed: {', '.join(TOPOLOGIES)}")
+    f0 = number(values, "f0_hz", where, 0, 100e9)
+    bw = number(values, "bw_hz", where, 0, 100e9)
+    if bw >= f0:
+        raise DesignError(f"{where}bw_hz: {bw:g} Hz must lie below f0 = {f0:g} Hz")
+    number(values, "z0_ohm", where, 0, 1e6)
+    return values
+
+
+def load_bpf(path: str | Path) -> dict:
+    """The sized filter (written by `tatra size`), every field the schematic needs checked."""
+    values = read_yaml(path)
+    if values.get("cell") != "bpf":
+        raise DesignError(f"cell: {values.get('cell')!r}; allowed: bpf")
+    for part in ("request", "spiral", "caps", "returns"):
+        if not isinstance(values.get(part), dict):
+            raise DesignError(f"{part}: missing; a table is needed")
+    check_request(values["request"], "request.")
+    spiral = values["spiral"]
+    number(spiral, "w_m", "spiral.", 2e-6 - 1e-12, 100e-6)
+    number(spiral, "s_m", "spiral.", 2.1e-6 - 1e-12, 100e-6)
+    number(spiral, "d_m", "spiral.", 15e-6, 1e-3)
+    number(spiral, "nr", "spiral.", 0, 10, integer=True)
+    for name in ("ce", "cp", "c12", "ct"):
+        cap = values["caps"].get(name)
+        if not isinstance(cap, dict):
+            raise DesignError(f"caps.{name}: missing; a table with w_m and l_m is needed")
+        for key in ("w_m", "l_m"):
+            number(cap, key, f"caps.{name}.", 1.14e-6 - 1e-12, 75e-6)
+    returns = values["returns"]
+    if not isinstance(returns.get("decap"), dict):
+        raise DesignError("returns.decap: missing; a table with w_m and l_m is needed")
+    for key in ("w_m", "l_m"):
+        number(returns["decap"], key, "returns.decap.", 1.14e-6 - 1e-12, 75e-6)
+    number(returns, "decap_count", "returns.", 0, 64, integer=True)
+    number(returns, "rppd_w_m", "returns.", 0.5e-6 - 1e-12, 1e-3)
+    number(returns, "rppd_l_m", "returns.", 0.5e-6 - 1e-12, 1e-3)
+    number(returns, "rppd_b", "returns.", -1, 20, integer=True)
+    generator = values.get("generator")
+    if not isinstance(generator, dict) or generator.get("cell") != "negres":
+        raise DesignError("generator: missing; a table with cell negres, its design and copies is needed")
+    number(generator, "copies", "generator.", 0, 8, integer=True)
+    return values
+
+
 def save(path: str | Path, values: dict, header: str, force: bool = False) -> None:
     path = Path(path)
     if path.exists() and not force:
@@ -108,20 +176,17 @@ def save(path: str | Path, values: dict, header: str, force: bool = False) -> No
 
 def numbers_joined(argv: list[str]) -> list[str]:
     """argv with '--name -3e-3' (and '--temp -30,22,100') joined as '--name=-3e-3': argparse would take a
-    leading '-' with an exponent or a comma for an option of its own."""
+    leading '-' with a digit for an option of its own. A garbled list such as '-30,abc' is joined too, so
+    that its own field's check names it."""
     joined: list[str] = []
     for word in argv:
         previous = joined[-1] if joined else ""
-        if previous.startswith("--") and "=" not in previous and word.startswith("-") and _is_number_list(word):
+        if previous.startswith("--") and "=" not in previous and _is_negative_value(word):
             joined[-1] = f"{previous}={word}"
         else:
             joined.append(word)
     return joined
 
 
-def _is_number_list(word: str) -> bool:
-    try:
-        [float(part) for part in word.split(",")]
-    except ValueError:
-        return False
-    return True
+def _is_negative_value(word: str) -> bool:
+    return len(word) > 1 and word[0] == "-" and (word[1].isdigit() or word[1] == ".")

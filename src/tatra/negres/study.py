@@ -1,7 +1,7 @@
-"""The negres table of docs/negres.md: Gneg, added capacitance, current and x = |Gneg|/Gloss over
+"""The negres table of doc/negres.md: Gneg, added capacitance, current and x = |Gneg|/Gloss over
 tt, ss, ff x -30, 22, 100 C, from the runs of bench rneg, with the generator as drawn and at twice its width.
 
-Gloss is the plan's first-cut spiral loss (issue 2, item 16):
+Gloss is the plan's first-cut spiral loss, kept so that the table stays comparable with its first run:
 Gloss = 3.1 mS x (rsh_tm2 / 0.011) x (1 + 0.0038 (T - 22)), rsh_tm2 of the corner (bpf.limits.toml).
 Windows of x from the review's network model (architecture 3.2): [0.72, 1.32] at -30 C, [0.77, 1.26] at
 22 C, [0.82, 1.20] at 100 C. Every run must be there and every figure a number, or no table is written.
@@ -29,22 +29,36 @@ def gloss_ms(corner: str, temp: float) -> float:
     return 3.1 * (RSH_TM2[corner] / 0.011) * (1 + 0.0038 * (temp - 22))
 
 
-def read(folder: Path, corner: str, temp: float) -> dict[str, float]:
-    path = folder / f"{corner}_temp_{temp}" / "run.log"
-    if not path.is_file():
-        raise StudyError(f"{path}: missing run log")
+def read(folder: Path, corner: str, temp: float, figures=FIGURES, logs=("run.log",)) -> dict[str, float]:
+    """The named figures of one run, from its deck's and post script's logs. signoff names the run's folder
+    CORNER_temp_-30.0 when --at gives the temperatures and CORNER_temp_-30 when the rows do."""
+    names = [f"{corner}_temp_{float(temp)}", f"{corner}_temp_{temp:g}"]
+    run = next((folder / name for name in names if (folder / name).is_dir()), folder / names[0])
     values = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text(errors="replace"), re.M):
-        if name in FIGURES:
-            try:
-                values[name] = float(value)
-            except ValueError:
-                raise StudyError(f"{path}: {name} = {value} is not a number") from None
-            if not math.isfinite(values[name]):
-                raise StudyError(f"{path}: {name} is not finite")
-    if missing := [name for name in FIGURES if name not in values]:
-        raise StudyError(f"{path}: no line for {', '.join(missing)}")
+    for log in logs:
+        path = run / log
+        if not path.is_file():
+            raise StudyError(f"{path}: missing run log")
+        for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text(errors="replace"), re.M):
+            if name in figures:
+                try:
+                    values[name] = float(value)
+                except ValueError:
+                    raise StudyError(f"{path}: {name} = {value} is not a number") from None
+                if not math.isfinite(values[name]):
+                    raise StudyError(f"{path}: {name} is not finite")
+    if missing := [name for name in figures if name not in values]:
+        raise StudyError(f"{run}: no line for {', '.join(missing)}")
     return values
+
+
+def replace_block(doc: Path, begin: str, end: str, block: str) -> None:
+    """Rewrites the marked block of a document, which must hold both markers."""
+    text = doc.read_text() if doc.is_file() else ""
+    if begin not in text or end not in text:
+        raise StudyError(f"{doc}: no {begin} ... {end} block to rewrite")
+    head, rest = text.split(begin, 1)
+    doc.write_text(head + begin + "\n" + block + end + rest.split(end, 1)[1])
 
 
 def x_of(gneg_ms: float, corner: str, temp: float) -> float:
@@ -80,12 +94,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         block = table(Path(args.drawn), Path(args.doubled), args.runs)
-        doc = Path(args.doc)
-        text = doc.read_text() if doc.is_file() else ""
-        if BEGIN not in text or END not in text:
-            raise StudyError(f"{doc}: no {BEGIN} ... {END} block to rewrite")
-        head, rest = text.split(BEGIN, 1)
-        doc.write_text(head + BEGIN + "\n" + block + END + rest.split(END, 1)[1])
+        replace_block(Path(args.doc), BEGIN, END, block)
     except StudyError as error:
         print(f"negres study: {error}", file=sys.stderr)
         return 2

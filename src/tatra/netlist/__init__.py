@@ -10,7 +10,8 @@ import jinja2
 from tatra import design
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("negres",)
+LOADERS = {"negres": design.load_negres, "bpf": design.load_bpf}
+CELLS = tuple(LOADERS)
 
 
 def um(metres: float) -> str:
@@ -19,14 +20,21 @@ def um(metres: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def render(cell: str, values: dict, command: str, source: str) -> str:
+def check_cell(cell: str) -> str:
     if cell not in CELLS:
         raise design.DesignError(f"cell: {cell!r} has no template; allowed: {', '.join(CELLS)}")
+    return cell
+
+
+def render(cell: str, values: dict, command: str, source: str) -> str:
+    check_cell(cell)
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
     d = design.Namespace.wrap(values)
-    return env.get_template(f"{cell}.spice.j2").render(
-        d=d, g=d.generator, t=d.tail, r=d.reference, m=d.dummy, um=um, command=command, source=source)
+    template = env.get_template(f"{cell}.spice.j2")
+    if cell == "bpf":
+        return template.render(d=d, s=d.spiral, c=d.caps, r=d.returns, um=um, command=command, source=source)
+    return template.render(d=d, g=d.generator, t=d.tail, r=d.reference, m=d.dummy, um=um, command=command, source=source)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -37,7 +45,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--force", action="store_true", help="overwrite an existing output")
     args = parser.parse_args(argv)
     try:
-        values = design.load_negres(args.design) if args.cell == "negres" else None
+        values = LOADERS[check_cell(args.cell)](args.design)
         out = Path(args.output)
         if out.exists() and not args.force:
             raise design.DesignError(f"output: {out} exists; give --force to overwrite it")

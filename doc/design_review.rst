@@ -1,0 +1,279 @@
+Design review findings and what covers them
+============================================
+
+This table has one row for every finding of the plan's design review (DR-1 to DR-21) and one for each
+of the four cases of our second review, which we checked on the hand model in studies/review2. Each
+row gives the failing case with its numbers, how badly it would hurt someone using the filter, the fix
+the plan took, and what in this project covers it today. We call a finding high when the filter would
+oscillate or miss a binding row of the specification, medium when a check or a sign-off figure would be
+wrong while the part itself is sound, and low when it costs only run time. A row that says "not built
+yet" stays open under the signoff/pending row named with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 7 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The kick figure measured the pulse, not the damping. The same filter at x = 1.0 read 0.03 % with
+       a 10 ps pulse and 4.2 % with a 100 ps Gaussian, so the 1 % edge moved from x = 1.14 to 1.33.
+     - high
+     - A fixed 10 ps rectangle, the reference taken from the envelope maximum in 0.5 to 5 ns, growth
+       reported, and a hand-model test that passes at x = 1.0 and fails at 1.35.
+     - Not built yet: ``brief:bench:kick`` (with ``bpf:spec:stable`` and ``bpf:spec:stable_mc``).
+   * - DR-2
+     - The window [0.75, 1.35] was wrong and a flat Gneg cannot hold x over temperature. The true
+       windows run from [0.72, 1.32] at -30 C to [0.82, 1.20] at 100 C. At ss 100 C x = 0.71 and peak
+       S21 is -3.4 dB, at ff -30 C x = 1.35 and the kick reads 1.6 %.
+     - high
+     - Windows per temperature, a bias whose Gneg rises about 1.6 times from -30 to 100 C and follows
+       the corners, and a PVT study of x before bpf's layout.
+     - ``make negres-study`` (doc/negres.md) shows the extracted negres leaving the windows at 5 of 9
+       points, with Gneg falling about 12 % from -30 to 100 C. tests/test_study.py holds the window
+       edges. Not built yet: ``brief:design:bias``, ``brief:study:pvt``.
+   * - DR-3
+     - The corners never moved the spiral's loss. TopMetal2 spans 7.5 to 14.5 mohm/sq, and at 14.5 x
+       falls from 0.9 to about 0.7, which puts IL over 3 dB.
+     - high
+     - The locked corners set rsh_tm2 and rsh_tm1 (ss lossiest, ff least) and the spiral model reads
+       them.
+     - models/inductor.spice and tatra.passives.spiral read rsh_tm2, rsh_tm1 and the temperature.
+       tests/test_spiral.py holds Q at ss below Q at ff and Q at 100 C below Q at 22 C, and the Python
+       model to ngspice .ac of the subcircuit. doc/bpf_sizing.md tabulates L and Q at the nine points
+       (Q with the decap 6.81 at ss 100 C to 13.86 at ff -30 C).
+   * - DR-4
+     - f_peak leaves its limits at the cap extremes. The added capacitance is 42 fF, not 108 fF, at
+       the probe's sizes. The peak reaches 2.03 to 2.12 GHz at ff/bcs and 1.737 to 1.743 GHz at ss/wcs.
+     - high
+     - The exact added capacitance at each corner's gm, a solver that centres the simulated peak, and
+       an f_peak budget checked at wcs and bcs before layout.
+     - tests/test_derive.py (42 fF at the probe sizes, Cadd within 5 % of ngspice .ac). ``tatra size``
+       takes each point's exact Cadd, centres the trimmed peak at tt 22 C on the hand model, and writes
+       the f_peak budget into doc/bpf_sizing.md (1.805 to 2.012 GHz after layout, 1.9 % left above for
+       a 2 % spiral-model allowance: ``brief:budget:f_peak_margin``). tests/test_solver.py holds the
+       schematic's f_peak to the solver's within 2 %.
+   * - DR-5
+     - Gneg(gm) is not monotonic. The probe sizes (216 fF, 6.4 mS) sit past the peak, where doubling W
+       lowers \|Gneg\| from 0.63 to 0.56 mS and a bias that raises current with temperature lowers Gneg.
+     - high
+     - The sizer keeps gm at most 0.5 w (C1 + C2) and prints dGneg/dgm at every corner.
+     - tests/test_size.py (a target 1 % past the most reachable and a = 0.501 are refused),
+       tests/test_derive.py (the slope changes sign at gm = w (C1 + C2)), and dGneg/dgm at nine points
+       in the header of designs/negres.yaml.
+   * - DR-6
+     - Doubling the generator's width may not fail the stability row. At a fixed mirror current it
+       raised Gneg only 17 to 21 %, taking a centred design to x = 1.16 to 1.19 and a kick of 0.5 to
+       0.75 %.
+     - medium
+     - x of the doubled generator printed at every corner, a second fault on spec:stable_mc, and a
+       fault the honest design does not catch stays a listed miss.
+     - ``make negres-study`` gives x at twice the width at all nine points (1.31 against 1.06 at tt
+       22 C). Not built yet: ``brief:fault:nr_width_doubled``, ``brief:fault:nr_width_doubled_mc``.
+   * - DR-7
+     - A fallback extractor that annotates the schematic hides a real short. When Magic fails, a metal
+       bridge across C12 matches in pex while the simulated netlist is not the layout.
+     - high
+     - Devices and nets always come from the layout (Magic, else the kit's KLayout extraction with our
+       own R and C), the extractor is named, every fault builds with ``make bpf``, and a test forces
+       the fallback and requires the bridge to show.
+     - negres has no spiral and uses signoff's own Magic extraction. Not built yet:
+       ``brief:extract:spiral_cells``, ``brief:fault:coupling_cap_bridged``.
+   * - DR-8
+     - tatra bench could print a pass over failed runs. With 2 of 90 kick runs failed, the worst of the
+       other 88 passed, a 140 MHz bandwidth at -30 C hid behind "worst", and ``--temp -30,22,100``
+       exited 2.
+     - high
+     - Values counted against corners x temperatures x samples, a missing one a FAIL with a non-zero
+       exit, least and greatest printed, and literal command lines as tests.
+     - tests/test_design.py (``--temp -30,22,100`` read as a value) and tests/test_size.py
+       (``--gneg -3.1e-3``). The bench command is not built yet: ``brief:command:bench``.
+   * - DR-9
+     - One decap shared by both spirals couples the resonators. With 46.8 pF, k = 0.05 beside
+       k12 = 0.0744, and the bandwidth grows from 207 to 326 MHz at x = 0.9.
+     - high
+     - Each spiral returns to its own local decap fed from VDD through about 1 kohm of rppd, and the
+       benches feed VDD through 1 nH.
+     - bpf's schematic returns each spiral to its own four 75 um cap_cmim (33.8 pF) fed through an
+       rppd of about 1 kohm (tests/test_bpf_netlist.py), and benches sp, op and rneg feed VDD through
+       1 nH. The layout is not built yet: ``brief:layout:bpf``.
+   * - DR-10
+     - One cmim unit size for every capacitor makes about 1,000 units. Magic takes 2 to 3 min per 256
+       units, so each extraction of bpf would take 8 to 12 min.
+     - low
+     - Unit arrays only for C12, Ce and Ct, decaps and C1, C2 as a few cmim of at most 75 x 75 um, and
+       Magic's time measured.
+     - negres draws C1 and C2 as single cap_cmim of about 35 um, and its Magic extraction took 20 s in
+       ``signoff run`` and 33 s under .ci/run (doc/negres.md). bpf's schematic has 12 cap_cmim, the
+       eight decaps of 75 um among them. Its layout is not built yet: ``brief:layout:bpf``.
+   * - DR-11
+     - The run counts were never given, P1dB alone needed 0.6 to 1.85 M steps (1.4 to 4.2 times all
+       kicks), and the LNA rows never ran in CI.
+     - medium
+     - Counts fixed in advance, P1dB by bisection over at most 8 levels, seconds per run recorded, and
+       CI running signoff/lna.toml once it exists.
+     - Bench rneg runs 9 corner and temperature points and 30 mismatch samples (signoff/bpf.toml). Not
+       built yet: ``brief:bench:p1db``, ``brief:cell:lna``.
+   * - DR-12
+     - The feedback caps eat the tank's capacitance. C1 = C2 = 2.5 pF adds 1.3 to 1.4 pF to a node
+       whose budget at L = 3 nH is 2.3 pF, leaving Ct at 0.1 to 0.2 pF.
+     - high
+     - The solver trades L against C1 and C2 and keeps Ct above 0.3 pF at every corner.
+     - ``tatra size`` scans L from 1.5 to 3.3 nH and one to three copies of the negres pair, and checks
+       Ct against 0.3 pF at every point (tests/test_solver.py, a case just past the limit). The chosen
+       design leaves 0.49 pF once the peak is centred (doc/bpf_sizing.md).
+   * - DR-13
+     - With RF_IN (the antenna port) open, resonator 1 moves to 2.17 GHz and the filter oscillates from
+       x = 0.83 (series R) or 1.07 (parallel G), inside the 50 ohm window [0.77, 1.26].
+     - high
+     - A capacitive tap at each port, kick runs with each port open and shorted, and the ceiling on x
+       taken from them too.
+     - The port-state study on the hand model (tatra.synth.ports, tests/test_ports.py, its decay rate
+       held to an ngspice kick in tests/test_hand.py) chose the tap at Qp = 1. Its worst window is
+       0.164 wide in x, set by a shorted port with parallel-G loss at Qu 6 (doc/bpf_sizing.md). The
+       transistor-level runs are not built yet: ``brief:bench:kick_ports``.
+   * - DR-14
+     - No fixed bias covers the metal corners. At 100 C Qu is 6.0 at ss and 9.8 at ff, so IL at ss
+       needs x >= 0.85 while the same Gneg gives x = 1.37 at ff.
+     - high
+     - The Q-trim and the tracking bias both in the baseline, with static code pins QT on bpf's ports,
+       symbol, LEF, model and datasheet, and the code held by the user.
+     - Not built yet: ``brief:design:q_trim``, ``brief:design:bias``.
+   * - DR-15
+     - Each bench could search its own trim code. Adjacent codes give x = 0.74 and 1.30, sp settles on
+       1.30 and the kick on 0.74, so every row passes while the part fails one.
+     - high
+     - One procedure (the lowest code whose peak S21 at 22 C reaches S_trim) in one include file, the
+       code found once per corner and sample and used at every temperature, and qt_code printed by
+       every bench.
+     - Not built yet: ``brief:study:trim_procedure``.
+   * - DR-16
+     - The kick was read at a beat null. A beat at k12 f0 = 150 MHz puts a null at 20 ns, where the
+       bench reads 0.92 % while the ring reaches 1.18 % at 21.6 ns (series R).
+     - high
+     - Run to 30 ns and read the residual from 19.5 ns to the end.
+     - Not built yet: ``brief:bench:kick``.
+   * - DR-17
+     - Supply current and tank capacitance cannot both be met at ss 100 C. With Qu 6, IL needs
+       Gneg >= 3.92 mS per generator, which costs 5.22 mA at C1 = C2 = 1.86 pF, and going wider or to
+       larger caps leaves Ct at 0.13 to -0.11 pF.
+     - high
+     - A spiral aimed at Qu >= 12 at tt 22 C, and a solver that checks worst-point current,
+       Ct >= 0.3 pF and the rising branch together and refuses with the budget named.
+     - ``tatra size`` checks the three together and refuses with the budget named
+       (tests/test_size_cli.py, tests/test_solver.py). The case holds with our spiral model: Qu reaches
+       10.63 alone and 9.74 with its decap within 0.4 mm2, and every candidate misses the 4.5 mA budget.
+       The nearest (L 2.1 nH, two pairs) needs 5.28 mA at ss 100 C and is kept with --keep-best:
+       ``brief:budget:worst_point_current``, ``brief:budget:spiral_qu``.
+   * - DR-18
+     - The port-state rows, held to 1 % in 20 ns, fail at the trim point. With a tap of Qp = 1 and
+       Qu = 9, RF_IN open at x = 0.9 leaves 3.5 % and RF_IN shorted fails even at x = 0.8 (2.9 %).
+     - medium
+     - The port-state figure is a decay rate of at least 0.05 per ns between 5 and 30 ns, and Qp is
+       chosen against open and shorted ports at Qu 6 to 14.
+     - tatra.synth.ports uses the decay-rate figure at Qu 6 to 14 with both loss models
+       (tests/test_ports.py, rates just past 0.05 per ns). On our hand model at L = 3 nH and Qu = 9,
+       RF_IN open at x = 0.9 decays at 0.180 per ns (2.7 % after 20 ns) and RF_IN shorted at x = 0.8
+       at 0.182 per ns (tests/test_ports.py). The
+       transistor-level bench is not built yet: ``brief:bench:kick_ports``.
+   * - DR-19
+     - A tracking bias from the listed devices misses IL at ss 100 C. The rows need I(100 C)/I(22 C)
+       of 1.67 to 3.69, PTAT through rppd gives 1.25, so x = 0.78 and IL is about 4.3 dB.
+     - high
+     - A bias of sg13_lv_nmos, cap_cmim and rppd only with a stronger slope and a supply check at
+       1.08 V, or the rows stay unmet with the analysis.
+     - Not built yet: ``brief:design:bias``. The rppd mirror of negres holds its current nearly flat
+       over temperature (``make negres-study``).
+   * - DR-20
+     - \|Gneg\| does not roll off above the passband (2.91, 3.17 and 3.24 mS at 2, 3.5 and 5 GHz). With
+       Qp = 1 and x = 0.8, a lossless 1 nH at RF_IN gives a mode at 3.44 GHz growing at 0.095 per ns.
+     - high
+     - Band-limit the generator (for example a small series gate rppd) and run the eight-phase port
+       test with the transistor-level generator before Qp is chosen.
+     - Not built yet: ``brief:bench:kick_ports``. The band-limit of negres has no pending row yet.
+   * - DR-21
+     - The port-state kick scaled its reference at a shorted node. With RF_OUT at 1 mohm, 1 mV at
+       RF_OUT means about 84 V at n2.
+     - medium
+     - Scale and read at n1 and n2, labelled in the top cell.
+     - Not built yet: ``brief:bench:kick_ports``.
+   * - review 2, case 1
+     - On the hand model, one open port (RF_IN or RF_OUT) brings the largest stable x down to 1.07
+       (parallel G) or 0.83 (series R), from 1.63 with both ports in 50 ohm. At x = 1.1 the ring at
+       2.17 GHz grows 1.4 to 34 times from 5 to 20 ns. A shorted RF_IN stays stable to 1.26 or 1.34.
+     - high
+     - As DR-13.
+     - ``python3 studies/review2/run_review2.py`` (deck case1_port_open.sp). The tap chosen by
+       ``tatra size`` raises the open-port ceiling to 1.03 (series R) and 1.12 (parallel G) at Qu 6,
+       L = 1.88 nH (doc/bpf_sizing.md). The transistor-level runs are not built yet:
+       ``brief:bench:kick_ports``.
+   * - review 2, case 2
+     - With skin effect Qu at 100 C is 6.02 at ss and 9.83 at ff. IL at ss needs Gneg of at least
+       3.91 mS and the kick at ff allows at most 3.65 mS, a gap of 0.26 mS (1.02 mS with dc scaling).
+     - high
+     - As DR-14.
+     - ``python3 studies/review2/run_review2.py`` (deck window_x.sp). The fix is not built yet:
+       ``brief:design:q_trim``.
+   * - review 2, case 3
+     - At Qu = 9, x = 0.74 gives peak S21 of -3.30 dB with a kick of 0.004 %, and x = 1.30 gives
+       +5.59 dB with 1.51 %. The window is 0.50 wide in x.
+     - high
+     - As DR-15.
+     - ``python3 studies/review2/run_review2.py`` (deck window_x.sp). The fix is not built yet:
+       ``brief:study:trim_procedure``.
+   * - review 2, case 4
+     - In the 220 MHz variant (beat 152 MHz) with series R the bench reads 0.92 % while the ring
+       reaches 1.18 % at 21.6 ns. With parallel G the nulls fill and the window reads the true
+       largest value. The under-read is 1.28 times, not 2.2.
+     - high
+     - As DR-16.
+     - ``python3 studies/review2/run_review2.py`` (deck case4_beat.sp). The fix is not built yet:
+       ``brief:bench:kick``.
+   * - sizing 1
+     - With our spiral model no candidate meets the worst-point current budget. Within 0.4 mm2 the
+       spiral reaches Qu 9.74 with its decap at tt 22 C, and the nearest candidate (L 2.1 nH, two negres
+       pairs) needs 5.28 mA at ss 100 C for the -1 dB trim target, above the 4.5 mA budget and the
+       specification's 5 mA.
+     - high
+     - None yet. ``tatra size`` refuses the request, and the reference design is the nearest candidate
+       kept with --keep-best. The report's lever table gives 4.63 mA for a -2 dB target and 4.30 mA with
+       eight decaps per spiral, the latter at a Ct room of 0.22 pF.
+     - tests/test_size_cli.py (the refusal of the literal command line), doc/bpf_sizing.md, and
+       ``brief:budget:worst_point_current``, ``brief:budget:spiral_qu``.
+   * - sizing 2
+     - The narrowband synthesis at 200 MHz gives a lossless network 207.9 MHz wide (3.9 %), the same in
+       hand.py, scikit-rf and ngspice.
+     - medium
+     - ``tatra size`` synthesises for the bandwidth that makes the trimmed network 200 MHz wide
+       (196.9 MHz for the reference design).
+     - tests/test_hand.py keeps the uncorrected case as a listed miss. tests/test_solver.py holds the
+       solver's network to scikit-rf and ngspice within 2 %.
+   * - sizing 3
+     - With series-R loss the trimmed peak sits 1.7 % above the tank's frequency (1.933 GHz at tt 22 C
+       for the reference design before the fix).
+     - medium
+     - The solver moves Ct until the trimmed peak at tt 22 C, wiring allowance included, lies on f0.
+     - doc/bpf_sizing.md (f_peak budget). tests/test_solver.py holds the schematic's peak at the fixed
+       bias to the solver's within 2 % (1.75 % apart).
+   * - study 1
+     - ``make negres-study`` read its runs from folders named ``CORNER_temp_-30.0``, while signoff names them
+       ``CORNER_temp_-30`` when the rows give the temperatures.
+     - low
+     - The reader takes either name.
+     - tests/test_study.py (both folder names).
+
+The same run turned up two side findings. With skin effect the spiral's R(100 C)/R(-30 C) at tt is
+1.42 rather than the dc figure of 1.62, and the trim step must be finer than the narrowest window,
+0.39 wide in x at Qu = 7.
+
+Listed misses
+-------------
+
+Test cases that fail stay in the suite, marked as expected failures, so that CI shows them without
+failing on them:
+
+- tests/test_hand.py, ``test_lossless_bandwidth_within_2_percent_of_target`` (three sources): the plain
+  narrowband synthesis lands 3.9 % wide (row sizing 2).
