@@ -22,7 +22,6 @@ ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "bpf.limits.toml"
 NEGRES = ROOT / "designs" / "negres.yaml"
 TEMPS = (-30.0, 22.0, 100.0)
-WORST = ("ss", 100.0)
 KEEPOUT_UM = 30.0
 
 
