@@ -39,7 +39,7 @@ def bpf():
     return yaml.safe_load(BPF.read_text())
 
 
-# Synthesis by hand
+# Synthesis against the plan's hand values
 
 def test_synthesis_numbers_of_the_reference_request():
     """Qe 13.43, k12 0.0744 and QL 9.5 for 200 MHz at 1.9 GHz; Cohn asks Qu,eff 38.9 for 3 dB."""

@@ -67,39 +67,43 @@ class Generator:
         c2 = cmim_farads(self.values["c2"], cap_model) * self.scale
         return size.generator_at(request, self.table, w_um, go_s, c1, c2, corner, temp_c, id_a)
 
-    def current_for(self, gneg_s: float, corner: str, temp_c: float, cap_model: str = "typ") -> dict:
+    def current_range(self, corner: str, temp_c: float) -> tuple[float, float]:
+        """The tail currents that the sg13_lv_nmos table covers for this generator's width."""
+        g = self.values["generator"]
+        points = self.table.rows.get((corner, float(temp_c), "generator", round(g["l_m"] * 1e9)))
+        if not points:
+            raise DesignError(f"table: no generator points at {corner}, {temp_c:g} C")
+        w_um = g["finger_w_m"] * g["ng"] * 1e6 * self.scale
+        return min(points) * w_um * 1e-6 * (1 + 1e-9), max(points) * w_um * 1e-6 * (1 - 1e-9)
+
+    def current_for(self, gneg_s: float, corner: str, temp_c: float, cap_model: str = "typ", steps: int = 24) -> dict:
         """The tail current per generator whose Gneg reaches gneg_s (negative), on the rising branch
-        (a = gm / (w (C1' + C2')) at most A_MAX); refused naming the budget when no current does."""
+        (a = gm / (w (C1' + C2')) at most A_MAX); refused naming the budget when no current does.
+        Both a and |Gneg| rise with the current there, so each edge is a bisection in log(current)."""
         if not gneg_s < 0:
             raise DesignError(f"gneg: {gneg_s!r} must be negative")
-        low, high = 0.05e-3 * self.scale, 6e-3 * self.scale
-        try:
-            top = self._at_or_none(corner, temp_c, high, cap_model)
-            while top is None or top["a"] > A_MAX:
-                high *= 0.97
-                top = self._at_or_none(corner, temp_c, high, cap_model)
-                if high < low:
-                    raise DesignError("no current of the table's range")
-        except DesignError as error:
-            raise DesignError(f"rising branch: no tail current keeps a <= {A_MAX} at {corner} {temp_c:g} C ({error})") from None
-        if top["gneg_s"] > gneg_s:
-            raise DesignError(f"rising branch: Gneg {gneg_s * 1e3:.3f} mS is needed at {corner} {temp_c:g} C, and the most "
-                              f"with a <= {A_MAX} is {top['gneg_s'] * 1e3:.3f} mS at {high * 1e3:.2f} mA per generator")
-        for _ in range(50):
-            middle = math.sqrt(low * high)
-            found = self._at_or_none(corner, temp_c, middle, cap_model)
-            if found is not None and found["gneg_s"] <= gneg_s:
-                high = middle
-            else:
-                low = middle
-        # Below the table's least density the current is only bounded: flag it rather than pretend.
-        edge = self._at_or_none(corner, temp_c, high * 0.99, cap_model) is None
-        return {**self.at(corner, temp_c, high, cap_model), "id_a": high, "table_edge": edge}
+        least, most = self.current_range(corner, temp_c)
 
-    def _at_or_none(self, corner, temp_c, id_a, cap_model):
-        try:
-            return self.at(corner, temp_c, id_a, cap_model)
-        except DesignError as error:
-            if "outside the table" in str(error):
-                return None
-            raise
+        def at(id_a):
+            return self.at(corner, temp_c, min(max(id_a, least), most), cap_model)
+
+        def bisect(flips, low, high):
+            for _ in range(steps):
+                middle = math.sqrt(low * high)
+                low, high = (low, middle) if flips(middle) else (middle, high)
+            return high
+
+        # the rising branch ends where a reaches A_MAX
+        if at(least)["a"] > A_MAX:
+            raise DesignError(f"rising branch: a exceeds {A_MAX} even at the table's least current at {corner} {temp_c:g} C")
+        top = most if at(most)["a"] <= A_MAX else bisect(lambda id_a: at(id_a)["a"] > A_MAX, least, most) * (1 - 1e-9)
+        found = at(top)
+        if found["gneg_s"] > gneg_s:
+            raise DesignError(f"rising branch: Gneg {gneg_s * 1e3:.3f} mS is needed at {corner} {temp_c:g} C, and the most "
+                              f"with a <= {A_MAX} is {found['gneg_s'] * 1e3:.3f} mS at {top * 1e3:.2f} mA per generator")
+
+        # Below the table's least density the current is only bounded: flag it rather than pretend.
+        if at(least)["gneg_s"] <= gneg_s:
+            return {**at(least), "id_a": least, "table_edge": True}
+        id_a = bisect(lambda id_a: at(id_a)["gneg_s"] <= gneg_s, least, top)
+        return {**at(id_a), "id_a": id_a, "table_edge": False}

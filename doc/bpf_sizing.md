@@ -151,27 +151,27 @@ Every candidate of the scan:
 
 | L (nH) | pairs | spiral | Qu | worst supply (mA) | Ct room (pF) | verdict |
 |---|---|---|---|---|---|---|
-| 1.5 | 1 |  |  |  |  | rising branch: Gneg -5.857 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 1.6 | 1 |  |  |  |  | rising branch: Gneg -5.007 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 1.7 | 1 |  |  |  |  | rising branch: Gneg -4.370 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 1.8 | 1 |  |  |  |  | rising branch: Gneg -3.896 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 1.9 | 1 |  |  |  |  | rising branch: Gneg -4.163 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.549 mS at 1.77 mA per generator |
-| 2.0 | 1 |  |  |  |  | rising branch: Gneg -4.087 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.549 mS at 1.77 mA per generator |
-| 2.1 | 1 |  |  |  |  | rising branch: Gneg -4.060 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.549 mS at 1.77 mA per generator |
-| 2.2 | 1 |  |  |  |  | rising branch: Gneg -4.086 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.549 mS at 1.77 mA per generator |
-| 2.3 | 1 |  |  |  |  | rising branch: Gneg -4.091 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.549 mS at 1.77 mA per generator |
-| 2.4 | 1 |  |  |  |  | rising branch: Gneg -4.237 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.549 mS at 1.77 mA per generator |
-| 2.5 | 1 |  |  |  |  | rising branch: Gneg -3.671 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 2.6 | 1 |  |  |  |  | rising branch: Gneg -3.835 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 2.7 | 1 |  |  |  |  | rising branch: Gneg -4.089 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 2.8 | 1 |  |  |  |  | rising branch: Gneg -4.151 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 2.9 | 1 |  |  |  |  | rising branch: Gneg -3.666 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.625 mS at 1.67 mA per generator |
-| 3.0 | 1 |  |  |  |  | rising branch: Gneg -4.092 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.549 mS at 1.77 mA per generator |
-| 3.1 | 1 |  |  |  |  | rising branch: Gneg -3.785 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.549 mS at 1.77 mA per generator |
-| 3.2 | 1 |  |  |  |  | rising branch: Gneg -4.259 mS is needed at tt 100 C, and the most with a <= 0.5 is -3.421 mS at 2.00 mA per generator |
-| 3.3 | 1 |  |  |  |  | rising branch: Gneg -3.970 mS is needed at tt 100 C, and the most with a <= 0.5 is -3.421 mS at 2.00 mA per generator |
-| 1.5 | 2 |  |  |  |  | rising branch: Gneg -8.509 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.841 mS at 4.01 mA per generator |
-| 1.6 | 2 |  |  |  |  | rising branch: Gneg -7.280 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.841 mS at 4.01 mA per generator |
+| 1.5 | 1 |  |  |  |  | rising branch: Gneg -5.857 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 1.6 | 1 |  |  |  |  | rising branch: Gneg -5.007 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 1.7 | 1 |  |  |  |  | rising branch: Gneg -4.370 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 1.8 | 1 |  |  |  |  | rising branch: Gneg -3.896 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 1.9 | 1 |  |  |  |  | rising branch: Gneg -4.163 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
+| 2.0 | 1 |  |  |  |  | rising branch: Gneg -4.087 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
+| 2.1 | 1 |  |  |  |  | rising branch: Gneg -4.060 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
+| 2.2 | 1 |  |  |  |  | rising branch: Gneg -4.086 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
+| 2.3 | 1 |  |  |  |  | rising branch: Gneg -4.091 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
+| 2.4 | 1 |  |  |  |  | rising branch: Gneg -4.237 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
+| 2.5 | 1 |  |  |  |  | rising branch: Gneg -3.671 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 2.6 | 1 |  |  |  |  | rising branch: Gneg -3.835 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 2.7 | 1 |  |  |  |  | rising branch: Gneg -4.089 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 2.8 | 1 |  |  |  |  | rising branch: Gneg -4.151 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 2.9 | 1 |  |  |  |  | rising branch: Gneg -3.666 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
+| 3.0 | 1 |  |  |  |  | rising branch: Gneg -4.092 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
+| 3.1 | 1 |  |  |  |  | rising branch: Gneg -3.785 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
+| 3.2 | 1 |  |  |  |  | rising branch: Gneg -4.259 mS is needed at tt 100 C, and the most with a <= 0.5 is -3.441 mS at 2.04 mA per generator |
+| 3.3 | 1 |  |  |  |  | rising branch: Gneg -3.970 mS is needed at tt 100 C, and the most with a <= 0.5 is -3.441 mS at 2.04 mA per generator |
+| 1.5 | 2 |  |  |  |  | rising branch: Gneg -8.509 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.882 mS at 4.08 mA per generator |
+| 1.6 | 2 |  |  |  |  | rising branch: Gneg -7.280 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.882 mS at 4.08 mA per generator |
 | 1.7 | 2 | 2 x 23 um, outer 296 um | 9.70 | 9.24 | 1.193 | supply current: 9.24 mA at ss 100 C is above the budget of 4.50 mA |
 | 1.8 | 2 | 2 x 24 um, outer 311 um | 10.15 | 6.96 | 0.947 | supply current: 6.96 mA at ss 100 C is above the budget of 4.50 mA |
 | 1.9 | 2 | 2 x 25 um, outer 325 um | 10.52 | 5.52 | 0.733 | supply current: 5.52 mA at ss 100 C is above the budget of 4.50 mA |
