@@ -193,7 +193,7 @@ yet" stays open under the signoff/pending row named with it.
      - high
      - Band-limit the generator (for example a small series gate rppd) and run the eight-phase port
        test with the transistor-level generator before Qp is chosen.
-     - Not built yet: ``brief:bench:kick_ports``. The band-limit of negres has no pending row yet.
+     - Not built yet: ``brief:design:band_limit``, ``brief:bench:kick_ports``.
    * - DR-21
      - The port-state kick scaled its reference at a shorted node. With RF_OUT at 1 mohm, 1 mV at
        RF_OUT means about 84 V at n2.
