@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 DESIGN := designs/negres.yaml
 LAYOUT_SOURCES := $(wildcard src/tatra/layout/*.py) src/tatra/design.py
 
-.PHONY: all demo test pytest bpf bpf-design bpf-study negres nr2x negres-study check-rings signoff pending clean-build clean
+.PHONY: all demo test pytest bpf bpf-design negres-design bpf-study negres nr2x negres-study check-rings signoff pending clean-build clean
 
 all: bpf
 
@@ -33,16 +33,19 @@ negres: build/negres/negres.spice build/negres/negres.gds
 
 # Block bpf: its schematic from the sized design file (the layout comes later)
 BPF := designs/bpf.yaml
-build/bpf/bpf.spice: $(BPF) src/tatra/netlist/templates/bpf.spice.j2 src/tatra/netlist/__init__.py src/tatra/design.py $(VENV)/installed
+build/bpf/bpf.spice: $(BPF) $(DESIGN) src/tatra/netlist/templates/bpf.spice.j2 src/tatra/netlist/__init__.py src/tatra/design.py $(VENV)/installed
 	$(RUN) -m tatra.netlist bpf $(BPF) -o $@ --force
 
 bpf: negres build/bpf/bpf.spice
 
-# Sizing of bpf and its report, remade only on demand
-# Every candidate misses the worst-point current budget, so the nearest is kept (status 3).
+# Sizing of bpf and of negres for it, remade only on demand
+# Each sizer reads the other's design file; two rounds of the pair leave both files unchanged.
 bpf-design: $(VENV)/installed
-	$(RUN) -m tatra.cli size --f0 1.9e9 --bw 200e6 --order 2 --topology top-c --z0 50 --keep-best \
-	    -o $(BPF) --report doc/bpf_sizing.md --force || [ $$? -eq 3 ]
+	$(RUN) -m tatra.cli size --f0 1.9e9 --bw 200e6 --order 2 --topology top-c --z0 50 \
+	    -o $(BPF) --report doc/bpf_sizing.md --force
+
+negres-design: $(VENV)/installed
+	$(RUN) -m tatra.cli negres --filter $(BPF) -o $(DESIGN) --doc doc/negres.md --force
 
 # Schematic table of doc/bpf_sizing.md
 # At the present fixed bias the filter misses rows by design, so the status of each run is ignored;
@@ -50,10 +53,10 @@ bpf-design: $(VENV)/installed
 bpf-study: bpf
 	rm -rf build/study/bpf && mkdir -p build/study/bpf
 	for bench in sp op rneg; do \
-	    signoff sim signoff/bpf.toml $$bench $(STUDY_ARGS) --schematic || true; \
-	    cp -r build/signoff/bpf.sim.$$bench/spec/$$bench build/study/bpf/$$bench; \
+	    signoff sim signoff/bpf.toml $$bench $(STUDY_ARGS) --schematic --out build/study/bpf/$$bench || true; \
 	done
-	$(RUN) -m tatra.synth.study $(BPF) build/study/bpf/sp build/study/bpf/op build/study/bpf/rneg --doc doc/bpf_sizing.md \
+	$(RUN) -m tatra.synth.study $(BPF) build/study/bpf/sp/spec/sp build/study/bpf/op/spec/op build/study/bpf/rneg/spec/rneg \
+	    --doc doc/bpf_sizing.md \
 	    --runs "signoff sim signoff/bpf.toml BENCH $(STUDY_ARGS) --schematic for BENCH sp, op and rneg, on $$(date -u +%Y-%m-%d)"
 
 # negres at twice its width, for -D build=build/nr2x
@@ -69,15 +72,16 @@ build/nr2x/negres/negres.gds: build/nr2x/negres.yaml $(LAYOUT_SOURCES)
 nr2x: build/nr2x/negres/negres.spice build/nr2x/negres/negres.gds
 
 # Corner table of doc/negres.md
-# The doubled generator misses negres's own Gneg rows by design, so the status of its run is ignored.
-# tatra.negres.study still refuses a log that lacks a figure or holds one that is not a number.
+# The runs go over every corner and temperature, where negres's own rows (some held at tt only, the
+# step row missed after extraction) miss by design, so their status is ignored; tatra.negres.study
+# still refuses a run that lacks a figure or holds one that is not a number.
 STUDY_ARGS := --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j $(JOBS)
 negres-study: negres nr2x
-	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS)
-	rm -rf build/study && mkdir -p build/study && cp -r build/signoff/bpf.sim.rneg/spec/rneg build/study/drawn
-	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) -D build=build/nr2x || true
-	cp -r build/signoff/bpf.sim.rneg/spec/rneg build/study/doubled
-	$(RUN) -m tatra.negres.study build/study/drawn build/study/doubled --doc doc/negres.md \
+	rm -rf build/study/negres && mkdir -p build/study/negres
+	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) --out build/study/negres/drawn || true
+	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) -D build=build/nr2x --out build/study/negres/doubled || true
+	$(RUN) -m tatra.negres.study build/study/negres/drawn/spec/rneg build/study/negres/doubled/spec/rneg --filter $(BPF) \
+	    --doc doc/negres.md \
 	    --runs "signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) (extracted negres), then the same with -D build=build/nr2x, on $$(date -u +%Y-%m-%d)"
 
 # Sizer's sg13_lv_nmos table

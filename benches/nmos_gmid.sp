@@ -3,7 +3,7 @@
 * prints the source voltage and the small-signal figures per um of width; Cgs and Cgd include the
 * overlap capacitances (cgsol, cgdol) and Csb the source junction (cjs). Diode bias (tail mirror and
 * reference): gate = drain, current forced in; prints Vgs and Vdsat. Fixed list of points:
-* L = 130, 200, 300 nm (generator), 500, 1000 nm (mirror); current density 2 to 48 uA/um. The mirror's
+* L = 130, 200, 300 nm (generator), 500, 1000 nm (mirror); current density 0.25 to 48 uA/um, named in quarters of a uA/um (q4 = 1 uA/um). The mirror's
 * output device (drain at 0.6 V, the generator's source) prints its output conductance and current.
 * Each device is 10 fingers of 5 um (W = 50 um), the finger width the sizer draws.
 .param lg=0.13u jd=10
@@ -15,19 +15,20 @@ ID vdd dd {jd*50e-6}
 * mirror output at the generator's source voltage (about 0.6 V): its output conductance
 XT dt dd 0 0 sg13_lv_nmos w=50u l={lg} ng=10 m=1
 VT dt 0 0.6
-* the cell whose sizer uses the table, biased as in the filter (N1, N2 at VDD): its supply current
+* the cell whose sizer uses the table, biased as in the filter (N1, N2 at VDD), at its highest code
 VDUT vdut 0 {vdd}
-XDUT vdut vdut vdut 0 negres
+XDUT vdut vdut vdut 0 vdut vdut vdut vdut vdut vdut negres
 .control
 set num_threads=1
 op
 let idd = -i(vdut) * 1e3
 echo "negres_idd_ma = $&idd"
 foreach l 130 200 300 500 1000
-  foreach j 2 4 6 8 12 16 24 32 48
+  foreach q 1 2 4 8 16 24 32 48 64 96 128 192
     let lv = $l * 1e-9
     alterparam lg = $&lv
-    alterparam jd = $j
+    let jv = $q / 4
+    alterparam jd = $&jv
     reset
     op
     let name = $l
@@ -39,22 +40,22 @@ foreach l 130 200 300 500 1000
       let cgs = (@n.xg.nsg13_lv_nmos[cgs] + @n.xg.nsg13_lv_nmos[cgsol]) / 50
       let cgd = (@n.xg.nsg13_lv_nmos[cgd] + @n.xg.nsg13_lv_nmos[cgdol]) / 50
       let csb = (@n.xg.nsg13_lv_nmos[csb] + @n.xg.nsg13_lv_nmos[cjs]) / 50
-      echo "gen_l{$l}_j{$j}_vs = $&vs"
-      echo "gen_l{$l}_j{$j}_gm_per_um = $&gm"
-      echo "gen_l{$l}_j{$j}_gmb_per_um = $&gmb"
-      echo "gen_l{$l}_j{$j}_gds_per_um = $&gds"
-      echo "gen_l{$l}_j{$j}_cgs_per_um = $&cgs"
-      echo "gen_l{$l}_j{$j}_cgd_per_um = $&cgd"
-      echo "gen_l{$l}_j{$j}_csb_per_um = $&csb"
+      echo "gen_l{$l}_q{$q}_vs = $&vs"
+      echo "gen_l{$l}_q{$q}_gm_per_um = $&gm"
+      echo "gen_l{$l}_q{$q}_gmb_per_um = $&gmb"
+      echo "gen_l{$l}_q{$q}_gds_per_um = $&gds"
+      echo "gen_l{$l}_q{$q}_cgs_per_um = $&cgs"
+      echo "gen_l{$l}_q{$q}_cgd_per_um = $&cgd"
+      echo "gen_l{$l}_q{$q}_csb_per_um = $&csb"
     else
       let vgs = v(dd)
       let vdsat = @n.xd.nsg13_lv_nmos[vdss]
       let gout = @n.xt.nsg13_lv_nmos[gds] / 50
       let iout = -i(vt) * 1e6 / 50
-      echo "diode_l{$l}_j{$j}_vgs = $&vgs"
-      echo "diode_l{$l}_j{$j}_vdsat = $&vdsat"
-      echo "diode_l{$l}_j{$j}_gout_per_um = $&gout"
-      echo "diode_l{$l}_j{$j}_jout_ua_per_um = $&iout"
+      echo "diode_l{$l}_q{$q}_vgs = $&vgs"
+      echo "diode_l{$l}_q{$q}_vdsat = $&vdsat"
+      echo "diode_l{$l}_q{$q}_gout_per_um = $&gout"
+      echo "diode_l{$l}_q{$q}_jout_ua_per_um = $&iout"
     end
   end
 end

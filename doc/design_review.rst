@@ -32,9 +32,10 @@ yet" stays open under the signoff/pending row named with it.
      - high
      - Windows per temperature, a bias whose Gneg rises about 1.6 times from -30 to 100 C and follows
        the corners, and a PVT study of x before bpf's layout.
-     - ``make negres-study`` (doc/negres.md) shows the extracted negres leaving the windows at 5 of 9
-       points, with Gneg falling about 12 % from -30 to 100 C. tests/test_study.py holds the window
-       edges. Not built yet: ``brief:design:bias``, ``brief:study:pvt``.
+     - ``make negres-study`` (doc/negres.md) trims the extracted negres at 22 C: x is 0.86 to 0.90
+       there, but at that code 1.14 to 1.17 at -30 C and 0.56 to 0.61 at 100 C, since the mirror's
+       current stays flat and \|Gneg\| falls about 30 % at tt. tests/test_study.py holds the trim code
+       and x to hand values. Not built yet: ``brief:design:bias``, ``brief:study:pvt``.
    * - DR-3
      - The corners never moved the spiral's loss. TopMetal2 spans 7.5 to 14.5 mohm/sq, and at 14.5 x
        falls from 0.9 to about 0.7, which puts IL over 3 dB.
@@ -61,9 +62,12 @@ yet" stays open under the signoff/pending row named with it.
        lowers \|Gneg\| from 0.63 to 0.56 mS and a bias that raises current with temperature lowers Gneg.
      - high
      - The sizer keeps gm at most 0.5 w (C1 + C2) and prints dGneg/dgm at every corner.
-     - tests/test_size.py (a target 1 % past the most reachable and a = 0.501 are refused),
-       tests/test_derive.py (the slope changes sign at gm = w (C1 + C2)), and dGneg/dgm at nine points
-       in the header of designs/negres.yaml.
+     - ``tatra negres`` refuses a = 0.501 and a design whose highest code is past the peak at any corner
+       (tests/test_size.py), tests/test_derive.py (the slope changes sign at gm = w (C1 + C2)). Bench
+       rneg sweeps every code at every corner and temperature, and the rows ``negres_rising`` and
+       ``negres_rising_mc`` (carry codes in 30 samples) hold each step positive: the least step on the
+       schematic is 0.65 % at tt -30 C (``signoff sim signoff/bpf.toml rneg --schematic --corner tt
+       --samples 30``).
    * - DR-6
      - Doubling the generator's width may not fail the stability row. At a fixed mirror current it
        raised Gneg only 17 to 21 %, taking a centred design to x = 1.16 to 1.19 and a kick of 0.5 to
@@ -71,8 +75,12 @@ yet" stays open under the signoff/pending row named with it.
      - medium
      - x of the doubled generator printed at every corner, a second fault on spec:stable_mc, and a
        fault the honest design does not catch stays a listed miss.
-     - ``make negres-study`` gives x at twice the width at all nine points (1.31 against 1.06 at tt
-       22 C). Not built yet: ``brief:fault:nr_width_doubled``, ``brief:fault:nr_width_doubled_mc``.
+     - ``make negres-study`` trims the doubled generator at 22 C as in production (doc/negres.md).
+       With the re-sized core, which runs in moderate to weak inversion, twice the width gives less
+       \|Gneg\| after extraction, not more: no code reaches the need at tt and ss, and ff trims at code
+       60 (x 0.87 at 22 C, 0.29 at 100 C). The fault would then show as missing compensation rather
+       than as a ring. Not built yet: ``brief:fault:nr_width_doubled``,
+       ``brief:fault:nr_width_doubled_mc``.
    * - DR-7
      - A fallback extractor that annotates the schematic hides a real short. When Magic fails, a metal
        bridge across C12 matches in pex while the simulated netlist is not the layout.
@@ -141,7 +149,13 @@ yet" stays open under the signoff/pending row named with it.
      - high
      - The Q-trim and the tracking bias both in the baseline, with static code pins QT on bpf's ports,
        symbol, LEF, model and datasheet, and the code held by the user.
-     - Not built yet: ``brief:design:q_trim``, ``brief:design:bias``.
+     - negres has a 6-bit tail DAC on pins QT0..QT5, and bpf's schematic carries the pins. The range
+       is derived in doc/negres.md from the 22 C needs at the three corners and both crossings, with an
+       11.5 % margin: codes 5 to 40 by the sizer, each step at most 2.9 % of Gneg over the codes the
+       needs span. After extraction the trim codes at 22 C are 28, 44 and 10 (tt, ss, ff) and the
+       step from code 0 to 1 grows to 7.9 % (``bpf:spec:negres_step``). Not built yet:
+       ``brief:design:bias``, ``brief:study:trim_procedure``, and the code pins on the views
+       (``brief:view:*``).
    * - DR-15
      - Each bench could search its own trim code. Adjacent codes give x = 0.74 and 1.30, sp settles on
        1.30 and the kick on 0.74, so every row passes while the part fails one.
@@ -164,10 +178,11 @@ yet" stays open under the signoff/pending row named with it.
      - A spiral aimed at Qu >= 12 at tt 22 C, and a solver that checks worst-point current,
        Ct >= 0.3 pF and the rising branch together and refuses with the budget named.
      - ``tatra size`` checks the three together and refuses with the budget named
-       (tests/test_size_cli.py, tests/test_solver.py). The case holds with our spiral model: Qu reaches
-       10.63 alone and 9.74 with its decap within 0.4 mm2, and every candidate misses the 4.5 mA budget.
-       The nearest (L 2.1 nH, two pairs) needs 5.28 mA at ss 100 C and is kept with --keep-best:
-       ``brief:budget:worst_point_current``, ``brief:budget:spiral_qu``.
+       (tests/test_size_cli.py, tests/test_solver.py). With negres re-sized for the filter (a wide
+       generator in moderate inversion, sized at ss 100 C within the budget, doc/negres.md) the
+       reference design meets all three: 3.72 mA at ss 100 C, Ct room 0.499 pF, a at most 0.352
+       (doc/bpf_sizing.md). The spiral still reaches only Qu 11.14 alone and 10.17 with its decap:
+       ``brief:budget:spiral_qu``. The worst-point figure assumes the tracking bias: ``brief:design:bias``.
    * - DR-18
      - The port-state rows, held to 1 % in 20 ns, fail at the trim point. With a tap of Qp = 1 and
        Qu = 9, RF_IN open at x = 0.9 leaves 3.5 % and RF_IN shorted fails even at x = 0.8 (2.9 %).
@@ -193,7 +208,12 @@ yet" stays open under the signoff/pending row named with it.
      - high
      - Band-limit the generator (for example a small series gate rppd) and run the eight-phase port
        test with the transistor-level generator before Qp is chosen.
-     - Not built yet: ``brief:design:band_limit``, ``brief:bench:kick_ports``.
+     - A gate rppd of 12.5 ohm (doc/negres.md, Band limit). The eight-phase study on bpf's schematic
+       (studies/bandlimit/results.md) still finds growth with RF_IN on 4.19 nH (-0.029 per ns at 2.06 GHz)
+       and 1.74 nH (-0.077 per ns at 2.52 GHz) and 0.046 per ns at 10.1 nH, with Rollett's mu below 1
+       from 1.90 to 3.66 GHz; a stronger roll-off (0.5) made the open port fail. The decay measure has
+       its tests (tests/test_measure_kick.py). Open: ``brief:design:band_limit``,
+       ``bpf:spec:negres_rolloff``, ``brief:bench:kick_ports``.
    * - DR-21
      - The port-state kick scaled its reference at a shorted node. With RF_OUT at 1 mohm, 1 mV at
        RF_OUT means about 84 V at n2.
@@ -241,8 +261,9 @@ yet" stays open under the signoff/pending row named with it.
      - None yet. ``tatra size`` refuses the request, and the reference design is the nearest candidate
        kept with --keep-best. The report's lever table gives 4.63 mA for a -2 dB target and 4.30 mA with
        eight decaps per spiral, the latter at a Ct room of 0.22 pF.
-     - tests/test_size_cli.py (the refusal of the literal command line), doc/bpf_sizing.md, and
-       ``brief:budget:worst_point_current``, ``brief:budget:spiral_qu``.
+     - Met since negres was re-sized for the filter: the reference request now sizes without
+       --keep-best (3.72 mA at ss 100 C). tests/test_size_cli.py keeps a refusal with a smaller area
+       (--area 0.36: 4.60 mA). The spiral's Qu stays open: ``brief:budget:spiral_qu``.
    * - sizing 2
      - The narrowband synthesis at 200 MHz gives a lossless network 207.9 MHz wide (3.9 %), the same in
        hand.py, scikit-rf and ngspice.
@@ -258,6 +279,28 @@ yet" stays open under the signoff/pending row named with it.
      - The solver moves Ct until the trimmed peak at tt 22 C, wiring allowance included, lies on f0.
      - doc/bpf_sizing.md (f_peak budget). tests/test_solver.py holds the schematic's peak at the fixed
        bias to the solver's within 2 % (1.75 % apart).
+   * - negres 1
+     - The drains see the supply lead. With VDD through 1 nH, |Gneg| at code 19 is 13 % above that
+       with an ideal supply (-4.14 against -3.66 mS, tt 22 C, schematic); 10 pF of decap at the drains
+       makes it 20 % lower, 34 pF leaves 3 %. The sizer, which takes the drains as AC ground, reads
+       the schematic's Gneg about 9 % low, so the trim code at tt 22 C is 19, not the predicted 23.
+     - medium
+     - None yet. The trim at test takes the package as it is, and the DAC's 11.5 % margin covers the
+       shift at tt; a drain decap with the supply's LC damped is the fix.
+     - doc/negres.md (Band limit), ``brief:design:supply_decap``.
+   * - negres 2
+     - The roll-off figure read Gneg's magnitude, so a Gneg that has turned into a loss at 3.5 GHz
+       (+1.9 mS) would read as a roll-off of 0.4 or more and a larger loss could fail the row.
+     - medium
+     - rolloff_3g5 is the share of f0's negative conductance left, 0 once Gneg is a loss.
+     - tests/test_measure_rneg.py (a loss reads 0).
+   * - negres 3
+     - Bench rneg with alterparam and reset for every code took 1204 s per run on the extracted cell,
+       because each reset expands the netlist again.
+     - low
+     - The code pins are altered in one session with KLU (116 s per extracted run), and mismatch
+       samples sweep only the 13 codes at the binary carries, where a step can fall.
+     - benches/rneg.sp, tests/test_measure_rneg.py (the carry set read, a partial set refused).
    * - study 1
      - ``make negres-study`` read its runs from folders named ``CORNER_temp_-30.0``, while signoff names them
        ``CORNER_temp_-30`` when the rows give the temperatures.
@@ -277,3 +320,8 @@ failing on them:
 
 - tests/test_hand.py, ``test_lossless_bandwidth_within_2_percent_of_target`` (three sources): the plain
   narrowband synthesis lands 3.9 % wide (row sizing 2).
+- tests/test_derive.py, ``test_gate_resistor_derivation_matches_ngspice_above_the_passband``: with the
+  gate rppd, the derivation gives Gneg -3.013 mS at 3.5 GHz against -2.683 mS from ngspice (+12.3 %),
+  a roll-off of 0.729 against 0.660. The gate's capacitance to bulk (42 fF) sits behind Rg and is in
+  neither the derivation nor the sizer's table; added to Cgd it brings both within 1.5 % (a separate
+  test in the same file). At 1.9 GHz the two agree within 1.7 %.

@@ -8,6 +8,7 @@ import yaml
 from tatra import design, netlist
 
 REFERENCE = Path(__file__).parents[1] / "designs" / "bpf.yaml"
+NEGRES = Path(__file__).parents[1] / "designs" / "negres.yaml"
 KIT_DEVICES = {"cap_cmim", "rppd", "inductor", "negres"}
 
 
@@ -36,11 +37,18 @@ def instances(text):
     return found
 
 
-def test_title_and_subcircuit_line(text):
-    """A title line first, then the subcircuit with the four ports in order."""
+def code_pins():
+    """QT0 up to the last bit of the negres design named in bpf.yaml."""
+    return [f"QT{bit}" for bit in range(design.load_negres(NEGRES)["dac"]["bits"])]
+
+
+def test_title_and_subcircuit_line(text, values):
+    """A title line first, then the subcircuit with the four ports and the code pins in order."""
+    assert values["generator"]["design"] == "designs/negres.yaml"
+    assert code_pins() == ["QT0", "QT1", "QT2", "QT3", "QT4", "QT5"]
     assert text.startswith("* bpf: ")
     assert "* Written by: tatra netlist bpf" in text
-    assert re.search(r"^\.subckt bpf RF_IN RF_OUT VDD VSS$", text, re.M)
+    assert re.search(r"^\.subckt bpf RF_IN RF_OUT VDD VSS QT0 QT1 QT2 QT3 QT4 QT5$", text, re.M)
     assert re.search(r"^\.ends bpf$", text, re.M)
 
 
@@ -54,10 +62,11 @@ def test_every_device_is_a_kit_or_project_subcircuit(text):
 
 
 def test_negres_copies_match_the_design(text, values):
-    """As many negres instances as the design's generator copies, each on N1 N2 VDD VSS."""
+    """As many negres instances as the design's generator copies (one), each on N1 N2 VDD VSS and the code."""
     pairs = [(nodes, parameters) for _, nodes, model, parameters in instances(text) if model == "negres"]
+    assert values["generator"]["copies"] == 1
     assert len(pairs) == values["generator"]["copies"]
-    assert all(nodes == ["N1", "N2", "VDD", "VSS"] for nodes, _ in pairs)
+    assert all(nodes == ["N1", "N2", "VDD", "VSS", *code_pins()] for nodes, _ in pairs)
 
 
 def micrometres(word: str) -> float:

@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 
 import pytest
+import yaml
 
 from tatra import design
 from tatra.negres.study import StudyError
@@ -10,6 +11,7 @@ from tatra.passives import spiral
 from tatra.synth import study
 
 BPF = Path(__file__).parents[1] / "designs" / "bpf.yaml"
+NEGRES = Path(__file__).parents[1] / "designs" / "negres.yaml"
 CORNERS = ("tt", "ss", "ff")
 SP_LOG = "f_peak_ghz = 1.92\nbw_mhz = 210.5\ns21_peak_db = -1.2\n"
 POST_LOG = "rej_1g5_db = 24.3\nrej_2g5_db = 21.7\nrl_f0_db = 16.2\n"
@@ -20,9 +22,16 @@ def values():
     return design.load_bpf(BPF)
 
 
-def gneg_ms(corner, temp):
-    """A different Gneg at every point, so each row's x is its own."""
-    return -(3.0 + CORNERS.index(corner) * 0.3 + study.solver.TEMPS.index(temp) * 0.1)
+def gneg_ms(corner, temp, code):
+    """A different Gneg at every point and code, so each row's x is its own and a wrong code shows."""
+    return -(3.0 + CORNERS.index(corner) * 0.3 + study.solver.TEMPS.index(temp) * 0.1) * (1 + 0.02 * code)
+
+
+def codes_file(corner, temp):
+    """rneg_codes.data of one run: Gneg at N1 and N2 and the supply at every code."""
+    lines = ["code gneg1_ms gneg2_ms idd_ma"]
+    lines += [f"{code} {gneg_ms(corner, temp, code):.6f} -3.1 {1.2 + 0.02 * code:.3f}" for code in range(64)]
+    return "\n".join(lines) + "\n"
 
 
 def runs(folder: Path, leave_out=None, sp_log=SP_LOG, post_log=POST_LOG, op_log="idd_ma = 5.59\n"):
@@ -30,7 +39,7 @@ def runs(folder: Path, leave_out=None, sp_log=SP_LOG, post_log=POST_LOG, op_log=
     for corner in CORNERS:
         for temp in study.solver.TEMPS:
             logs = {"sp": {"run.log": sp_log, "post.log": post_log}, "op": {"run.log": op_log},
-                    "rneg": {"run.log": f"gneg1_ms = {gneg_ms(corner, temp)}\ngneg2_ms = -3.1\n"}}
+                    "rneg": {"rneg_codes.data": codes_file(corner, temp)}}
             for bench, files in logs.items():
                 run = folder / bench / f"{corner}_temp_{temp:g}"
                 run.mkdir(parents=True, exist_ok=True)
@@ -55,28 +64,57 @@ def test_gloss_at_tt_22_by_hand(values):
     """Gloss at tt 22 C is 1/(Q w0 L) of the spiral returned through four 75 um cmim decaps."""
     omega = 2 * math.pi * 1.9e9
     decap_f = 4 * (1.5e-15 * 75 * 75 + 40e-18 * 4 * 75)
-    geometry = spiral.Geometry(21, 2.1, 236.93, 2)
+    geometry = spiral.Geometry(23, 2.1, 229.34, 2)
     l_h, q = spiral.l_and_q(geometry, 1.9e9, "tt", 22.0, z_return=1 / (1j * omega * decap_f))
     assert study.gloss_ms(values, "tt", 22.0) == pytest.approx(1e3 / (q * omega * l_h), rel=1e-6)
-    assert study.gloss_ms(values, "tt", 22.0) == pytest.approx(4.57, abs=0.01)
+    assert study.gloss_ms(values, "tt", 22.0) == pytest.approx(4.62, abs=0.01)
 
 
-def test_x_at_ss_100_by_hand(tmp_path, values):
-    """x = copies x |gneg1_ms| / Gloss in the ss 100 C row."""
-    copies = values["generator"]["copies"]
-    assert copies == 2
-    expected = copies * abs(gneg_ms("ss", 100.0)) / study.gloss_ms(values, "ss", 100.0)
+@pytest.mark.parametrize("copies", [None, 2])
+def test_x_at_ss_100_by_hand(tmp_path, values, copies):
+    """x = copies x |gneg1_ms| / Gloss in the ss 100 C row, Gneg at the sizer's tt 22 C trim code, which
+    benches sp and op hold: the design's one pair, and two on a copy of it."""
+    if copies is None:
+        copies = values["generator"]["copies"]
+        assert copies == 1
+    else:
+        values = {**values, "generator": {**values["generator"], "copies": copies}}
+    code = design.load_negres(NEGRES)["trim"]["code_tt22"]
+    expected = copies * abs(gneg_ms("ss", 100.0, code)) / study.gloss_ms(values, "ss", 100.0)
     row = next(row for row in rows(study.table(values, *runs(tmp_path), "made-up runs")) if row.startswith("| ss | 100 |"))
     assert float(row.split("|")[-2]) == pytest.approx(expected, abs=5e-4)
     assert float(row.split("|")[-3]) == pytest.approx(study.gloss_ms(values, "ss", 100.0), abs=5e-4)
 
 
-@pytest.mark.parametrize("leave_out", [("sp", "ff", 100.0, "post.log"), ("op", "tt", -30.0, "run.log"),
-                                       ("rneg", "ss", 22.0, "run.log")])
-def test_missing_run_fails(tmp_path, values, leave_out):
-    """A run log that is not there stops the table."""
-    with pytest.raises(StudyError, match="missing run log"):
+@pytest.mark.parametrize("leave_out, words", [
+    (("sp", "ff", 100.0, "post.log"), "missing run log"), (("op", "tt", -30.0, "run.log"), "missing run log"),
+    (("rneg", "ss", 22.0, "rneg_codes.data"), "rneg_codes.data: missing"),
+])
+def test_missing_run_fails(tmp_path, values, leave_out, words):
+    """A run file that is not there stops the table."""
+    with pytest.raises(StudyError, match=words):
         study.table(values, *runs(tmp_path, leave_out=leave_out), "made-up runs")
+
+
+def test_codes_file_short_of_a_code_fails(tmp_path, values):
+    """rneg's sweep must hold every code."""
+    folders = runs(tmp_path)
+    path = folders[2] / "ff_temp_22" / "rneg_codes.data"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:10] + lines[11:]) + "\n")
+    with pytest.raises(StudyError, match="1 of the codes 0 to 63 missing \\(9\\)"):
+        study.table(values, *folders, "made-up runs")
+
+
+def test_negres_without_its_trim_code_fails(tmp_path, values):
+    """The fixed code comes from the negres design file; without it no table is written."""
+    negres = yaml.safe_load(NEGRES.read_text())
+    negres.pop("trim")
+    path = tmp_path / "negres.yaml"
+    path.write_text(yaml.safe_dump(negres, sort_keys=False))
+    changed = {**values, "generator": {**values["generator"], "design": str(path)}}
+    with pytest.raises(design.DesignError, match="trim.code_tt22 is missing"):
+        study.table(changed, *runs(tmp_path), "made-up runs")
 
 
 @pytest.mark.parametrize("logs, name", [

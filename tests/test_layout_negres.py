@@ -1,14 +1,20 @@
-"""Layout of negres (tatra.layout.negres): it builds, its row is a common centroid, its ports are labelled."""
+"""Layout of negres (tatra.layout.negres): it builds, its rows are common centroids, its ports and code pins are labelled."""
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 import yaml
 
-from tatra.layout import negres, pcells
+from tatra import design
+from tatra.layout import negres, pcells, row
 
 DESIGN = Path(__file__).resolve().parents[1] / "designs" / "negres.yaml"
 GRID_UM = 0.005
+
+
+def build(values):
+    layout = pcells.new_layout()
+    return values, negres.draw(layout, values)
 
 
 @pytest.fixture(scope="module")
@@ -32,36 +38,62 @@ def top(layout):
     return cell
 
 
-def region(cell, name, trans=kdb.ICplxTrans()):
-    layout = cell.layout()
-    index = layout.find_layer(*pcells.LAYERS[name])
-    return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).transformed(trans)
+@pytest.fixture(scope="module")
+def drawn():
+    return build(design.load_negres(DESIGN))
 
 
-def slot_gates(top):
-    """[(device, gate region)] of the row's slots, left to right (gate = GatPoly AND Activ)."""
-    slots = []
-    for inst in top.each_inst():
-        gates = region(inst.cell, "GatPoly", inst.cplx_trans) & region(inst.cell, "Activ", inst.cplx_trans)
-        if not gates.is_empty():
-            slots.append(gates)
-    slots.sort(key=lambda gates: gates.bbox().center().x)
-    assert len(slots) == len(negres.ROW)
-    return list(zip(negres.ROW, slots))
+@pytest.fixture(scope="module")
+def variant():
+    """Five bits, an even base, a three-finger reference and no DAC dummies."""
+    values = design.load_negres(DESIGN)
+    values["dac"].update(bits=5, base_ng=values["dac"]["base_ng"] // 2 * 2 + 2)
+    values["reference"]["ng"] = 3
+    values.pop("dac_dummy", None)
+    return build(values)
 
 
-def gate_centroids(top):
-    """{device: (x, y) um} of the gate area (GatPoly AND Activ) of each MOS, pieces together."""
-    sums = {}
-    for device, gates in slot_gates(top):
-        area, moment_x, moment_y = sums.get(device, (0, 0, 0))
-        for polygon in gates.each():
-            weight = polygon.area()
-            centre = polygon.bbox().center()  # gates are rectangles
-            area, moment_x, moment_y = area + weight, moment_x + weight * centre.x, moment_y + weight * centre.y
-        sums[device] = (area, moment_x, moment_y)
-    dbu = top.layout().dbu
-    return {device: (mx / area * dbu, my / area * dbu) for device, (area, mx, my) in sums.items()}
+def twin(device):
+    if device.startswith("XMD"):
+        return {"XMD1": "XMD2", "XMD2": "XMD1", "XMD3": "XMD4", "XMD4": "XMD3"}[device]
+    if device == "XM3":
+        return device
+    return device[:3] + {"A": "B", "B": "A"}[device[3]] + device[4:]
+
+
+def odd_devices(values):
+    """Devices whose finger count on a side is odd: they keep one finger over, off the centre."""
+    odd = {"XMD1", "XMD2", "XMD3", "XMD4"}
+    dac = values["dac"]
+    for side in "AB":
+        if dac["base_ng"] % 2:
+            odd.add(f"XM2{side}")
+        if dac["bits"]:
+            odd |= {f"XM2{side}0", f"XSW{side}0"}
+    return odd
+
+
+def row_centre(drawing):
+    gates = kdb.DBox()
+    for slot in drawing.rows["generator"]:
+        for finger in slot.fingers():
+            gates += finger & slot.activ
+    return gates.center().x
+
+
+def check_centroids(values, drawing):
+    centre = row_centre(drawing)
+    centroids = row.centroids(drawing.slots)
+    assert set(centroids) == set(negres.nets(values)), "every MOS of the schematic is drawn"
+    odd = odd_devices(values)
+    for device, (x, y) in centroids.items():
+        other_x, other_y = centroids[twin(device)]
+        assert abs(y - other_y) <= GRID_UM, f"{device} and {twin(device)} at different heights: {y:.3f}, {other_y:.3f}"
+        if device in odd:
+            assert abs(x + other_x - 2 * centre) <= GRID_UM, \
+                f"{device} at {x:.4f} um and {twin(device)} at {other_x:.4f} um, not mirrored about {centre:.4f} um"
+        else:
+            assert abs(x - centre) <= GRID_UM, f"{device} centroid {x:.4f} um, row centre {centre:.4f} um"
 
 
 def test_builds_and_refuses_to_overwrite(gds, capsys):
@@ -70,63 +102,92 @@ def test_builds_and_refuses_to_overwrite(gds, capsys):
     assert "--force" in capsys.readouterr().err
 
 
-def test_bad_design_file_ends_with_one_line(tmp_path, capsys):
+@pytest.mark.parametrize("part, key, value", [
+    ("generator", "ng", 42),                    # the row takes quarters
+    ("dac", "switch_finger_w_m", 2e-7),         # below the PCell's contacted finger
+    ("gate", "rppd_b", 1),                      # both ends on one side
+])
+def test_bad_design_file_ends_with_one_line(tmp_path, capsys, part, key, value):
     out = tmp_path / "odd.gds"
-    for part, ng in (("generator", 41), ("generator", 42), ("tail", 30)):   # the row takes quarters
-        values = yaml.safe_load(DESIGN.read_text())
-        values[part]["ng"] = ng
-        bad = tmp_path / "odd.yaml"
-        bad.write_text(yaml.safe_dump(values))
-        assert negres.main([str(bad), "-o", str(out)]) == 2
-        lines = capsys.readouterr().err.strip().splitlines()
-        assert len(lines) == 1 and f"{part}.ng" in lines[0]
-        assert not out.exists()
-    assert negres.main([str(tmp_path / "missing.yaml"), "-o", str(out)]) == 2
+    values = yaml.safe_load(DESIGN.read_text())
+    values[part][key] = value
+    bad = tmp_path / "odd.yaml"
+    bad.write_text(yaml.safe_dump(values))
+    assert negres.main([str(bad), "-o", str(out)]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and f"{part}.{key}" in lines[0], lines
+    assert not out.exists()
+
+
+def test_missing_design_file_ends_with_one_line(tmp_path, capsys):
+    assert negres.main([str(tmp_path / "missing.yaml"), "-o", str(tmp_path / "x.gds")]) == 2
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
 
 
-def test_common_centroid_within_one_grid_step(top):
-    centroids = gate_centroids(top)
-    gates = region(top, "GatPoly") & region(top, "Activ")
-    row_centre = gates.bbox().center().x * top.layout().dbu
-    for pair in (("XM1A", "XM1B"), ("XM2A", "XM2B"), ("XM3",)):
-        for device in pair:
-            x, _ = centroids[device]
-            assert abs(x - row_centre) <= GRID_UM, f"{device} centroid {x:.4f} um, row centre {row_centre:.4f} um"
-        ys = [centroids[device][1] for device in pair]
-        assert max(ys) - min(ys) <= GRID_UM, f"{pair} centroids at different heights: {ys}"
+def test_slots_are_the_drawn_instances(drawn):
+    _, drawing = drawn
+    placed = {(inst.cell_index, str(inst.dcplx_trans)) for inst in drawing.cell.each_inst()}
+    for slot in drawing.slots:
+        trans = kdb.DCplxTrans(kdb.DTrans(drawing.shift) * slot.trans)
+        assert (slot.cell.cell_index(), str(trans)) in placed, slot
 
 
-def test_row_mirror_swaps_the_two_generators(top):
-    """Mirrored about the row centre, every quarter of XM1A lands on one of XM1B (and XM2A on XM2B):
-    each generator has the same outer, inner and middle shares, so its wiring can mirror the other's."""
-    dbu = top.layout().dbu
-    slots = [(device, gates.bbox()) for device, gates in slot_gates(top)]
-    gates = region(top, "GatPoly") & region(top, "Activ")
-    row_centre = gates.bbox().center().x
-    for first, second in (("XM1A", "XM1B"), ("XM2A", "XM2B")):
-        mirrored = sorted((2 * row_centre - box.right, 2 * row_centre - box.left) for device, box in slots
-                          if device == first)
-        placed = sorted((box.left, box.right) for device, box in slots if device == second)
-        assert len(mirrored) == len(placed) == 4, (first, second)
-        for (left, right), (other_left, other_right) in zip(mirrored, placed):
-            assert abs(left - other_left) * dbu <= GRID_UM and abs(right - other_right) * dbu <= GRID_UM, \
-                f"{first} mirrored to ({left * dbu:.3f}, {right * dbu:.3f}) um, {second} at " \
-                f"({other_left * dbu:.3f}, {other_right * dbu:.3f}) um"
+def test_common_centroid_of_every_split_device(drawn):
+    check_centroids(*drawn)
 
 
-def test_ports_labelled_on_metal(top):
+def test_common_centroid_holds_for_other_sizes(variant):
+    check_centroids(*variant)
+
+
+def test_generator_row_mirror_swaps_the_two_generators(drawn):
+    """Mirrored about the row centre, every quarter of XM1A lands on one of XM1B: each generator has
+    the same outer, inner and middle shares, so its wiring can mirror the other's."""
+    _, drawing = drawn
+    centre = row_centre(drawing)
+    slots = drawing.rows["generator"]
+    mirrored = sorted((round(2 * centre - s.activ.right, 3), round(2 * centre - s.activ.left, 3))
+                      for s in slots if s.device == "XM1A")
+    placed = sorted((round(s.activ.left, 3), round(s.activ.right, 3)) for s in slots if s.device == "XM1B")
+    assert len(mirrored) == negres.PIECES and mirrored == placed
+
+
+def test_dac_devices_share_the_ring_with_the_generators(drawn):
+    _, drawing = drawn
+    generator = [slot.activ.top for slot in drawing.rows["generator"]]
+    for name in ("dac upper", "dac lower", "switch upper", "switch lower"):
+        assert drawing.rows[name], name
+        assert max(slot.activ.top for slot in drawing.rows[name]) < min(generator)
+
+
+def labels(top):
     layout = top.layout()
     found = {}
     for metal in pcells.METALS:
         text_layer = layout.find_layer(pcells.LAYERS[metal][0], pcells.TEXT_DATATYPE)
         if text_layer is None:
             continue
-        metal_shapes = region(top, metal)
+        metal_shapes = kdb.Region(top.begin_shapes_rec(layout.find_layer(*pcells.LAYERS[metal])))
         for shape in top.shapes(text_layer).each():
             if shape.is_text():
                 spot = kdb.Box(shape.text_pos, shape.text_pos).enlarged(1, 1)
                 assert metal_shapes.interacting(kdb.Region(spot)).count() > 0, \
                     f"label {shape.text_string} on {metal} lies on no {metal}"
-                found[shape.text_string] = metal
-    assert set(found) == {"N1", "N2", "VDD", "VSS"}, found
+                found[shape.text_string] = shape.text_pos.to_dtype(layout.dbu)
+    return found
+
+
+def test_ports_and_code_pins_labelled_on_metal(top):
+    values = design.load_negres(DESIGN)
+    found = labels(top)
+    codes = {f"QT{bit}" for bit in range(values["dac"]["bits"])}
+    assert set(found) == {"N1", "N2", "VDD", "VSS"} | codes, found
+    left = top.dbbox().left
+    for code in codes:
+        assert found[code].x - left <= 1.0, f"{code} at {found[code]}, not on the cell's left edge {left}"
+
+
+def test_code_pins_follow_the_bit_count(variant):
+    values, drawing = variant
+    found = labels(drawing.cell)
+    assert {name for name in found if name.startswith("QT")} == {f"QT{bit}" for bit in range(5)}

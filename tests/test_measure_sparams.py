@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tatra import design
 from tatra.measure import sparams
 from kit import run_ngspice
 
@@ -112,8 +113,20 @@ def test_bench_sp_through_ngspice(tmp_path, capsys):
         assert values[name] == pytest.approx(expected, rel=0.01), name
 
 
+def bench_code(bench="op.sp"):
+    return int(re.search(r"^\.param qt_code = (\d+)$", (ROOT / "benches" / bench).read_text(), re.M).group(1))
+
+
+@pytest.mark.parametrize("bench", ["sp.sp", "op.sp"])
+def test_benches_hold_the_sizers_trim_code(bench):
+    """Both benches drive the code pins at the tt 22 C trim code of designs/negres.yaml."""
+    assert bench_code(bench) == design.load_negres(ROOT / "designs" / "negres.yaml")["trim"]["code_tt22"]
+
+
 def test_bench_op_through_ngspice(tmp_path):
-    assert bench_on_standin(ROOT / "benches" / "op.sp", tmp_path)["idd_ma"] == pytest.approx(1.0, rel=0.005)
+    # 1.2 V over the stand-in's 1.2 kohm, and 10 uA per unit of the bench's code: a bit off by one unit is 0.8 %
+    expected = 1.0 + bench_code() * 0.01
+    assert bench_on_standin(ROOT / "benches" / "op.sp", tmp_path)["idd_ma"] == pytest.approx(expected, rel=0.005)
 
 
 # Limits of the measures

@@ -9,6 +9,9 @@ import pytest
 from tatra import cli, design
 
 REQUEST = ["--f0", "1.9e9", "--bw", "200e6", "--order", "2", "--topology", "top-c", "--z0", "50"]
+# A block of 0.36 mm2 holds spirals of at most 307 um: Qu falls to about 9.0 and the worst point takes
+# about 4.6 mA, over the 4.5 mA budget, while Ct keeps its room.
+CRAMPED = [*REQUEST, "--area", "0.36"]
 
 
 def tatra(folder: Path, *argv: str) -> subprocess.CompletedProcess:
@@ -19,9 +22,18 @@ def tatra(folder: Path, *argv: str) -> subprocess.CompletedProcess:
 
 # Reference request
 
-def test_reference_request_is_refused_over_the_current_budget(tmp_path):
-    """Without --keep-best the reference request exits 2 with one line naming the supply current."""
+def test_reference_request_meets_every_budget(tmp_path):
+    """The reference request exits 0 and writes both files with no miss."""
     done = tatra(tmp_path, "size", *REQUEST)
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["design.md", "design.yaml"]
+    assert design.load_bpf(tmp_path / "design.yaml")["budgets"]["missed"] == []
+
+
+def test_request_over_the_current_budget_is_refused(tmp_path):
+    """Without --keep-best a request whose every candidate misses exits 2 with one line naming the supply current."""
+    done = tatra(tmp_path, "size", *CRAMPED)
     assert done.returncode == 2
     assert done.stderr.count("\n") == 1
     assert re.match(r"tatra size: supply current: \d+\.\d+ mA at \w+ -?\d+ C is above the budget", done.stderr)
@@ -31,7 +43,7 @@ def test_reference_request_is_refused_over_the_current_budget(tmp_path):
 @pytest.fixture(scope="module")
 def kept(tmp_path_factory):
     folder = tmp_path_factory.mktemp("keep_best")
-    done = tatra(folder, "size", *REQUEST, "--keep-best", "--temp", "-30,22,100")
+    done = tatra(folder, "size", *CRAMPED, "--keep-best", "--temp", "-30,22,100")
     return folder, done
 
 
@@ -49,7 +61,7 @@ def test_kept_design_loads_and_names_its_command(kept):
     values = design.load_bpf(folder / "design.yaml")
     assert values["cell"] == "bpf" and values["budgets"]["missed"]
     first = (folder / "design.yaml").read_text().splitlines()[0]
-    assert first == "# bpf, written by: tatra size " + " ".join(REQUEST) + " --keep-best --temp -30,22,100"
+    assert first == "# bpf, written by: tatra size " + " ".join(CRAMPED) + " --keep-best --temp -30,22,100"
 
 
 def table_rows(text: str, head: str) -> list[str]:

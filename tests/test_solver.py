@@ -24,9 +24,12 @@ NEGRES = ROOT / "designs" / "negres.yaml"
 F0, BW = 1.9e9, 200e6
 
 
+CHOSEN = (2.0e-9, 1, 1.0)      # L, pairs and Qp of designs/bpf.yaml
+
+
 @pytest.fixture(scope="module")
 def reference():
-    return Solver(Request()).evaluate(2.1e-9, 2, 1.0)
+    return Solver(Request()).evaluate(*CHOSEN)
 
 
 @pytest.fixture(scope="module")
@@ -57,9 +60,11 @@ def test_synthesis_numbers_of_the_reference_request():
 # Generator model
 
 def test_supply_current_by_hand(generator):
-    """Two generators at id and the reference at id/8 (tail 32 fingers, reference 4)."""
-    assert generator.values["tail"]["ng"] == 32 and generator.values["reference"]["ng"] == 4
-    assert generator.supply_a(1.3e-3) == pytest.approx(1.3e-3 * (2 + 1 / 8), rel=1e-12)
+    """Two generators at id and the reference's Iref of 69.19 uA; two copies carry two references."""
+    assert generator.values["reference"]["i_ref_a"] == 6.91936e-05
+    assert generator.supply_a(1.3e-3) == pytest.approx(2 * 1.3e-3 + 69.1936e-6, rel=1e-12)
+    two = Generator(generator.values, generator.table, scale=2)
+    assert two.supply_a(2.6e-3) == pytest.approx(2 * 2.6e-3 + 2 * 69.1936e-6, rel=1e-12)
 
 
 def test_two_copies_at_twice_the_current_give_twice_gneg_and_cadd(generator):
@@ -97,14 +102,17 @@ def test_wrong_sign_gneg_fails(generator, gneg_s):
 
 # Budgets on the reference candidate
 
-def test_reference_candidate_is_sized(reference):
-    """L 2.1 nH with 2 pairs is sized at all 9 points."""
+def test_reference_candidate_is_sized(reference, bpf):
+    """L 2.0 nH with 1 pair, the chosen design's candidate, is sized at all 9 points."""
     assert not reference.refused
     assert len(reference.points) == 9
+    assert reference.copies == bpf["generator"]["copies"] and CHOSEN[2] == bpf["synthesis"]["qp"]
+    assert reference.geometry.w_um * 1e-6 == pytest.approx(bpf["spiral"]["w_m"], rel=1e-6)
+    assert reference.geometry.d_um * 1e-6 == pytest.approx(bpf["spiral"]["d_m"], rel=1e-6)
 
 
 def again(**change):
-    return Solver(Request(**change)).evaluate(2.1e-9, 2, 1.0)
+    return Solver(Request(**change)).evaluate(*CHOSEN)
 
 
 def test_current_budget_just_below_and_above_the_worst_point(reference):
@@ -241,6 +249,11 @@ def schematic(tmp_path_factory):
         done = subprocess.run([sys.executable, "-m", "tatra.netlist", cell, str(source), "-o", str(folder / f"{cell}.spice")],
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stderr
+
+    # the tt 22 C trim code, whose current is the solver's fixed one (generator id_a)
+    code = yaml.safe_load(NEGRES.read_text())["trim"]["code_tt22"]
+    assert code == 23
+    (folder / "code.inc").write_text(f".param qt_code = {code}\n")
     shutil.copy(ROOT / "models" / "inductor.spice", folder / "inductor.spice")
     seen = run_ngspice(CASES / "bpf_schematic_sp.sp", folder, "tt")
     sweep = np.loadtxt(folder / "s21.data", skiprows=1)

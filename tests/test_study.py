@@ -1,38 +1,58 @@
-"""The negres study table: x against a hand value, window edges, and missing or garbled runs."""
+"""The negres study table: the trim code, x against a hand value, and missing or garbled runs."""
+from pathlib import Path
+
 import pytest
 
-from tatra.negres import study
+from tatra.negres import dac, study
 
+FILTER = Path(__file__).resolve().parents[1] / "designs" / "bpf.yaml"
 LOG = "idd_ma = 2.79\ngneg1_ms = -3.26\ngneg2_ms = -3.25\ncadd1_pf = 0.97\ncadd2_pf = 0.97\n"
 
 
-def runs(folder, text=LOG, leave_out=None):
-    for corner in ("tt", "ss", "ff"):
+def codes_text(gneg1=lambda code: -2.0 - 0.05 * code):
+    lines = ["code gneg1_ms gneg2_ms idd_ma"]
+    lines += [f"{code} {gneg1(code):.6g} {gneg1(code):.6g} {1.0 + 0.02 * code:.6g}" for code in range(64)]
+    return "\n".join(lines) + "\n"
+
+
+def runs(folder, text=LOG, codes=None, leave_out=None):
+    for corner in study.CORNERS:
         for temp in study.TEMPS:
             if (corner, temp) != leave_out:
-                (folder / f"{corner}_temp_{temp:g}").mkdir(parents=True)
-                (folder / f"{corner}_temp_{temp:g}" / "run.log").write_text(text)
+                run = folder / f"{corner}_temp_{temp:g}"
+                run.mkdir(parents=True)
+                (run / "run.log").write_text(text)
+                (run / study.CODES_FILE).write_text(codes or codes_text())
     return folder
 
 
-def test_gloss_and_x_by_hand():
-    # ss, 100 C: 3.1 mS x 14.5/11 x (1 + 0.0038 x 78) = 5.297 mS; x = 3.0 / 5.297 = 0.566
-    assert study.gloss_ms("ss", 100.0) == pytest.approx(5.297, abs=0.002)
-    assert study.x_of(-3.0, "ss", 100.0) == pytest.approx(0.566, abs=0.001)
-    assert study.x_of(-3.1, "tt", 22.0) == pytest.approx(1.0)
+def test_trim_code_is_the_lowest_that_reaches():
+    codes = {code: (-2.0 - 0.1 * code, 0.0, 1.0) for code in range(64)}
+    assert study.trim_code(codes, -3.0) == 10
+    assert study.trim_code(codes, -3.01) == 11
+    assert study.trim_code(codes, -9.0) is None
+    # a code that reaches early wins over every later one
+    codes[4] = (-3.5, 0.0, 1.0)
+    assert study.trim_code(codes, -3.0) == 4
 
 
-@pytest.mark.parametrize("x, temp, word", [
-    (1.26, 22.0, "in"), (1.2601, 22.0, "above"), (0.77, 22.0, "in"), (0.7699, 22.0, "below"),
-    (1.2001, 100.0, "above"), (0.8199, 100.0, "below"), (1.3201, -30.0, "above"), (0.7199, -30.0, "below"),
-])
-def test_window_edges(x, temp, word):
-    assert study.verdict(x, temp) == word
-
-
-def test_table_rows(tmp_path):
-    text = study.table(runs(tmp_path / "a"), runs(tmp_path / "b"), "test")
+def test_x_at_the_trim_code_by_hand(tmp_path):
+    # tt 22 C: need from the spiral model; Gneg(code) = -2 - 0.05 code reaches it at code ceil((|need| - 2) / 0.05)
+    need = dac.Filter(FILTER).need("tt", "typ", 22.0)
+    code = -int(-(abs(need["gneg_s"]) * 1e3 - 2.0) // 0.05)
+    text = study.table(runs(tmp_path / "a"), runs(tmp_path / "b"), FILTER, "test")
+    row = next(line for line in text.splitlines() if line.startswith("| tt | 22 |"))
+    cells = [cell.strip() for cell in row.split("|")[1:-1]]
+    assert cells[7] == str(code)
+    x = (2.0 + 0.05 * code) / (need["gloss_s"] * 1e3)
+    assert float(cells[9]) == pytest.approx(x, abs=0.001)
     assert text.count("\n| ") == 9 + 1
+
+
+def test_no_code_reaches(tmp_path):
+    flat = codes_text(lambda code: -1.0)
+    text = study.table(runs(tmp_path / "a", codes=flat), runs(tmp_path / "b"), FILTER, "test")
+    assert "| none | - | - |" in text
 
 
 def test_both_folder_names_read(tmp_path):
@@ -44,12 +64,19 @@ def test_both_folder_names_read(tmp_path):
 
 
 def test_missing_run_fails(tmp_path):
-    with pytest.raises(study.StudyError, match="missing run log"):
-        study.table(runs(tmp_path / "a", leave_out=("ff", 100.0)), runs(tmp_path / "b"), "test")
+    with pytest.raises(study.StudyError, match="missing"):
+        study.table(runs(tmp_path / "a", leave_out=("ff", 100.0)), runs(tmp_path / "b"), FILTER, "test")
 
 
-@pytest.mark.parametrize("text, word", [(LOG.replace("-3.26", "nan"), "finite"), (LOG.replace("-3.26", "-3.26mS"), "not a number"),
+@pytest.mark.parametrize("text, word", [(LOG.replace("0.97", "nan", 1), "finite"),
+                                        (LOG.replace("0.97", "0.97pF", 1), "not a number"),
                                         (LOG.replace("cadd1_pf", "cadd_pf"), "cadd1_pf")])
 def test_garbled_run_fails(tmp_path, text, word):
     with pytest.raises(study.StudyError, match=word):
-        study.table(runs(tmp_path / "a", text=text), runs(tmp_path / "b"), "test")
+        study.table(runs(tmp_path / "a", text=text), runs(tmp_path / "b"), FILTER, "test")
+
+
+def test_garbled_codes_fail(tmp_path):
+    broken = codes_text().replace("\n5 ", "\n5x ", 1)
+    with pytest.raises(study.StudyError, match="not a number"):
+        study.table(runs(tmp_path / "a", codes=broken), runs(tmp_path / "b"), FILTER, "test")

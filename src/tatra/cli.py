@@ -5,7 +5,7 @@ import sys
 
 USAGE = """usage: tatra COMMAND [ARGS]
   size      size the filter from f0, bandwidth and port impedance (writes a design file and a report)
-  negres    size the loss-compensation generator pair from a Gneg target (writes a design file)
+  negres    size the loss-compensation generator pair and its trim DAC for a sized filter (writes a design file)
   netlist   write a cell's SPICE schematic from its design file
 """
 
@@ -20,8 +20,8 @@ def main(argv: list[str] | None = None) -> int:
         from tatra.synth import size
         return size.main(rest)
     if command == "negres":
-        from tatra.negres import size
-        return size.main(rest)
+        from tatra.negres import dac
+        return dac.main(rest)
     if command == "netlist":
         from tatra import netlist
         return netlist.main(rest)

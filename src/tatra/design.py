@@ -90,16 +90,31 @@ def load_negres(path: str | Path) -> dict:
     gneg = values.get("gneg_target_s")
     if not isinstance(gneg, (int, float)) or isinstance(gneg, bool) or not gneg < 0:
         raise DesignError(f"gneg_target_s: {gneg!r} must be a negative conductance in S")
-    for part in ("generator", "tail", "reference", "dummy"):
+    for part in ("generator", "dac", "reference", "dummy", "dac_dummy"):
         table = values.get(part)
+        if part == "dac_dummy" and table is None:
+            continue
         if not isinstance(table, dict):
-            raise DesignError(f"{part}: missing; a table with l_m, finger_w_m and ng is needed")
+            raise DesignError(f"{part}: missing; a table with l_m and finger_w_m is needed")
         number(table, "l_m", f"{part}.", 0.13e-6 - 1e-12, 10e-6)
         number(table, "finger_w_m", f"{part}.", 0.15e-6 - 1e-12, 10e-6)
-        number(table, "ng", f"{part}.", 0, 200, integer=True)
+        if part != "dac":
+            number(table, "ng", f"{part}.", 0, 1000, integer=True)
+    dac = values["dac"]
+    number(dac, "base_ng", "dac.", -1, 200, integer=True)
+    number(dac, "bits", "dac.", 0, 8, integer=True)
+    number(dac, "switch_l_m", "dac.", 0.13e-6 - 1e-12, 10e-6)
+    number(dac, "switch_finger_w_m", "dac.", 0.15e-6 - 1e-12, 10e-6)
     for key in ("rppd_w_m", "rppd_l_m"):
         number(values["reference"], key, "reference.", 0.5e-6 - 1e-12, 1e-3)
     number(values["reference"], "rppd_b", "reference.", -1, 20, integer=True)
+    gate = values.get("gate")
+    if gate is not None:
+        if not isinstance(gate, dict):
+            raise DesignError("gate: a table with rppd_w_m, rppd_l_m and rppd_b is needed (or no gate entry)")
+        for key in ("rppd_w_m", "rppd_l_m"):
+            number(gate, key, "gate.", 0.5e-6 - 1e-12, 1e-3)
+        number(gate, "rppd_b", "gate.", -1, 20, integer=True)
     for part in ("c1", "c2"):
         table = values.get(part)
         if not isinstance(table, dict):

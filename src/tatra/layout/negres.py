@@ -1,34 +1,47 @@
-"""Layout of cell negres: the two capacitive-feedback generators and their bias (klayout.db, um).
+"""Layout of cell negres: the two capacitive-feedback generators, their tail DACs and bias (um).
 
 Floor plan (architecture section 5):
 
-              C1A (N1 over S1)  |VSS|  C1B (N2 over S2)        cap_cmim: TopMetal1 plate first, Metal5 second
-     N1 strap   S1 landing            S2 landing   N2 strap
-    +-- ptap1 guard ring (VSS) --------------------------------------+
-    |  gate tracks: VSS | N1 | VSS | N2 | VSS | NB                    |
-    |  D a b b a  A|B B|A  R  B|A A|B  b a a b D   (one row)         |  rppd (VDD -> NB) beside the ring
-    |  tracks: VDD | VSS | T1 (S2) | VSS | T2 (S1)                    |
-    |  VSS band (Metal2-Metal4) over the ring's bottom side           |
-    +----------------------------------------------------------------+
-              C2A (S1 over VSS) |VSS|  C2B (S2 over VSS)         Metal5 bottom plates joined at the centre
-    over the row's left and right halves: the S1 and S2 straps (TopMetal1), a Metal4 VSS shield under each
+                  C1A (N1 over S1)  |VSS|  C1B (N2 over S2)        cap_cmim: TopMetal1 plate first
+         N1 strap   S1 landing            S2 landing   N2 strap
+    +-- ptap1 guard ring (VSS) ------------------------------------------+
+    | RGA  gate tracks: VSS | G1 | VSS | G2 | VSS                   RGB   |
+    |      D A|B B|A|B A|A B D          (generator row, L 130 nm)        |  rppd XRREF
+    |      tracks: VDD | VSS | T1 (S2) | VSS | T2 (S1)                   |  (VDD -> NB)
+    |  - - ptap1 tie - - - - - - - - - - - - - - - - - - - - - - - - -   |  beside the ring
+    |  QT lines of the upper DAC row's bits          +-------+-------+   |
+    |  switches over their current sources (L 130nm) |       |       |   |
+    |  S1 | VSS | S2 | VSS | DA.. | VSS | DB.. | VSS  |  C2A  |  C2B  |   |
+    |  D3  current sources, base, R at the centre D4 |  S1   |  S2   |   |
+    |  - - ptap1 tie under the NB line - - - - - - - | over  | over  | - |
+    |  D3  the lower DAC row, mirrored in y       D4 |  VSS  |  VSS  |   |
+    |  ... S lines, switches, QT lines               +-------+-------+   |
+    |  VSS band over the ring's bottom side                              |
+    +--------------------------------------------------------------------+
+    QT0.. at the left edge; over the rows' left and right halves the S1 and S2 straps (TopMetal1),
+    a Metal4 VSS shield under each
 
-A = XM1A, B = XM1B (generators), a = XM2A, b = XM2B (tail mirror outputs), each split into four
-quarters; R = XM3, the reference; D = dummies XMD1, XMD2, every terminal on VSS. The right half of
-the row is the left half mirrored with A and B swapped, so every device's gate centroid lies at the
-row centre and each generator has one outer, one inner and two middle quarters, like the other;
-every wire of one generator has its mirror image in the other's (the tracks under the row excepted).
+The generator row holds XM1A (A) and XM1B (B) in quarters, its right half the left one mirrored with
+A and B swapped: each generator has one outer, one inner and two middle quarters, and every wire of
+one has its mirror image in the other's. The DAC rows hold the mirror outputs (base XM2x and bit n
+XM2x<n>) in halves mirrored about the centre, A's beside B's, so each device's gate centroid lies at
+the centre; a device of odd finger count keeps one finger over, placed next to the centre, A's on
+the left and B's on the right (so is a one-finger LSB). Each bit's switch XSWx<n> is split the same
+way and sits over its current source. The reference XM3 and the dummies are shared between rows.
 
 Seen at its port a generator is a series negative resistance, and any series resistance in its
 loop (N -> C1 -> S -> C2 -> VSS, and S -> source fingers) adds against it. So each generator's S
-node is one TopMetal1 strap over its half of the row: C2's top plate is that strap's foot, C1's
-bottom plate reaches it through a TopVia1 array in the landing between the ring and C1, and the
-generator's own quarters under it (the near ones) rise straight into it through full via stacks.
+node is one TopMetal1 strap over its half of the rows: C2, over the DAC right under the generator's
+tracks, has its top plate in that strap and its bottom plate on the Metal4 shield under it; C1's
+bottom plate reaches the strap through a TopVia1 array in the landing between the ring and C1, and
+the generator's own quarters under it (the near ones) rise straight into it through full via stacks.
 The quarters under the other strap (the far ones) reach their S node through Metal3 links and the
 Metal2/Metal3 tracks under the row; each carries a quarter of the current, so its resistance
-weighs a sixteenth. C2's bottom plates (VSS) are joined between the caps, where the VSS port is.
-The two resonators' nodes are kept apart by VSS: the Metal4 shield under each strap, fences (|)
-between the A and B quarters, lines between the tracks and between the capacitors.
+weighs a sixteenth. Those links go on down on Metal3 to the DAC's S lines, which carry only DC. C2's
+bottom plates (VSS) are joined between the caps, where the VSS port is. The gate rppd RGx sits at
+the end of its gate track under the N strap, so only gate current flows in it. The two resonators'
+nodes are kept apart by VSS: the Metal4 shield under each strap, fences (|) between the A and B
+quarters, lines between the tracks and between the capacitors.
 
     PYTHONPATH=src python -m tatra.layout.negres designs/negres.yaml -o build/negres/negres.gds [--force]
 """
@@ -36,326 +49,427 @@ from __future__ import annotations
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
 from tatra import design
-from tatra.layout import pcells
-from tatra.layout.pcells import STACK, box, place, snap, um, via_stack
+from tatra.layout import pcells, ring as guard, row, stack
+from tatra.layout.pcells import box, place, snap, um, via_stack
+from tatra.layout.row import M1_STRAP, POLY_STRAP, Piece, Row, Slot
+from tatra.layout.track import Tracks, columns, edges, merged, reach, split
 
 CELL = "negres"
-# the common-centroid row, left to right: device of each slot (split devices appear four times)
-ROW = ("XMD1", "XM2A", "XM2B", "XM2B", "XM2A", "XM1A", "XM1B", "XM1B", "XM1A", "XM3",
-       "XM1B", "XM1A", "XM1A", "XM1B", "XM2B", "XM2A", "XM2A", "XM2B", "XMD2")
-# gate, drain, source of each device (schematic build/negres/negres.spice); bulk is VSS throughout
-NETS = {
-    "XM1A": ("N1", "VDD", "S1"), "XM1B": ("N2", "VDD", "S2"),
-    "XM2A": ("NB", "S1", "VSS"), "XM2B": ("NB", "S2", "VSS"),
-    "XM3": ("NB", "NB", "VSS"),
-    "XMD1": ("VSS", "VSS", "VSS"), "XMD2": ("VSS", "VSS", "VSS"),
-}
-PART = {"XM1A": "generator", "XM1B": "generator", "XM2A": "tail", "XM2B": "tail",
-        "XM3": "reference", "XMD1": "dummy", "XMD2": "dummy"}
-SPLIT = ("XM1A", "XM1B", "XM2A", "XM2B")
-PIECES = 4
-# each generator's side of the cell: its S strap, C1 and C2 lie over the left (A) or right (B) half
-SIDE = {"S1": "A", "S2": "B"}
-# tracks under the row: S2 on the inner one (T1), S1 on the outer one (T2), VSS shields beside them
-TRACK_OF = {"S1": "T2", "S2": "T1", "VDD": "VDD"}
+PIECES = 4                # generator quarters
+SIDES = (("A", "N1", "G1", "S1"), ("B", "N2", "G2", "S2"))
 
 # Spacings in um.
 SLOT_GAP = 0.8            # Activ to Activ between row slots
 FENCE_GAP = 1.6           # ... between an A and a B generator quarter, with a VSS fence in it
-RF_TRACK = 1.6            # width of the N1, N2, T1, T2 and VDD tracks
+CENTRE_GAP = 6.0          # ... at the generator row's centre: the two S straps and the VSS line between
+VDD_TRACK = 3.0           # the generators' drain current meets at the VDD port in its middle
+GATE_TRACK = 3.0          # the gate tracks run the row's length in series with the gate rppd
+RF_TRACK = 1.6            # width of the T1 and T2 tracks
 DC_TRACK = 1.0            # width of the NB track (gates only)
-SHIELD = 1.0              # VSS lines beside the N and S tracks. Side by side the tracks coupled the
+SHIELD = 1.0              # VSS lines beside the gate and S tracks. Side by side the tracks coupled the
                           # two resonators by 14 fF (Magic), on top of C12; shielded, 3.7 fF
 TRACK_SPACE = 0.6         # Metal2/Metal3 space between tracks (Mn.e asks 0.24 between wide lines)
 ROW_TO_TRACK = 0.6        # Activ edge (or gate strap) to the first track
+S_LINE = 1.0              # the DAC's S lines (DC), wide enough for a stack into the strap
+DA_LINE = 0.7             # a DAC bit's node between its current source and its switch, and a QT line
+DAC_SHIELD = 0.5
+DAC_SPACE = 0.4
+VSS_SOURCE = 2.0          # the current sources' VSS line: its drop would skew them against the reference
 LINK_SPACE = 0.4          # a far quarter's Metal3 link to the track ends and shield it passes
 LINK_INSET = 0.5          # the link's Metal3 kept this far inside its quarter, off the near quarters' stacks
 SHIELD_SPACE = 0.6        # the Metal4 shield under a strap to the stacks that rise through it (Mn.f)
-TAIL_LINE = 0.4           # Metal2 line of an S track where it carries only tail current (DC)
-VSS_STRIP = 0.6           # Metal1 width of a mirror device's source strip below the row
-DRAIN_CLEAR = 0.3         # ... starting this far below Activ, clear of the drain strips' ends
-RING_WIDTH = 1.12         # ptap1 bars: 3 contacts across
-RING_TO_ROW = 1.5         # dummy Activ to the ring's inner edge
+VSS_STRIP = 0.6           # Metal1 width of a current source's source strip
+DRAIN_CLEAR = 0.3         # ... starting this far beyond Activ, clear of the drain strips' ends
+RING_TO_ROW = 1.5         # outermost Activ to the ring's inner edge
 RING_TO_TRACK = 0.8       # outermost gate track to the ring's inner edge
-VSS_BAND = 4.0            # Metal2-Metal4 band of the VSS sources, above the ring's bottom bar: the mirror's
-                          # return, along which the tails' sources would rise above the reference's
+VSS_BAND = 4.0            # Metal2-Metal4 band over the ring's bottom side, under the Metal4 shields
 RING_TO_C1 = 4.0          # ring outer edge to C1's Metal5 plate: the S landing (TopVia1 rows) lies between
 LANDING_FROM_RING = 0.3   # the landing's Metal5 starts this far above the ring
-RING_TO_C2 = 1.0          # ring outer edge to C2's Metal5 plate
+C2_SPACE = 0.6            # C2's Metal5 plate under the generator tracks' stacks (Mn.f)
+S_DROP = 2.0              # Metal3 from a far quarter's link down to the DAC's S lines
 CAP_GAP = 3.0             # Metal5 plate to Metal5 plate of the A and B capacitors, bridged for VSS
 VSS_LINE = 2.0            # TopMetal1 VSS line between the A and B capacitors' top plates
-VSS_COLUMN = 6.0          # Metal5 from the VSS band down to the C2 bridge, centred on the cell
 TM1_SPACE = 1.64          # TM1.b
 TM1_WIDEST = 28.0         # a TopMetal1 strap column at most this wide (Slt.c: 30 um without slits)
-N_STRAP = 5.0             # TopMetal1 from C1's top plate down to the N track, outside the S strap
+N_STRAP = 5.0             # TopMetal1 from C1's top plate down to the gate rppd, outside the S strap
+N_REACH = 20.0            # the N strap's part beside C1, up its side (Slt.c: under 30 um)
+N_STACK = 2.4             # the stack that takes the N strap down to the gate rppd
+N_STACK_SPACE = 0.3       # ... its pads to the gate track
+RPPD_GAP = 1.0            # a gate rppd to the generator row's outermost quarter
 RPPD_TO_RING = 2.0
-# Contact pitch of a ptap1 bar (Cnt.a + Cnt.b) and the bar length that puts the first contact
-# 0.14 um in from each end, so the bars' contacts coincide where the corners overlap.
-CONT_PITCH = 0.34
-BAR_END = 0.10
-# gate strap over the finger ends: poly from Gat.d above Activ, contacts and Metal1 clear of the
-# source/drain strips (M1.b), which end at the Activ edge
-POLY_STRAP = (0.10, 0.50)
-CONT_STRAP = (0.27, 0.43)
-M1_STRAP = (0.22, 0.48)
-GATE_STUB = 0.7           # Metal1 riser from a gate strap to its track
-STUB_PITCH = 3.0
+PIN_OUT = 1.0             # QT lines end this far outside the ring, at the cell's left edge
+TIE = 0.78                # ptap1 bars across the ring, within LU.b's 20 um of every device
+TIE_SPACE = 0.6           # ... to the tracks and rows beside them
+MIDDLE_BAR = 0.4          # Metal1 joining a DAC column's strips on its middle track
+M4_WIDEST = 28.0          # a Metal4 shield column at most this wide (Slt.c)
 STRIP_VIA_MARGIN = 0.1    # a generator's Via1 column ends this far inside the finger
 MIN_FINGER_UM = 0.3       # below this the kit's nmos PCell offsets its diffusion from the contacts
-# first guesses of the kit's via_stack pitches; _fitted_stack shrinks the arrays until they fit
-VIA_PITCH = 0.41
-TOPVIA_PITCH = 0.84
 
 
-@dataclass
-class Slot:
-    device: str
-    cell: kdb.Cell
-    x: float               # Activ left edge in the row
-    mirror: bool
-
-    @property
-    def trans(self) -> kdb.DTrans:
-        width = self.width
-        if self.mirror:
-            return kdb.DTrans(kdb.DTrans.M90, kdb.DVector(self.x + width, 0))
-        return kdb.DTrans(kdb.DVector(self.x, 0))
-
-    @property
-    def width(self) -> float:
-        return pcells.layer_bbox(self.cell, "Activ").width()
+def nets(values: dict) -> dict[str, tuple[str, str, str]]:
+    """Gate, drain and source of every MOS of the schematic (bulk is VSS throughout)."""
+    gated = values.get("gate") is not None
+    dac = values["dac"]
+    table = {}
+    for side, node, gate, source in SIDES:
+        table[f"XM1{side}"] = (gate if gated else node, "VDD", source)
+        if dac["base_ng"] > 0:
+            table[f"XM2{side}"] = ("NB", source, "VSS")
+        for bit in range(dac["bits"]):
+            middle = f"D{side}{bit}"
+            table[f"XM2{side}{bit}"] = ("NB", middle, "VSS")
+            table[f"XSW{side}{bit}"] = (f"QT{bit}", source, middle)
+    table["XM3"] = ("NB", "NB", "VSS")
+    dummies = ("XMD1", "XMD2", "XMD3", "XMD4") if values.get("dac_dummy") else ("XMD1", "XMD2")
+    for dummy in dummies:
+        table[dummy] = ("VSS", "VSS", "VSS")
+    return table
 
 
 def check(values: dict) -> None:
-    for part in ("generator", "tail", "reference", "dummy"):
-        finger = values[part]["finger_w_m"] * 1e6
-        if finger < MIN_FINGER_UM - 1e-9:
-            raise design.DesignError(f"{part}.finger_w_m: {values[part]['finger_w_m']!r} is below "
-                                     f"{MIN_FINGER_UM} um, where the kit's nmos PCell can't contact a "
-                                     "finger; allowed: 3e-07 and above")
-    for part in ("generator", "tail"):
-        ng = values[part]["ng"]
-        if ng % PIECES:
-            raise design.DesignError(f"{part}.ng: {ng} is not a multiple of {PIECES}; the common-centroid row "
-                                     f"splits each {part} into {PIECES} equal quarters")
+    widths = [(part, "finger_w_m") for part in ("generator", "dac", "reference", "dummy", "dac_dummy")
+              if values.get(part)] + [("dac", "switch_finger_w_m")]
+    for part, key in widths:
+        if values[part][key] * 1e6 < MIN_FINGER_UM - 1e-9:
+            raise design.DesignError(f"{part}.{key}: {values[part][key]!r} is below {MIN_FINGER_UM} um, where "
+                                     "the kit's nmos PCell can't contact a finger; allowed: 3e-07 and above")
+    ng = values["generator"]["ng"]
+    if ng % PIECES or ng == 0:
+        raise design.DesignError(f"generator.ng: {ng} is not a positive multiple of {PIECES}; the common-centroid "
+                                 f"row splits each generator into {PIECES} equal quarters")
+    dac = values["dac"]
+    if (dac["base_ng"] > 0) + dac["bits"] < 2:
+        raise design.DesignError(f"dac.bits: {dac['bits']} with base_ng {dac['base_ng']} leaves fewer than two "
+                                 "DAC devices a side; the layout spreads them over two rows")
+    if values["reference"]["ng"] < 1:
+        raise design.DesignError("reference.ng: 0; the reference diode needs a finger")
+    gate = values.get("gate")
+    if gate is not None and gate["rppd_b"] % 2:
+        raise design.DesignError(f"gate.rppd_b: {gate['rppd_b']} puts both ends of the gate rppd on one side; "
+                                 "the layout takes an even number of bends")
+
+
+@dataclass
+class Drawing:
+    layout: kdb.Layout
+    cell: kdb.Cell
+    slots: list[Slot]                       # every MOS piece, as placed before the origin moved
+    rows: dict[str, list[Slot]]             # "generator", "dac upper", "dac lower", "switch upper", ...
+    shift: kdb.DVector                      # where the origin moved: the cell's lower-left corner
+
+
+@dataclass
+class Pair:
+    """One DAC row with its switches: the tracks on each side and the placed slots."""
+    bits: list[int]
+    gate_tracks: Tracks | None = None       # QT lines, on the switches' gate side
+    strip_tracks: Tracks | None = None      # S, DA and VSS lines between switches and sources
+    switches: list[Slot] = field(default_factory=list)
+    sources: list[Slot] = field(default_factory=list)
 
 
 def negres(layout: kdb.Layout, values: dict) -> kdb.Cell:
     """Draw cell negres from the design values (tatra.design.load_negres) into `layout`."""
+    return draw(layout, values).cell
+
+
+def draw(layout: kdb.Layout, values: dict) -> Drawing:
     check(values)
     top = layout.create_cell(CELL)
+    net = nets(values)
+    gated = values.get("gate") is not None
+    gate_of = {side: gate if gated else node for side, node, gate, _ in SIDES}
 
-    # --- devices of the row, from the kit's nmos PCell ---------------------------------------
-    def mos(part: str, ng: int) -> kdb.Cell:
-        table = values[part]
-        return pcells.variant(layout, "nmos", model="sg13_lv_nmos", w=um(table["finger_w_m"] * ng),
-                              l=um(table["l_m"]), ng=str(ng))
+    def mos(table: dict, ng: int, length: str = "l_m", width: str = "finger_w_m") -> kdb.Cell:
+        return pcells.variant(layout, "nmos", model=table.get("model", "sg13_lv_nmos"),
+                              w=um(table[width] * ng), l=um(table[length]), ng=str(ng))
 
-    cells = {}
-    for device in NETS:
-        table = values[PART[device]]
-        ng = table["ng"] // PIECES if device in SPLIT else table["ng"]
-        cells[device] = mos(PART[device], ng)
-    widths = [pcells.layer_bbox(cells[device], "Activ").width() for device in ROW]
-    slots, x = [], 0.0
-    middle = len(ROW) // 2
-    for index, device in enumerate(ROW):
-        slots.append(Slot(device, cells[device], snap(x), mirror=index > middle))
-        x += widths[index] + (FENCE_GAP if _facing(ROW, index) else SLOT_GAP)
-    # the right half mirrors the left exactly about the reference's centre
-    centre = slots[middle].x + widths[middle] / 2
-    for index in range(middle + 1, len(ROW)):
-        twin = slots[len(ROW) - 1 - index]
-        slots[index].x = snap(2 * centre - twin.x - twin.width)
-    for slot in slots:
-        place(top, slot.cell, slot.trans.disp.x, 0, mirror_x=slot.mirror)
-    # VSS fences between an A and a B generator quarter, whose edge sources are S1 and S2: Metal2
-    # to Metal4, tied to the shield under the straps
-    for index in range(len(ROW) - 1):
-        if _facing(ROW, index):
-            gap = (slots[index].x + slots[index].width, slots[index + 1].x)
-            activ = pcells.layer_bbox(slots[index].cell, "Activ")
-            fence = _fitted_stack(layout, "Metal2", "Metal4", 1.0, activ.height() - 2 * STRIP_VIA_MARGIN,
-                                  columns=1)
-            place(top, fence, snap(sum(gap) / 2), snap(activ.center().y))
-    row_left, row_right = slots[0].x, slots[-1].x + slots[-1].width
-    activ_top = max(pcells.layer_bbox(slot.cell, "Activ").top for slot in slots)
+    # --- generator row: D A B B A | B A A B D ---------------------------------------------
+    generator, dummy = values["generator"], values["dummy"]
+    quarter = mos(generator, generator["ng"] // PIECES)
+    fingers = generator["ng"] // PIECES
+    left = [Piece("XMD1", "XMD2", dummy["ng"], (mos(dummy, dummy["ng"]),))]
+    for device, partner in (("XM1A", "XM1B"), ("XM1B", "XM1A"), ("XM1B", "XM1A"), ("XM1A", "XM1B")):
+        left.append(Piece(device, partner, fingers, (quarter,)))
+    generators = Row(left, None, lambda a, b: FENCE_GAP if _facing(a.device, b.device) else SLOT_GAP, CENTRE_GAP)
+    gen_slots = generators.slots(0, 0.0)
+    for slot in gen_slots:
+        slot.nets = dict(zip(("gate", "drain", "source"), net[slot.device]))
+    row.place_slots(top, gen_slots)
+    activ_top = max(slot.activ.top for slot in gen_slots)
 
-    # --- tracks: y ranges of each net's line -------------------------------------------------
-    tracks = {}
-    y = -ROW_TO_TRACK
-    for net, width in (("VDD", RF_TRACK), ("VSS_V", SHIELD), ("T1", RF_TRACK), ("VSS_S", SHIELD),
-                       ("T2", RF_TRACK)):
-        tracks[net] = (snap(y - width), snap(y))
-        y -= width + TRACK_SPACE
-    vss_band = (snap(y - VSS_BAND), snap(y))
-    y = activ_top + M1_STRAP[1] + ROW_TO_TRACK
-    for net, width in (("VSS_G", SHIELD), ("N1", RF_TRACK), ("VSS_N", SHIELD), ("N2", RF_TRACK),
-                       ("VSS_B", SHIELD), ("NB", DC_TRACK)):
-        tracks[net] = (snap(y), snap(y + width))
-        y += width + TRACK_SPACE
-    track_mid = {net: snap((low + high) / 2) for net, (low, high) in tracks.items()}
-    vss_mid = snap((vss_band[0] + vss_band[1]) / 2)
+    above = Tracks(activ_top + M1_STRAP[1] + ROW_TO_TRACK, 1, TRACK_SPACE)
+    for name, width in (("VSS_G", SHIELD), (gate_of["A"], GATE_TRACK), ("VSS_N", SHIELD), (gate_of["B"], GATE_TRACK),
+                        ("VSS_B", SHIELD)):
+        above.add(name, width)
+    below = Tracks(-ROW_TO_TRACK, -1, TRACK_SPACE)
+    for name, width in (("VDD", VDD_TRACK), ("VSS_V", SHIELD), ("T1", RF_TRACK), ("VSS_S", SHIELD), ("T2", RF_TRACK)):
+        below.add(name, width)
+    s_track = {"S1": "T2", "S2": "T1"}
 
-    # --- each slot: strips, gate strap and stubs; a generator's source strips rise to Metal2 ----
+    # --- DAC rows: plan, then placement from the generator tracks downwards --------------------
+    upper, lower = _dac_rows(values, mos)
+    pairs = [Pair(upper[1]), Pair(lower[1])]
+    switch_name = lambda device: device.replace("XM2", "XSW")
+
+    # upper: substrate tie, QT lines, switches (gates up), strip tracks, current sources (gates
+    # down), then a second tie under the NB track, between the two rows of current sources
+    pair = pairs[0]
+    ties = [snap(below.edge - TIE_SPACE - TIE)]
+    pair.gate_tracks = Tracks(ties[0] - TIE_SPACE, -1, DAC_SPACE)
+    for bit in sorted(pair.bits, reverse=True):
+        pair.gate_tracks.add(f"QT{bit}", DA_LINE)
+    switch_height = _tier_height(upper[0], 1)
+    switch_bottom = pair.gate_tracks.edge - ROW_TO_TRACK - M1_STRAP[1] - switch_height
+    pair.switches = upper[0].slots(1, switch_bottom, name=switch_name)
+    pair.strip_tracks = _strip_tracks(switch_bottom - ROW_TO_TRACK, pair.bits, reverse=False)
+    sources_top = pair.strip_tracks.edge - ROW_TO_TRACK
+    pair.sources = upper[0].slots(0, sources_top, flip=True)
+    ties.append(snap(min(slot.activ.bottom for slot in pair.sources) - POLY_STRAP[1] - TIE_SPACE - TIE))
+    nb_mid = snap(ties[1] + TIE / 2)
+    nb = (snap(nb_mid - DC_TRACK / 2), snap(nb_mid + DC_TRACK / 2))
+
+    # lower: the same mirrored in y
+    pair = pairs[1]
+    sources_bottom = ties[1] - TIE_SPACE - POLY_STRAP[1] - _tier_height(lower[0], 0)
+    pair.sources = lower[0].slots(0, sources_bottom)
+    pair.strip_tracks = _strip_tracks(sources_bottom - ROW_TO_TRACK, pair.bits, reverse=True)
+    switch_top = pair.strip_tracks.edge - ROW_TO_TRACK
+    pair.switches = lower[0].slots(1, switch_top, flip=True, name=switch_name)
+    switch_height = _tier_height(lower[0], 1)
+    pair.gate_tracks = Tracks(switch_top - switch_height - M1_STRAP[1] - ROW_TO_TRACK, -1, DAC_SPACE)
+    for bit in sorted(pair.bits, reverse=True):
+        pair.gate_tracks.add(f"QT{bit}", DA_LINE)
+    vss_band = (snap(pair.gate_tracks.edge - TRACK_SPACE - VSS_BAND), snap(pair.gate_tracks.edge - TRACK_SPACE))
+    vss_mid = snap(sum(vss_band) / 2)
+    for pair in pairs:
+        for slot in pair.switches + pair.sources:
+            slot.nets = dict(zip(("gate", "drain", "source"), net[slot.device]))
+        row.place_slots(top, pair.switches + pair.sources)
+
+    # --- every slot: gate strap and stubs, strips down (or up) to their tracks ------------------
     pad_1x2 = via_stack(layout, "Metal1", "Metal2", 1, 2)
     pad_2x2 = via_stack(layout, "Metal1", "Metal2", 2, 2)
-    vss_pad = _fitted_stack(layout, "Metal1", "Metal2", 1.0, VSS_BAND - 0.2, columns=1)
-    # strip pitch of each device (its source/drain strips), to size the wide VSS strips
-    part_pitch = {}
-    for device, cell in cells.items():
-        centres = sorted(b.center().x for b in pcells.layer_boxes(cell, "Metal1")
-                         if b.bottom <= pcells.layer_bbox(cell, "Activ").bottom + 0.001)
-        part_pitch[device] = min((b - a for a, b in zip(centres, centres[1:])), default=0.0)
-    spans = {net: [] for net in ("VDD", "N1", "N2", "NB")}
-    reach = {"T1": [], "T2": []}       # (kind, left, right) of what each S track joins
-    keepout = {net: [] for net in tracks}
-    strap_pads = {"A": [], "B": []}    # TopMetal1 pads under each S strap
-    rising = {"A": [], "B": []}        # Metal4 pads of the stacks that rise through each strap's shield
-    crossings = []                     # x ranges of the Metal3 links that cross the shield to T2
-    links = []                         # x ranges of all Metal3 links (they cross the VDD track)
-    for slot in slots:
-        gate, drain, source = NETS[slot.device]
-        generator = PART[slot.device] == "generator"
-        trans = slot.trans
-        activ = pcells.layer_bbox(slot.cell, "Activ")
-        fingers = pcells.layer_boxes(slot.cell, "GatPoly")
-        strips = [s for s in pcells.layer_boxes(slot.cell, "Metal1") if s.bottom <= activ.bottom + 0.001]
-        up = activ.top
-        joined = []           # strips that join the gate strap
-        columns = []          # a generator's source strips, as world x
-        for number, strip in enumerate(strips):
-            net = source if number % 2 == 0 else drain
-            strip_x = snap(strip.transformed(trans).center().x)
-            if generator and net == source:
-                columns.append(strip_x)
-                continue
-            local = []
-            if net != "NB":
-                low = vss_mid if net == "VSS" else track_mid[TRACK_OF[net]]
-                local.append(kdb.DBox(strip.left, low, strip.right, activ.bottom))
-                if net == "VSS" and part_pitch[slot.device] - (VSS_STRIP + strip.width()) / 2 >= 0.18:
-                    # the mirror's sources: their drop to the band would lower the tails' Vgs
-                    # against the reference's, so they run down wide (M1.b to the drains beside)
-                    half = VSS_STRIP / 2
-                    local.append(kdb.DBox(strip.center().x - half, low, strip.center().x + half,
-                                          activ.bottom - DRAIN_CLEAR))
-            if net == gate:      # diode (XM3 drain) and dummies: strip joins the gate strap
-                local.append(kdb.DBox(strip.left, activ.top, strip.right, up + M1_STRAP[1]))
-                joined.append(strip)
-            for shape in local:
-                box(top, "Metal1", *_edges(shape.transformed(trans)))
-            if net != "NB":
-                place(top, vss_pad if net == "VSS" else pad_1x2, strip_x, low)
-                if net == "VDD":
-                    spans["VDD"].append(strip_x)
-                elif net != "VSS":
-                    reach[TRACK_OF[net]].append(("tail", strip_x - 0.6, strip_x + 0.6))
-        # gate strap: poly across the finger ends, contacts, Metal1
-        poly = kdb.DBox(fingers[0].left, up + POLY_STRAP[0], fingers[-1].right, up + POLY_STRAP[1])
-        poly = kdb.DBox(poly.left, poly.bottom, max(poly.right, poly.left + 0.30), poly.top)
-        box(top, "GatPoly", *_edges(poly.transformed(trans)))
-        contacts = int((poly.width() - 0.14 + 0.18 + 0.001) // CONT_PITCH)
-        contact_centre = kdb.DPoint(poly.center().x, up + (CONT_STRAP[0] + CONT_STRAP[1]) / 2)
-        contact_centre = trans * contact_centre
-        place(top, via_stack(layout, "GatPoly", "Metal1", contacts, 1), snap(contact_centre.x),
-              snap(contact_centre.y))
-        strap = kdb.DBox(poly.left, up + M1_STRAP[0], poly.right, up + M1_STRAP[1])
-        for strip in joined:
-            strap += kdb.DBox(strip.left, strap.bottom, strip.right, strap.top)
-        box(top, "Metal1", *_edges(strap.transformed(trans)))
-        if gate != "VSS":
-            stubs = max(1, round(activ.width() / STUB_PITCH))
-            for number in range(stubs):
-                stub_x = activ.left + activ.width() * (number + 0.5) / stubs
-                stub = kdb.DBox(stub_x - GATE_STUB / 2, up + M1_STRAP[0], stub_x + GATE_STUB / 2,
-                                track_mid[gate] + 0.35)
-                stub = stub.transformed(trans)
-                box(top, "Metal1", *_edges(stub))
-                place(top, pad_2x2, snap(stub.center().x), track_mid[gate])
-                spans[gate].append(snap(stub.center().x))
-        if not generator:
-            continue
+    spans: dict[tuple[str, str], list[float]] = {}      # (track group, net) -> x of what joins it
 
-        # the generator quarter's source: Via1 along every source strip, a Metal2 bar over them
-        column = _fitted_stack(layout, "Metal1", "Metal2", 1.0, activ.height() - 2 * STRIP_VIA_MARGIN,
-                               columns=1)
+    middles: dict[tuple[str, str], list[float]] = {}    # (track group, DAC middle node) -> strip x
+
+    def wire(slot: Slot, group: str, strip_mid: dict[str, float], gate_mid: float | None,
+             wide: tuple[str, ...] = (), skip: tuple[str, ...] = (), stub_metal: str = "Metal1") -> None:
+        gate = slot.nets["gate"]
+        strips = slot.strips()
+        joined = [number for number, _ in strips if slot.net_of(number) == gate]
+        strap = row.gate_strap(top, slot, joined)
+        if gate_mid is not None:
+            for x in row.gate_stubs(top, slot, strap, gate_mid, pad_2x2, metal=stub_metal):
+                spans.setdefault((group, gate), []).append(x)
+        centres = [strip.center().x for _, strip in strips]
+        pitch = min((abs(b - a) for a, b in zip(centres, centres[1:])), default=0.0)
+        for number, strip in strips:
+            strip_net = slot.net_of(number)
+            if strip_net in skip or strip_net not in strip_mid:
+                continue
+            widen = VSS_STRIP if strip_net in wide and pitch - (VSS_STRIP + strip.width()) / 2 >= 0.18 else 0.0
+            middle = strip_net.startswith("D")
+            x = row.drop(top, slot, strip, strip_mid[strip_net], pad_1x2, widen, DRAIN_CLEAR, padded=not middle)
+            spans.setdefault((group if strip_net != "VSS" else "", strip_net), []).append(x)
+            if middle:
+                middles.setdefault((group, strip_net), []).append(x)
+
+    gen_strips = {"VDD": below.mid("VDD"), "VSS": below.mid("VSS_V")}
+    for slot in gen_slots:
+        gate = slot.nets["gate"]
+        wire(slot, "gen", gen_strips, above.mid(gate) if gate in above else None, skip=("S1", "S2"))
+    for number, pair in enumerate(pairs):
+        group = f"dac{number}"
+        strip_mid = {name: pair.strip_tracks.mid(name) for name, _ in pair.strip_tracks.items()}
+        strip_mid["VSS"] = strip_mid["VSS_M"]
+        for slot in pair.switches:
+            wire(slot, group, strip_mid, pair.gate_tracks.mid(slot.nets["gate"]))
+        for slot in pair.sources:
+            wire(slot, group, strip_mid, nb_mid if slot.nets["gate"] == "NB" else None, wide=("VSS",),
+                 stub_metal="Metal2")
+        # a bit's switch and current source meet on its middle track: their strips' ends, close
+        # together there, are joined on Metal1 in each column and go up through one via row
+        for (name, node), xs in middles.items():
+            if name != group:
+                continue
+            mid = pair.strip_tracks.mid(node)
+            xs = sorted(xs)
+            clusters = [[xs[0]]]
+            for x in xs[1:]:
+                if x - clusters[-1][-1] > 2.0:
+                    clusters.append([])
+                clusters[-1].append(x)
+            for cluster in clusters:
+                bar = kdb.DBox(cluster[0] - 0.08, mid - MIDDLE_BAR / 2, cluster[-1] + 0.08, mid + MIDDLE_BAR / 2)
+                bar = kdb.DBox(min(bar.left, bar.center().x - 0.15), bar.bottom, max(bar.right, bar.center().x + 0.15),
+                               bar.top)
+                box(top, "Metal1", *edges(bar))
+                place(top, stack.fitted(layout, "Metal1", "Metal2", bar.width(), MIDDLE_BAR),
+                      snap(bar.center().x), mid)
+
+    # --- VSS fences between an A and a B generator quarter, Metal2 to Metal4 --------------------
+    activ = next(slot.activ for slot in gen_slots if slot.device.startswith("XM1"))
+    fence = stack.fitted(layout, "Metal2", "Metal4", 1.0, activ.height() - 2 * STRIP_VIA_MARGIN, columns=1)
+    fences = []
+    for first, second in zip(gen_slots, gen_slots[1:]):
+        if _facing(first.device, second.device):
+            at = kdb.DVector(snap((first.activ.right + second.activ.left) / 2), snap(activ.center().y))
+            place(top, fence, at.x, at.y)
+            fences.append(pcells.layer_bbox(fence, "Metal4").moved(at))
+
+    # --- each generator quarter's source: Via1 along every source strip, a Metal2 bar over them ---
+    reach_of = {"T1": [], "T2": []}     # (kind, left, right) of what each S track joins
+    keepout = {name: [] for name, _ in below.items()}
+    strap_pads = {"A": [], "B": []}     # TopMetal1 pads under each S strap
+    rising = {"A": [], "B": []}         # Metal4 pads of the stacks that rise through each strap's shield
+    crossings = []                      # x ranges of the Metal3 links that cross the shield to T2
+    links = []                          # x ranges of all Metal3 links (they cross the VDD track)
+    far_links = {"S1": [], "S2": []}    # x of the far quarters' links
+    for slot in gen_slots:
+        if not slot.device.startswith("XM1"):
+            continue
+        source = slot.nets["source"]
+        activ = slot.activ
+        column = stack.fitted(layout, "Metal1", "Metal2", 1.0, activ.height() - 2 * STRIP_VIA_MARGIN, columns=1)
         column_y = snap(activ.center().y)
-        for strip_x in columns:
-            place(top, column, strip_x, column_y)
+        xs = [snap(strip.center().x) for number, strip in slot.strips() if slot.net_of(number) == source]
+        for x in xs:
+            place(top, column, x, column_y)
         pad = pcells.layer_bbox(column, "Metal2")
-        bar = kdb.DBox(min(columns) + pad.left, column_y + pad.bottom, max(columns) + pad.right,
-                       column_y + pad.top)
-        box(top, "Metal2", *_edges(bar))
-        slot_side = "A" if bar.center().x < centre else "B"
-        track = TRACK_OF[source]
-        if SIDE[source] == slot_side:
+        bar = kdb.DBox(min(xs) + pad.left, column_y + pad.bottom, max(xs) + pad.right, column_y + pad.top)
+        box(top, "Metal2", *edges(bar))
+        slot_side = "A" if bar.center().x < generators.centre_x else "B"
+        track = s_track[source]
+        if _side_of(source) == slot_side:
             # near quarter: a full stack into its S strap over it, another from its track below
-            low, high = tracks[track]
-            for stack_y, stack in ((bar.center().y, _fitted_stack(layout, "Metal2", "TopMetal1", bar.width(),
-                                                                  bar.height())),
-                                   (track_mid[track], _fitted_stack(layout, "Metal2", "TopMetal1", bar.width(),
-                                                                    high - low))):
+            low, high = below[track]
+            for stack_y, height in ((bar.center().y, bar.height()), (below.mid(track), high - low)):
+                rise = stack.fitted(layout, "Metal2", "TopMetal1", bar.width(), height)
                 at = kdb.DVector(snap(bar.center().x), snap(stack_y))
-                place(top, stack, at.x, at.y)
-                for layer_name, pads in (("TopMetal1", strap_pads), ("Metal4", rising)):
-                    pads[slot_side].append(pcells.layer_bbox(stack, layer_name).moved(at))
+                place(top, rise, at.x, at.y)
+                strap_pads[slot_side].append(pcells.layer_bbox(rise, "TopMetal1").moved(at))
+                rising[slot_side].append(pcells.layer_bbox(rise, "Metal4").moved(at))
             keepout[track].append((bar.left - 0.3, bar.right + 0.3))
-            reach[track].append(("feed", bar.left, bar.right))
+            reach_of[track].append(("feed", bar.left, bar.right))
         else:
             # far quarter: a Metal3 link from its bar down to its S track, over the VDD track
-            link = kdb.DBox(bar.left + LINK_INSET, tracks[track][0], bar.right - LINK_INSET, bar.top)
-            join = _fitted_stack(layout, "Metal2", "Metal3", link.width(), bar.height())
+            link = kdb.DBox(bar.left + LINK_INSET, below[track][0], bar.right - LINK_INSET, bar.top)
+            join = stack.fitted(layout, "Metal2", "Metal3", link.width(), bar.height())
             place(top, join, snap(bar.center().x), snap(bar.center().y))
-            box(top, "Metal3", *_edges(link))
+            box(top, "Metal3", *edges(link))
             links.append((link.left, link.right))
-            reach[track].append(("link", link.left, link.right))
+            far_links[source].append(snap(link.center().x))
+            reach_of[track].append(("link", link.left, link.right))
             if track == "T2":
                 crossings.append((link.left - LINK_SPACE, link.right + LINK_SPACE))
-    crossings = _merged(crossings)
+    crossings = merged(crossings)
+
+    # --- the DAC's S lines: Metal3 from the far quarters' links on down to both rows' lines -----
+    m3_cuts = []                        # x ranges where only Metal3 of a VSS line leaves room
+    for source, xs in far_links.items():
+        bottom = min(pair.strip_tracks[source][0] for pair in pairs)
+        for x in xs:
+            box(top, "Metal3", x - S_DROP / 2, bottom, x + S_DROP / 2, below[s_track[source]][0])
+            for number, pair in enumerate(pairs):
+                place(top, stack.fitted(layout, "Metal2", "Metal3", S_DROP, S_LINE), x, pair.strip_tracks.mid(source))
+                spans.setdefault((f"dac{number}", source), []).append(x)
+            m3_cuts.append((x - S_DROP / 2 - LINK_SPACE, x + S_DROP / 2 + LINK_SPACE))
 
     # --- the S straps' x ranges and the N straps beside them ---------------------------------
-    strap_x = {}
-    for side, pads in strap_pads.items():
-        strap_x[side] = (snap(min(p.left for p in pads)), snap(max(p.right for p in pads)))
-    n_strap_x = {"A": (strap_x["A"][0] - TM1_SPACE - N_STRAP, strap_x["A"][0] - TM1_SPACE),
-                 "B": (strap_x["B"][1] + TM1_SPACE, strap_x["B"][1] + TM1_SPACE + N_STRAP)}
-    n_strap_x = {side: (snap(left), snap(right)) for side, (left, right) in n_strap_x.items()}
+    strap_x = {side: (snap(min(p.left for p in pads)), snap(max(p.right for p in pads)))
+               for side, pads in strap_pads.items()}
+    # each N strap outside its S strap, over the middle of its gate rppd, which lies beyond the row's
+    # outermost quarter (the gate stubs rise there)
+    quarters = [slot.activ for slot in gen_slots if slot.device.startswith("XM1")]
+    rppd_half = 0.0
+    n_width = N_STRAP
+    if gated:
+        table = values["gate"]
+        rppd = pcells.variant(layout, "rppd", w=um(table["rppd_w_m"]), l=um(table["rppd_l_m"]),
+                              b=str(table["rppd_b"]))
+        rppd_half = rppd.dbbox().width() / 2
+        # as wide as the rppd's ends, so the gate current leaves the stack across their width
+        n_width = max(N_STRAP, snap(pcells.layer_bbox(rppd, "PolyRes").width()))
+    n_mid = {"A": snap(min(strap_x["A"][0] - TM1_SPACE - n_width / 2, quarters[0].left - RPPD_GAP - rppd_half)),
+             "B": snap(max(strap_x["B"][1] + TM1_SPACE + n_width / 2, quarters[-1].right + RPPD_GAP + rppd_half))}
+    n_strap_x = {side: (snap(x - n_width / 2), snap(x + n_width / 2)) for side, x in n_mid.items()}
+
+    # --- gate rppd at the end of each gate track, under its N strap; the N stack above it -------
+    n_stacks = {}                       # side -> (x, y) of the stack that takes the N strap down
+    cuts = []                           # boxes the gate tracks' VSS lines leave free
+    gate_extent = kdb.DBox()
+    if gated:
+        ends = sorted(pcells.layer_boxes(rppd, "Metal1"), key=lambda b: (b.center().y, b.left))
+        low_end, high_end = ends[0], ends[-1]
+        body = pcells.layer_bbox(rppd, "PolyRes")
+        for side, _, gate, _ in SIDES:
+            rx = snap(n_mid[side] - body.center().x)
+            ry = snap(above.mid(gate) - low_end.center().y)
+            place(top, rppd, rx, ry)
+            gate_extent += rppd.dbbox().moved(rx, ry)
+            g_end, n_end = low_end.moved(rx, ry), high_end.moved(rx, ry)
+            # the gate end widened on Metal1 away from the body, for rows of Via1 into the track
+            foot = kdb.DBox(g_end.left, above[gate][0], g_end.right, g_end.top)
+            box(top, "Metal1", *edges(foot))
+            into_track = stack.fitted(layout, "Metal1", "Metal2", foot.width() - 0.1, foot.height() - 0.1)
+            place(top, into_track, snap(foot.center().x), snap(foot.center().y))
+            spans.setdefault(("gen", gate), []).extend([g_end.left + 0.6, g_end.right - 0.6])
+            # the N end: Metal1 up to a stack that starts just clear of the gate track
+            stack_y = snap(above[gate][1] + N_STACK_SPACE + N_STACK / 2)
+            n_stacks[side] = (n_mid[side], stack_y)
+            down = stack.fitted(layout, "Metal1", "TopMetal1", n_width - 1.0, N_STACK)
+            m1 = pcells.layer_bbox(down, "Metal1").moved(n_mid[side], stack_y)
+            box(top, "Metal1", n_end.left, n_end.bottom, n_end.right, max(m1.top, n_end.top))
+            place(top, down, n_mid[side], stack_y)
+            reach_box = kdb.DBox()
+            for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
+                reach_box += pcells.layer_bbox(down, name).moved(n_mid[side], stack_y)
+            cuts.append(reach_box.enlarged(0.5, 0.5))
+            gate_extent += m1
+    else:
+        for side, _, gate, _ in SIDES:
+            n_stacks[side] = (n_mid[side], above.mid(gate))
+            down = stack.fitted(layout, "Metal2", "TopMetal1", n_width - 1.0, GATE_TRACK)
+            place(top, down, n_mid[side], above.mid(gate))
+            spans.setdefault(("gen", gate), []).extend([n_strap_x[side][0] + 0.6, n_strap_x[side][1] - 0.6])
+            cuts.append(kdb.DBox(n_strap_x[side][0], above[gate][0], n_strap_x[side][1], above[gate][1]))
 
     # --- guard ring: four ptap1 bars whose corner squares coincide ---------------------------
-    def bar_length(span: float) -> float:
-        count = max(2, -int(-(span - BAR_END) // CONT_PITCH))
-        return round(count * CONT_PITCH + BAR_END, 3)
+    dac_slots = [slot for pair in pairs for slot in pair.switches + pair.sources]
+    all_slots = gen_slots + dac_slots
+    half = max(max(abs(slot.activ.left), abs(slot.activ.right)) for slot in all_slots) + RING_TO_ROW
+    half = max([half] + [abs(x) + 1.0 for pair in n_strap_x.values() for x in pair])
+    if not gate_extent.empty():
+        half = max(half, abs(gate_extent.left) + 1.0, abs(gate_extent.right) + 1.0)
+    inner_top = max(above.edge + RING_TO_TRACK, gate_extent.top + 0.5 if not gate_extent.empty() else 0.0)
+    inner = kdb.DBox(-half, vss_band[0] - 0.18, half, inner_top)
+    ring = guard.draw(top, inner)
+    outer = ring.outer
+    ring_metal1 = ring.metal1("bottom")
+    for bottom in ties:
+        guard.tie_bar(top, ring, bottom, TIE)
+    inside = (outer.left + 0.2, outer.right - 0.2)
+    rails = [(outer.left, outer.left + ring.width + 0.3), (outer.right - ring.width - 0.3, outer.right)]
+    centre = generators.centre_x
 
-    ring_bottom = snap(vss_band[0] - 0.18 - RING_WIDTH)  # VSS pads clear of the bar's Metal1
-    ring_height = bar_length(tracks["NB"][1] + RING_TO_TRACK + RING_WIDTH - ring_bottom)
-    inner_half = max((row_right - row_left) / 2 + RING_TO_ROW,
-                     max(abs(x - centre) for pair in n_strap_x.values() for x in pair) + 1.0)
-    ring_width = bar_length(2 * (inner_half + RING_WIDTH))
-    ring_left = snap(centre - ring_width / 2)
-    ring = kdb.DBox(ring_left, ring_bottom, ring_left + ring_width, ring_bottom + ring_height)
-    across = pcells.variant(layout, "ptap1", w=um(ring_width * 1e-6), l=um(RING_WIDTH * 1e-6))
-    upright = pcells.variant(layout, "ptap1", w=um(RING_WIDTH * 1e-6), l=um(ring_height * 1e-6))
-    place(top, across, ring.left, ring.bottom)
-    place(top, across, ring.left, ring.top - RING_WIDTH)
-    place(top, upright, ring.left, ring.bottom)
-    place(top, upright, ring.right - RING_WIDTH, ring.bottom)
-    ring_metal1 = (snap(ring.bottom + 0.09), snap(ring.bottom + RING_WIDTH - 0.09))
-
-    # --- capacitors: C1 above the ring, C2 below, A left and B right of the centre ----------
+    # --- capacitors: C1 above the ring, C2 over the DAC rows, A left and B right of the centre --
     c1, c2 = values["c1"], values["c2"]
     cap1 = pcells.variant(layout, "cmim", w=um(c1["w_m"]), l=um(c1["l_m"]))
     cap2 = pcells.variant(layout, "cmim", w=um(c2["w_m"]), l=um(c2["l_m"]))
     plate1, plate2 = pcells.layer_bbox(cap1, "Metal5"), pcells.layer_bbox(cap2, "Metal5")
     top1, top2 = pcells.layer_bbox(cap1, "TopMetal1"), pcells.layer_bbox(cap2, "TopMetal1")
-    cap1_y = snap(ring.top + RING_TO_C1 - plate1.bottom)
-    cap2_y = snap(ring.bottom - RING_TO_C2 - plate2.top)
+    # C2 over the DAC rows, right under the generator's tracks: its top plate is the S strap's
+    # foot, its bottom plate lies on the Metal4 VSS shields
+    cap1_y = snap(outer.top + RING_TO_C1 - plate1.bottom)
+    cap2_y = snap(below.edge - C2_SPACE - plate2.top)
     caps = {}
     for side, sign in (("A", -1), ("B", 1)):
         for name, cell, plate, y0 in (("C1", cap1, plate1, cap1_y), ("C2", cap2, plate2, cap2_y)):
@@ -368,89 +482,110 @@ def negres(layout: kdb.Layout, values: dict) -> kdb.Cell:
             caps[name + side] = (x0, y0)
 
     # --- S straps (TopMetal1): C2's top plate at the foot, C1's bottom plate through the landing;
-    #     N straps (TopMetal1) from C1's top plate down to the N tracks ----------------------------
-    for side, gate in (("A", "N1"), ("B", "N2")):
+    #     N straps (TopMetal1) from C1's top plate down to the gate rppd (or the gate track) --------
+    for side, node, _, _ in SIDES:
         left, right = strap_x[side]
         c1_plate = plate1.moved(*caps["C1" + side])
         c1_top = top1.moved(*caps["C1" + side])
         c2_top = top2.moved(*caps["C2" + side])
         landing_top = snap(c1_top.bottom - TM1_SPACE)
         foot = snap(c2_top.top - 1.0)
-        landing = kdb.DBox(left, ring.top + LANDING_FROM_RING, right, c1_plate.bottom + 0.6)
-        box(top, "Metal5", *_edges(_reach(landing, c1_plate)))
-        # a strap wider than Slt.c allows is drawn as columns, split between the stacks it carries
-        for c_left, c_right in _columns((left, right), [(p.left, p.right) for p in strap_pads[side]]):
-            box(top, "TopMetal1", c_left, foot, c_right, landing_top)
-            if c_right < c2_top.left + 1.0 or c_left > c2_top.right - 1.0:   # a narrow C2 beside it
-                box(top, "TopMetal1", *_edges(_reach(kdb.DBox(c_left, foot, c_right, c2_top.top), c2_top)))
-            vias = _fitted_stack(layout, "Metal5", "TopMetal1", c_right - c_left,
-                                 landing_top - landing.bottom, top_fits=True)
-            place(top, vias, snap((c_left + c_right) / 2), snap((landing.bottom + landing_top) / 2))
+        landing = kdb.DBox(left, outer.top + LANDING_FROM_RING, right, c1_plate.bottom + 0.6)
+        box(top, "Metal5", *edges(reach(landing, c1_plate)))
+        # a strap wider than Slt.c allows gets slits between the stacks it carries, up to the ring:
+        # over the landing it stays whole, so C1's current enters it along its full width
+        strap = kdb.Region(kdb.DBox(left, foot, right, landing_top).to_itype(layout.dbu))
+        parts = columns((left, right), [(p.left, p.right) for p in strap_pads[side]], TM1_WIDEST, TM1_SPACE)
+        for (_, gap_left), (gap_right, _) in zip(parts, parts[1:]):
+            strap -= kdb.Region(kdb.DBox(gap_left, foot, gap_right, outer.top).to_itype(layout.dbu))
+        top.shapes(pcells.layer(layout, "TopMetal1")).insert(strap)
+        vias = stack.fitted(layout, "Metal5", "TopMetal1", right - left, landing_top - landing.bottom, top_fits=True)
+        place(top, vias, snap((left + right) / 2), snap((landing.bottom + landing_top) / 2))
 
         n_left, n_right = n_strap_x[side]
-        n_mid = snap((n_left + n_right) / 2)
-        n_stack = _fitted_stack(layout, "Metal2", "TopMetal1", N_STRAP - 1.0, RF_TRACK)
-        place(top, n_stack, n_mid, track_mid[gate])
-        keepout[gate].append((n_mid - N_STRAP / 2, n_mid + N_STRAP / 2))
-        spans[gate] += [n_left + 0.6, n_right - 0.6]
-        n_pad = pcells.layer_bbox(n_stack, "TopMetal1").moved(n_mid, track_mid[gate])
-        into_plate = c1_top.bottom + min(2.0, c1_top.height())
-        box(top, "TopMetal1", n_left, n_pad.bottom, n_right, into_plate)
+        x, y = n_stacks[side]
+        n_foot = y - 0.82
+        into_plate = c1_top.bottom + min(N_REACH, c1_top.height())
+        box(top, "TopMetal1", n_left, n_foot, n_right, into_plate)
         if n_left < c1_top.left or n_right > c1_top.right:        # the plate lies beside the strap
-            box(top, "TopMetal1", *_edges(_reach(kdb.DBox(n_left, c1_top.bottom, n_right, into_plate), c1_top)))
-        pin_y = snap(c1_top.bottom - 0.7)
-        pcells.label(top, "TopMetal1", gate, kdb.DBox(n_mid - 1.0, pin_y - 0.5, n_mid + 1.0, pin_y + 0.5))
+            box(top, "TopMetal1", *edges(reach(kdb.DBox(n_left, c1_top.bottom, n_right, into_plate), c1_top)))
+        # the port on C1's top plate: the loop's current then has no strap to cross, only the
+        # gate's current flows down the N strap
+        at = c1_top.center()
+        pcells.label(top, "TopMetal1", node, kdb.DBox(at.x - 1.0, at.y - 1.0, at.x + 1.0, at.y + 1.0))
 
-    # --- Metal4 VSS shield under each S strap, from the VSS band up over the N tracks: the strap
-    #     would otherwise couple its S node to the other generator's far quarters, track and gate ---
+    # --- Metal4 VSS shield under each S strap, from the VSS band up over the gate tracks: the strap
+    #     would otherwise couple its S node to the other generator's far quarters, tracks and gates --
+    holes = {}
+    shield_top = above[gate_of["B"]][1] + 0.5
+    middle = kdb.DBox(strap_x["A"][1] + SHIELD_SPACE, vss_band[0], strap_x["B"][0] - SHIELD_SPACE, shield_top)
+    box(top, "Metal4", *edges(middle))
+    shield_columns = {}
     for side, (left, right) in strap_x.items():
-        shield = kdb.Region(kdb.DBox(left, vss_band[0], right, tracks["N2"][1] + 0.5).to_itype(layout.dbu))
-        for pad in rising[side]:
-            shield -= kdb.Region(pad.enlarged(SHIELD_SPACE, SHIELD_SPACE).to_itype(layout.dbu))
-        top.shapes(pcells.layer(layout, "Metal4")).insert(shield)
+        shield = kdb.Region()
+        keep = [(pad.left - SHIELD_SPACE, pad.right + SHIELD_SPACE) for pad in rising[side] + fences]
+        shield_columns[side] = [kdb.DBox(c_left, vss_band[0], c_right, shield_top)
+                                for c_left, c_right in columns((left, right), keep, M4_WIDEST, SHIELD_SPACE)]
+        for column_box in shield_columns[side]:
+            shield += kdb.Region(column_box.to_itype(layout.dbu))
+        holes[side] = [pad.enlarged(SHIELD_SPACE, SHIELD_SPACE) for pad in rising[side]]
+        for hole in holes[side]:
+            shield -= kdb.Region(hole.to_itype(layout.dbu))
+        # no sliver where a hole comes close to a column's edge (M4.b)
+        sliver = round(0.12 / layout.dbu)
+        top.shapes(pcells.layer(layout, "Metal4")).insert(shield.sized(-sliver).sized(sliver) & shield)
 
-    # --- VSS: band over the ring's bottom bar, down to the C2 plates joined at the centre ------
-    band = kdb.DBox(ring.left + 0.2, ring_metal1[0], ring.right - 0.2, vss_band[1])
-    for metal in ("Metal2", "Metal3", "Metal4"):
-        box(top, metal, *_edges(band))
-    ring_via = via_stack(layout, "Metal1", "Metal2", max(1, int((ring.width() - 2.0) // 0.41)), 2)
-    place(top, ring_via, snap(ring.center().x), snap((ring_metal1[0] + ring_metal1[1]) / 2))
-    _via_rows(top, layout, band.left + 0.3, band.right - 0.3, vss_mid, [], "Metal4")
-    column = kdb.DBox(centre - VSS_COLUMN / 2, vss_band[0], centre + VSS_COLUMN / 2, vss_band[1])
-    down = _fitted_stack(layout, "Metal4", "Metal5", column.width(), column.height())
-    place(top, down, snap(centre), snap(column.center().y))
+    # --- VSS: C2's bottom plates joined at the centre and tied to the Metal4 under them; the band
+    #     over the ring's bottom bar; from the centre up to C1 on Metal5 and TopMetal1 ------------
     c2a, c2b = plate2.moved(*caps["C2A"]), plate2.moved(*caps["C2B"])
-    box(top, "Metal5", column.left, c2a.top - 1.0, column.right, column.top)
     bridge = kdb.DBox(c2a.right - 0.5, c2a.bottom, c2b.left + 0.5, c2a.top)
-    box(top, "Metal5", *_edges(bridge))
+    box(top, "Metal5", *edges(bridge))
     pcells.label(top, "Metal5", "VSS", kdb.DBox(centre - 0.5, bridge.center().y - 0.5, centre + 0.5,
                                                 bridge.center().y + 0.5))
+    for side, plate in (("A", c2a), ("B", c2b)):
+        for column_box in shield_columns[side]:
+            under = column_box & plate.enlarged(-0.3, -0.3)
+            if under.empty() or under.width() < 1.0 or under.height() < 1.0:
+                continue
+            place(top, stack.fitted(layout, "Metal4", "Metal5", under.width(), under.height()),
+                  snap(under.center().x), snap(under.center().y))
+    band = kdb.DBox(outer.left + 0.2, ring_metal1.bottom, outer.right - 0.2, vss_band[1])
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        box(top, metal, *edges(band))
+    ring_via = via_stack(layout, "Metal1", "Metal2", max(1, int((ring.inner.width() - 2.0) // 0.41)), 2)
+    place(top, ring_via, snap(centre), snap(ring_metal1.center().y))
+    stack.via_rows(top, band.left + 0.3, band.right - 0.3, vss_mid, [], "Metal2", "Metal4")
     # a TopMetal1 VSS line between the A and B halves, from C2's plates up past C1's: it takes the
     # sideways coupling of S1 to S2 (C2's top plates, the straps) and of N1 to N2 (C1's top plates)
     c1_top_edge = top1.moved(*caps["C1A"]).top
     box(top, "TopMetal1", centre - VSS_LINE / 2, bridge.bottom, centre + VSS_LINE / 2, c1_top_edge)
-    drop = _fitted_stack(layout, "Metal5", "TopMetal1", VSS_LINE, bridge.height() - 2.0, top_fits=True)
+    drop = stack.fitted(layout, "Metal5", "TopMetal1", VSS_LINE, bridge.height() - 2.0, top_fits=True)
     place(top, drop, snap(centre), snap(bridge.center().y))
-    # and on Metal5 between C1's bottom plates and the S landings (Mn.f: 0.6 from the wide plates)
+    # and on Metal5 from the bridge up between the S landings to C1's bottom plates (Mn.f: 0.6 from
+    # the wide plates), joined all the way to the Metal4 between the shields: the reference's and
+    # the current sources' VSS meet the port's at the centre
     c1a, c1b = plate1.moved(*caps["C1A"]), plate1.moved(*caps["C1B"])
-    line5 = min(VSS_LINE, c1b.left - c1a.right - 1.2)
+    line5 = min(VSS_LINE, c1b.left - c1a.right - 1.2, bridge.width())
+    spine = kdb.DBox(centre - line5 / 2, min(vss_band[0], bridge.bottom), centre + line5 / 2, c1a.top)
+    box(top, "Metal5", *edges(spine))
+    joint = kdb.DBox(spine.left, vss_band[0] + 0.3, spine.right, min(middle.top, outer.top) - 0.3)
+    place(top, stack.fitted(layout, "Metal4", "Metal5", min(joint.width(), middle.width()), joint.height()),
+          snap(centre), snap(joint.center().y))
     if line5 >= 0.62:      # wide enough for a TopVia1 in Metal5
-        spine = kdb.DBox(centre - line5 / 2, vss_band[1], centre + line5 / 2, c1a.top)
-        box(top, "Metal5", *_edges(spine))
-        upper = kdb.DBox(spine.left, ring.top, spine.right, spine.top)
-        tie = _fitted_stack(layout, "Metal5", "TopMetal1", line5, upper.height() - 2.0, top_fits=True)
-        place(top, tie, snap(centre), snap(upper.center().y))
+        upper_part = kdb.DBox(spine.left, outer.top, spine.right, spine.top)
+        tie = stack.fitted(layout, "Metal5", "TopMetal1", line5, upper_part.height() - 2.0, top_fits=True)
+        place(top, tie, snap(centre), snap(upper_part.center().y))
 
-    # --- bias resistor beside the ring: VDD at its lower terminal, NB at its upper one -------
-    resistor = values["reference"]
-    rppd = pcells.variant(layout, "rppd", w=um(resistor["rppd_w_m"]), l=um(resistor["rppd_l_m"]),
-                          b=str(resistor["rppd_b"]))
-    ends = sorted(pcells.layer_boxes(rppd, "Metal1"), key=lambda b: (b.bottom, b.left))
+    # --- bias resistor beside the ring: VDD at its upper terminal, NB at its lower one ------
+    reference = values["reference"]
+    rppd = pcells.variant(layout, "rppd", w=um(reference["rppd_w_m"]), l=um(reference["rppd_l_m"]),
+                          b=str(reference["rppd_b"]))
+    ends = sorted(pcells.layer_boxes(rppd, "Metal1"), key=lambda b: (-b.top, b.left))
     vdd_end, nb_end = ends[0], ends[-1]
     rppd_bbox = rppd.dbbox()
-    ry = snap(track_mid["VDD"] - vdd_end.center().y)
-    beside = ring.right
-    if ry + rppd_bbox.top > ring.top or ry + rppd_bbox.bottom < ring.bottom:  # keep it clear of the caps
+    ry = snap(below.mid("VDD") - vdd_end.center().y)
+    beside = outer.right
+    if ry + rppd_bbox.top > outer.top or ry + rppd_bbox.bottom < outer.bottom:  # keep it clear of the caps
         beside = max(beside, top.dbbox().right)
     rx = snap(beside + RPPD_TO_RING - rppd_bbox.left)
     place(top, rppd, rx, ry)
@@ -459,198 +594,203 @@ def negres(layout: kdb.Layout, values: dict) -> kdb.Cell:
     place(top, end_via, snap(vdd_end.center().x), snap(vdd_end.center().y))
     place(top, end_via, snap(nb_end.center().x), snap(nb_end.center().y))
     # tracks end flush with the resistor's terminals (an odd b puts both ends side by side)
-    spans["VDD"].append(vdd_end.right - 0.6)
-    spans["NB"].append(nb_end.right - 0.6)
-    riser = sorted((nb_end.center().y, track_mid["NB"]))
+    spans.setdefault(("gen", "VDD"), []).append(vdd_end.right - 0.6)
+    nb_reach = nb_end.right - 0.6
+    riser = sorted((nb_end.center().y, nb_mid))
     box(top, "Metal2", nb_end.left, riser[0] - 0.5, nb_end.right, riser[1] + 0.5)
     # the VDD port where the two generators' drain currents meet, at the row centre
-    pcells.label(top, "Metal2", "VDD", kdb.DBox(centre - 0.4, tracks["VDD"][0], centre + 0.4,
-                                                 tracks["VDD"][1]))
+    pcells.label(top, "Metal2", "VDD", kdb.DBox(centre - 0.4, below["VDD"][0], centre + 0.4, below["VDD"][1]))
 
-    # --- the tracks themselves ------------------------------------------------------------
+    # --- the generator's tracks ---------------------------------------------------------------
     shield_via = via_stack(layout, "Metal1", "Metal2", 2, 2)
-    inside = (ring.left + 0.2, ring.right - 0.2)
-    rails = [(ring.left, ring.left + RING_WIDTH + 0.3), (ring.right - RING_WIDTH - 0.3, ring.right)]
-    for net, (low, high) in tracks.items():
-        mid = (low + high) / 2
-        if net.startswith("VSS"):
-            # shields reach over the ring's side bars and via onto them; VSS_S leaves gaps where
-            # the far quarters' links pass to T2, VSS_V lies under them on Metal2 alone
-            pieces = _split(inside, crossings if net == "VSS_S" else [])
-            for left, right in pieces:
-                touching = [x for x in (ring.left + RING_WIDTH / 2, ring.right - RING_WIDTH / 2)
-                            if left < x < right]
-                if not touching:
-                    continue     # an island would float: the tracks beside it are of one net there
-                for x in touching:
-                    place(top, shield_via, snap(x), track_mid[net])
-                box(top, "Metal2", left, low, right, high)
-                if net != "VSS_V":
-                    box(top, "Metal3", left, low, right, high)
-                    _via_rows(top, layout, left + 0.3, right - 0.3, mid, rails)
+
+    def vss_line(low: float, high: float, doubled: bool, gaps: list[tuple[float, float]],
+                 upper_gaps: list[tuple[float, float]] = ()) -> list[tuple[float, float]]:
+        """A VSS line across the ring, on its side bars and tied to them; pieces cut off both bars
+        are left out (the tracks beside them are of one net there). A doubled line leaves its
+        Metal3 out over `upper_gaps` too; returns the Metal3 pieces."""
+        mid = snap((low + high) / 2)
+        upper = []
+        for left_x, right_x in split(inside, gaps):
+            touching = [x for x in (ring.centre_line("left"), ring.centre_line("right")) if left_x < x < right_x]
+            if not touching:
+                continue
+            for x in touching:
+                place(top, shield_via, snap(x), mid)
+            box(top, "Metal2", left_x, low, right_x, high)
+            if doubled:
+                for m_left, m_right in split((left_x, right_x), list(upper_gaps)):
+                    box(top, "Metal3", m_left, low, m_right, high)
+                    stack.via_rows(top, m_left + 0.3, m_right - 0.3, mid, rails)
+                    upper.append((m_left, m_right))
+        return upper
+
+    def cut_by(low: float, high: float) -> list[tuple[float, float]]:
+        return [(cut.left, cut.right) for cut in cuts if cut.bottom < high and cut.top > low]
+
+    for name, (low, high) in list(above.items()) + list(below.items()):
+        mid = snap((low + high) / 2)
+        if name.startswith("VSS"):
+            vss_line(low, high, name != "VSS_V", cut_by(low, high),
+                     crossings + m3_cuts if name == "VSS_S" else [])
             continue
-        if net in reach:
-            wide, narrow = _s_track(reach[net], centre, SIDE["S1" if net == "T2" else "S2"])
-            for left, right in narrow:
-                box(top, "Metal2", left, mid - TAIL_LINE / 2, right, mid + TAIL_LINE / 2)
-            pieces = [wide]
+        if name in reach_of:
+            pieces = [_s_track(reach_of[name], centre)]
         else:
-            if not spans[net]:
+            xs = spans.get(("gen", name), [])
+            if not xs:
                 continue
-            pieces = [(min(spans[net]) - 0.6, max(spans[net]) + 0.6)]
-        for left, right in pieces:
-            box(top, "Metal2", left, low, right, high)
-            if net == "NB":
-                continue
-            doubled = [(left, right)]
-            if net == "VDD":     # the links cross VDD on Metal3
-                doubled = _split((left, right), [(a - LINK_SPACE - 0.2, b + LINK_SPACE + 0.2) for a, b in links])
+            pieces = [(min(xs) - 0.6, max(xs) + 0.6)]
+        for left_x, right_x in pieces:
+            box(top, "Metal2", left_x, low, right_x, high)
+            doubled = [(left_x, right_x)]
+            if name == "VDD":     # the links cross VDD on Metal3
+                doubled = split((left_x, right_x), [(a - LINK_SPACE - 0.2, b + LINK_SPACE + 0.2) for a, b in links])
             for d_left, d_right in doubled:
                 if d_right - d_left < 1.0:
                     continue
                 box(top, "Metal3", d_left, low, d_right, high)
-                _via_rows(top, layout, d_left + 0.3, d_right - 0.3, mid, keepout[net])
+                stack.via_rows(top, d_left + 0.3, d_right - 0.3, mid, keepout.get(name, []) + cut_by(low, high))
+
+    # --- the DAC's tracks -----------------------------------------------------------------
+    pins = []
+    for number, pair in enumerate(pairs):
+        group = f"dac{number}"
+        for name, (low, high) in pair.strip_tracks.items():
+            mid = snap((low + high) / 2)
+            if name == "VSS_M":
+                upper = vss_line(low, high, True, [], m3_cuts)
+                under_shield = [(c.left, c.right) for columns_here in shield_columns.values() for c in columns_here]
+                for left_x, right_x in under_shield + [(middle.left, middle.right)]:
+                    blocked = [(h.left, h.right) for side_holes in holes.values() for h in side_holes
+                               if h.bottom < high and h.top > low]
+                    for m_left, m_right in upper:
+                        start, stop = max(left_x, m_left) + 0.3, min(right_x, m_right) - 0.3
+                        if stop - start > 0.5:
+                            stack.via_rows(top, start, stop, mid, blocked, "Metal3", "Metal4")
+                continue
+            if name.startswith("VSS"):
+                vss_line(low, high, False, [])
+                continue
+            xs = spans.get((group, name), [])
+            if xs:
+                box(top, "Metal2", min(xs) - 0.6, low, max(xs) + 0.6, high)
+        for name, (low, high) in pair.gate_tracks.items():
+            xs = spans.get((group, name), [])
+            right_x = max(xs) + 0.6
+            box(top, "Metal2", outer.left - PIN_OUT, low, right_x, high)
+            pins.append((name, low, high))
+    nb_xs = spans.get(("dac0", "NB"), []) + spans.get(("dac1", "NB"), [])
+    box(top, "Metal2", min(nb_xs) - 0.6, nb[0], nb_reach + 0.6, nb[1])
+
+    # --- code pins at the cell's left edge ---------------------------------------------------
+    edge = top.dbbox().left
+    for name, low, high in pins:
+        box(top, "Metal2", edge, low, outer.left, high)
+        pcells.label(top, "Metal2", name, kdb.DBox(edge, low, edge + 1.0, high))
 
     # the cell's origin at its lower-left corner
     bbox = top.dbbox()
-    top.transform(kdb.DTrans(kdb.DVector(-snap(bbox.left), -snap(bbox.bottom))))
-    return top
+    shift = kdb.DVector(-snap(bbox.left), -snap(bbox.bottom))
+    top.transform(kdb.DTrans(shift))
+    rows = {"generator": gen_slots, "dac upper": pairs[0].sources, "dac lower": pairs[1].sources,
+            "switch upper": pairs[0].switches, "switch lower": pairs[1].switches}
+    return Drawing(layout, top, all_slots, rows, shift)
 
 
-def _s_track(reach: list[tuple[str, float, float]], centre: float, side: str):
-    """Pieces of an S track: the wide one from the near feed closest to the centre across to the
-    farthest far quarter (generator current), and narrow Metal2 lines to the tails (DC only): on
-    the far side on from that quarter, on the strap's own side from its outer feed."""
-    sign = -1 if side == "A" else 1
-    own = lambda left, right: ((left + right) / 2 - centre) * sign > 0
-    feeds = sorted((item for item in reach if item[0] == "feed"), key=lambda item: abs(item[1] + item[2] - 2 * centre))
-    links = [item for item in reach if item[0] == "link"]
-    tails = [item for item in reach if item[0] == "tail"]
-    wide_items = feeds[:1] + links
-    wide = (min(item[1] for item in wide_items), max(item[2] for item in wide_items))
-    narrow = []
-    far_tails = [item for item in tails if not own(item[1], item[2])]
-    if far_tails:
-        narrow.append((min([wide[0]] + [item[1] for item in far_tails]),
-                       max([wide[1]] + [item[2] for item in far_tails])))
-    own_tails = [item for item in tails if own(item[1], item[2])]
-    if own_tails:
-        outer = feeds[-1]
-        narrow.append((min([outer[1] + 0.3] + [item[1] for item in own_tails]),
-                       max([outer[2] - 0.3] + [item[2] for item in own_tails])))
-    return wide, narrow
+def _dac_rows(values: dict, mos) -> tuple[tuple[Row, list[int]], tuple[Row, list[int]]]:
+    """The two DAC rows and the bits each holds. Base and bits go to the narrower row, widest first;
+    the reference and the dummies are shared between the rows."""
+    dac, reference, dummy = values["dac"], values["reference"], values.get("dac_dummy")
+    items = [(dac["base_ng"], "XM2A", "XM2B", None)] if dac["base_ng"] > 0 else []
+    items += [(2 ** bit, f"XM2A{bit}", f"XM2B{bit}", bit) for bit in range(dac["bits"])]
+
+    def cells(ng: int, bit: int | None) -> tuple:
+        switch = mos(dac, ng, "switch_l_m", "switch_finger_w_m") if bit is not None else None
+        return (mos(dac, ng), switch)
+
+    def pieces(item) -> tuple[list[Piece], list[Piece]]:
+        ng, a, b, bit = item
+        half = [Piece(a, a, ng // 2, cells(ng // 2, bit)), Piece(b, b, ng // 2, cells(ng // 2, bit))] if ng > 1 else []
+        single = [Piece(a, b, 1, cells(1, bit))] if ng % 2 else []
+        return half, single
+
+    def width(item) -> float:
+        half, single = pieces(item)
+        return sum(2 * (piece.footprint + SLOT_GAP) for piece in half + single)
+
+    rows: list[list] = [[], []]
+    totals = [0.0, 0.0]
+    for item in sorted(items, key=width, reverse=True):
+        index = totals.index(min(totals))
+        rows[index].append(item)
+        totals[index] += width(item)
+    narrow_first = sorted(range(2), key=lambda index: totals[index])
+
+    def shares(ng: int) -> dict[int, int]:
+        return {narrow_first[0]: ng - ng // 2, narrow_first[1]: ng // 2}
+
+    reference_share = shares(reference["ng"])
+    dummy_share = shares(dummy["ng"]) if dummy else {0: 0, 1: 0}
+    planned = []
+    for index, items_here in enumerate(rows):
+        left = []
+        if dummy_share[index]:
+            left.append(Piece("XMD3", "XMD4", dummy_share[index], (mos(dummy, dummy_share[index]), None)))
+        ordered = sorted(items_here, key=lambda item: -item[0])
+        for number, item in enumerate(ordered):
+            half, _ = pieces(item)
+            left += half if number % 2 == 0 else half[::-1]
+        # fingers left over from odd counts, nearest the centre, the largest device innermost
+        for item in reversed(ordered):
+            left += pieces(item)[1]
+        share = reference_share[index]
+        centre = Piece("XM3", "XM3", share, (mos(reference, share), None)) if share else None
+        bits = [item[3] for item in items_here if item[3] is not None]
+        planned.append((Row(left, centre, lambda a, b: SLOT_GAP, SLOT_GAP), bits))
+    return planned[0], planned[1]
 
 
-def _facing(row: tuple[str, ...], index: int) -> bool:
-    """Slots index and index + 1 are quarters of the two different generators."""
-    pair = row[index:index + 2]
-    return len(pair) == 2 and all(PART[device] == "generator" for device in pair) and pair[0] != pair[1]
+def _strip_tracks(edge: float, bits: list[int], reverse: bool) -> Tracks:
+    """Tracks between a DAC row's switches and its current sources, downwards from `edge`: the S
+    lines nearest the switches, the bits' middle nodes, the sources' VSS nearest the sources. Every
+    switch strip then ends above every source strip of its column, so the two never cross."""
+    order = [("S1", S_LINE), ("VSS_D1", DAC_SHIELD), ("S2", S_LINE), ("VSS_D2", DAC_SHIELD)]
+    order += [(f"DA{bit}", DA_LINE) for bit in sorted(bits, reverse=True)] + [("VSS_D3", DAC_SHIELD)]
+    order += [(f"DB{bit}", DA_LINE) for bit in sorted(bits, reverse=True)] + [("VSS_M", VSS_SOURCE)]
+    tracks = Tracks(edge, -1, DAC_SPACE)
+    for name, width in (reversed(order) if reverse else order):
+        tracks.add(name, width)
+    return tracks
 
 
-def _columns(extent: tuple[float, float], keep: list[tuple[float, float]]) -> list[tuple[float, float]]:
-    """`extent` cut into columns at most TM1_WIDEST wide by gaps of TM1_SPACE that miss the x
-    ranges in `keep`; each gap in the middle of a free stretch, the one nearest the column's centre."""
-    left, right = extent
-    if right - left <= TM1_WIDEST:
-        return [extent]
-    free = _split(extent, keep)
-    cuts = [snap((a + b) / 2) for a, b in free if b - a >= TM1_SPACE + 0.02 and a > left and b < right]
-    if not cuts:
-        return [extent]
-    cut = min(cuts, key=lambda x: abs(x - (left + right) / 2))
-    return (_columns((left, snap(cut - TM1_SPACE / 2)), keep)
-            + _columns((snap(cut + TM1_SPACE / 2), right), keep))
+def _tier_height(plan: Row, tier: int) -> float:
+    heights = [pcells.layer_bbox(piece.cells[tier], "Activ").height() for piece, _, _ in plan.entries
+               if tier < len(piece.cells) and piece.cells[tier] is not None]
+    return max(heights, default=0.0)
 
 
-def _edges(shape: kdb.DBox) -> tuple[float, float, float, float]:
-    return shape.left, shape.bottom, shape.right, shape.top
+def _next_above(tracks: Tracks, name: str) -> str | None:
+    names = list(tracks.ranges)
+    index = names.index(name)
+    return names[index + 1] if index + 1 < len(names) else None
 
 
-def _reach(shape: kdb.DBox, target: kdb.DBox, overlap: float = 1.0) -> kdb.DBox:
-    """`shape` stretched sideways until it overlaps `target` by `overlap` um."""
-    left, right = shape.left, shape.right
-    if right < target.left + overlap:
-        right = target.left + overlap
-    if left > target.right - overlap:
-        left = target.right - overlap
-    return kdb.DBox(left, shape.bottom, right, shape.top)
+def _facing(first: str, second: str) -> bool:
+    """Two slots side by side hold quarters of the two different generators."""
+    return {first, second} == {"XM1A", "XM1B"}
 
 
-def _merged(ranges: list[tuple[float, float]]) -> list[tuple[float, float]]:
-    merged = []
-    for low, high in sorted(ranges):
-        if merged and low <= merged[-1][1]:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], high))
-        else:
-            merged.append((low, high))
-    return merged
+def _side_of(source: str) -> str:
+    return "A" if source == "S1" else "B"
 
 
-def _split(extent: tuple[float, float], cuts: list[tuple[float, float]]) -> list[tuple[float, float]]:
-    """The parts of the x range `extent` outside the ranges `cuts`."""
-    pieces, start = [], extent[0]
-    for low, high in _merged(cuts):
-        if low > start:
-            pieces.append((start, min(low, extent[1])))
-        start = max(start, high)
-    if start < extent[1]:
-        pieces.append((start, extent[1]))
-    return [(left, right) for left, right in pieces if right > left]
-
-
-def _fitted_stack(layout: kdb.Layout, bottom: str, top: str, width: float, height: float,
-                  columns: int | None = None, top_fits: bool = False) -> kdb.Cell:
-    """The kit's via_stack from `bottom` to `top` with the most cuts whose metal pads below
-    TopMetal1 (and TopMetal1's too, if top_fits) lie within width x height um."""
-    lower = STACK.index(bottom)
-    checked = [name for name in STACK[lower:STACK.index(top) + 1]
-               if name not in ("TopMetal1", "TopMetal2") or (top_fits and name == top)]
-    has_top_vias = top in ("TopMetal1", "TopMetal2")
-    vn = [columns or max(1, int((width - 0.29) / VIA_PITCH) + 1), max(1, int((height - 0.29) / VIA_PITCH) + 1)]
-    margin = 1.04 if top_fits else 0.52      # TopMetal1 (0.42 a side) or Metal5 (0.10) around TopVia1
-    vt = [max(1, int((width - margin) / TOPVIA_PITCH) + 1), max(1, int((height - margin) / TOPVIA_PITCH) + 1)]
-    while True:
-        cell = via_stack(layout, bottom, top, vn[0], vn[1], vt[0], vt[1])
-        over = [0, 0]
-        for name in checked:
-            pad = pcells.layer_bbox(cell, name)
-            over[0] = max(over[0], pad.width() - width)
-            over[1] = max(over[1], pad.height() - height)
-        if over[0] <= 1e-6 and over[1] <= 1e-6:
-            return cell
-        for axis in (0, 1):
-            if over[axis] <= 1e-6:
-                continue
-            top_extent = _cut_extent(cell, "TopVia1", axis) + (0.84 if top_fits else 0.2)
-            if has_top_vias and top_extent - (width, height)[axis] > 1e-6 and vt[axis] > 1:
-                vt[axis] -= 1
-            elif vn[axis] > 1 and lower < STACK.index("Metal5"):
-                vn[axis] -= 1
-            elif has_top_vias and vt[axis] > 1:
-                vt[axis] -= 1
-            else:
-                return cell     # the smallest stack; the caller's box is below one cut
-
-
-def _cut_extent(cell: kdb.Cell, name: str, axis: int) -> float:
-    extent = pcells.layer_bbox(cell, name)
-    if extent.empty():
-        return 0.0
-    return extent.width() if axis == 0 else extent.height()
-
-
-def _via_rows(top: kdb.Cell, layout: kdb.Layout, left: float, right: float, y: float,
-              keepout: list[tuple[float, float]], upper: str = "Metal3") -> None:
-    """Via arrays (2 rows) from Metal2 up to `upper` between left and right, skipping the x ranges
-    in keepout."""
-    edges = sorted(keepout)
-    start = left
-    for low, high in edges + [(right, right)]:
-        stop = min(low, right)
-        columns = int((stop - start - 0.1) // 0.41)
-        if columns >= 1:
-            place(top, via_stack(layout, "Metal2", upper, columns, 2), snap((start + stop) / 2), snap(y))
-        start = max(start, high)
+def _s_track(reach_of: list[tuple[str, float, float]], centre: float) -> tuple[float, float]:
+    """An S track's extent: from the near feed closest to the centre across to the farthest far
+    quarter's link."""
+    feeds = sorted((item for item in reach_of if item[0] == "feed"), key=lambda item: abs(item[1] + item[2] - 2 * centre))
+    items = feeds[:1] + [item for item in reach_of if item[0] == "link"]
+    return min(item[1] for item in items), max(item[2] for item in items)
 
 
 def build(values: dict) -> kdb.Layout:

@@ -7,11 +7,11 @@ exits 1, which makes signoff void the whole run.
 """
 from __future__ import annotations
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
+
+from tatra.measure import run_folder
 
 import numpy as np
 
@@ -172,17 +172,12 @@ def read_run(folder: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m tatra.measure.sparams",
-                                     description="Prints the S-parameter figures of one run of bench sp.")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help=f"the run's folder, holding {COARSE} and {FINE} (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        print("sparams: no run folder: give one, or run under signoff, which sets SIGNOFF_DIR", file=sys.stderr)
+    folder = run_folder("sparams", "Prints the S-parameter figures of one run of bench sp.", f"{COARSE} and {FINE}", argv)
+    if folder is None:
         return 2
 
     try:
-        values, failures = figures(*read_run(Path(args.folder)))
+        values, failures = figures(*read_run(folder))
     except MeasureError as error:
         values, failures = {}, dict.fromkeys(FIGURES, str(error))
 

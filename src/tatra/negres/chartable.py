@@ -18,7 +18,8 @@ CORNERS = ("tt", "ss", "ff")
 TEMPS = (-30.0, 22.0, 100.0)
 GEN_L_NM = (130, 200, 300)
 DIODE_L_NM = (500, 1000)
-J_UA_PER_UM = (2, 4, 6, 8, 12, 16, 24, 32, 48)
+# densities in quarters of a uA/um, as the bench names them
+QUARTERS = (1, 2, 4, 8, 16, 24, 32, 48, 64, 96, 128, 192)
 GEN_FIGURES = ("vs", "gm_per_um", "gmb_per_um", "gds_per_um", "cgs_per_um", "cgd_per_um", "csb_per_um")
 DIODE_FIGURES = ("vgs", "vdsat", "gout_per_um", "jout_ua_per_um")
 COLUMNS = ("corner", "temp_c", "bias", "l_nm", "j_ua_per_um") + GEN_FIGURES + DIODE_FIGURES
@@ -36,7 +37,7 @@ def read_run(path: Path) -> dict[str, float]:
         raise TableError(f"{path}: missing run log")
     values = {}
     for line in path.read_text(errors="replace").splitlines():
-        if (found := LINE.match(line)) and re.match(r"(gen|diode)_l\d+_j\d+_", found[1]):
+        if (found := LINE.match(line)) and re.match(r"(gen|diode)_l\d+_q\d+_", found[1]):
             try:
                 number = float(found[2])
             except ValueError:
@@ -54,10 +55,10 @@ def rows(folder: Path):
             for bias, lengths, figures in (("generator", GEN_L_NM, GEN_FIGURES), ("diode", DIODE_L_NM, DIODE_FIGURES)):
                 prefix = "gen" if bias == "generator" else "diode"
                 for l_nm in lengths:
-                    for j in J_UA_PER_UM:
-                        row = {"corner": corner, "temp_c": temp, "bias": bias, "l_nm": l_nm, "j_ua_per_um": j}
+                    for quarter in QUARTERS:
+                        row = {"corner": corner, "temp_c": temp, "bias": bias, "l_nm": l_nm, "j_ua_per_um": quarter / 4}
                         for figure in figures:
-                            key = f"{prefix}_l{l_nm}_j{j}_{figure}"
+                            key = f"{prefix}_l{l_nm}_q{quarter}_{figure}"
                             if key not in values:
                                 raise TableError(f"{folder}/{corner}_temp_{temp}: no line '{key} = number'")
                             row[figure] = values[key]

@@ -1,10 +1,10 @@
-"""The negres table of doc/negres.md: Gneg, added capacitance, current and x = |Gneg|/Gloss over
-tt, ss, ff x -30, 22, 100 C, from the runs of bench rneg, with the generator as drawn and at twice its width.
+"""The negres table of doc/negres.md, from the runs of bench rneg over the code at tt, ss, ff x -30, 22, 100 C,
+with the generator as drawn and at twice its width.
 
-Gloss is the plan's first-cut spiral loss, kept so that the table stays comparable with its first run:
-Gloss = 3.1 mS x (rsh_tm2 / 0.011) x (1 + 0.0038 (T - 22)), rsh_tm2 of the corner (bpf.limits.toml).
-Windows of x from the review's network model (architecture 3.2): [0.72, 1.32] at -30 C, [0.77, 1.26] at
-22 C, [0.82, 1.20] at 100 C. Every run must be there and every figure a number, or no table is written.
+Gloss and the Gneg each corner needs for the trim target come from the spiral model of the filter's
+design file (tatra.negres.dac.Filter). The trim is taken as it would run at test: at 22 C, the lowest
+code whose simulated |Gneg| at N1 reaches the need; x at -30 and 100 C is read at that same code.
+Every run must be there and every figure a number, or no table is written.
 """
 from __future__ import annotations
 
@@ -14,10 +14,12 @@ import re
 import sys
 from pathlib import Path
 
-RSH_TM2 = {"tt": 0.011, "ss": 0.0145, "ff": 0.0075}
+from tatra.design import DesignError
+
 TEMPS = (-30.0, 22.0, 100.0)
-WINDOWS = {-30.0: (0.72, 1.32), 22.0: (0.77, 1.26), 100.0: (0.82, 1.20)}
+CORNERS = ("tt", "ss", "ff")
 FIGURES = ("gneg1_ms", "gneg2_ms", "cadd1_pf", "cadd2_pf", "idd_ma")
+CODES_FILE = "rneg_codes.data"
 BEGIN, END = "<!-- negres table: begin -->", "<!-- negres table: end -->"
 
 
@@ -25,15 +27,16 @@ class StudyError(ValueError):
     pass
 
 
-def gloss_ms(corner: str, temp: float) -> float:
-    return 3.1 * (RSH_TM2[corner] / 0.011) * (1 + 0.0038 * (temp - 22))
+def run_folder(folder: Path, corner: str, temp: float) -> Path:
+    """signoff names a run's folder CORNER_temp_-30.0 when --at gives the temperatures and CORNER_temp_-30
+    when the rows do."""
+    names = [f"{corner}_temp_{float(temp)}", f"{corner}_temp_{temp:g}"]
+    return next((folder / name for name in names if (folder / name).is_dir()), folder / names[0])
 
 
 def read(folder: Path, corner: str, temp: float, figures=FIGURES, logs=("run.log",)) -> dict[str, float]:
-    """The named figures of one run, from its deck's and post script's logs. signoff names the run's folder
-    CORNER_temp_-30.0 when --at gives the temperatures and CORNER_temp_-30 when the rows do."""
-    names = [f"{corner}_temp_{float(temp)}", f"{corner}_temp_{temp:g}"]
-    run = next((folder / name for name in names if (folder / name).is_dir()), folder / names[0])
+    """The named figures of one run, from its deck's and post script's logs."""
+    run = run_folder(folder, corner, temp)
     values = {}
     for log in logs:
         path = run / log
@@ -52,6 +55,14 @@ def read(folder: Path, corner: str, temp: float, figures=FIGURES, logs=("run.log
     return values
 
 
+def read_codes(folder: Path, corner: str, temp: float) -> dict[int, tuple[float, float, float]]:
+    from tatra.measure import rneg
+    try:
+        return rneg.read_codes(run_folder(folder, corner, temp) / CODES_FILE)
+    except rneg.MeasureError as error:
+        raise StudyError(str(error)) from None
+
+
 def replace_block(doc: Path, begin: str, end: str, block: str) -> None:
     """Rewrites the marked block of a document, which must hold both markers."""
     text = doc.read_text() if doc.is_file() else ""
@@ -61,27 +72,47 @@ def replace_block(doc: Path, begin: str, end: str, block: str) -> None:
     doc.write_text(head + begin + "\n" + block + end + rest.split(end, 1)[1])
 
 
-def x_of(gneg_ms: float, corner: str, temp: float) -> float:
-    return abs(gneg_ms) / gloss_ms(corner, temp)
+def trim_code(codes: dict[int, tuple[float, float, float]], need_ms: float) -> int | None:
+    """The lowest code whose Gneg at N1 reaches the need (both negative); None when no code does."""
+    return next((code for code in sorted(codes) if codes[code][0] <= need_ms), None)
 
 
-def verdict(x: float, temp: float) -> str:
-    low, high = WINDOWS[temp]
-    return "in" if low <= x <= high else "below" if x < low else "above"
+def needs(filter_path: Path) -> dict[tuple[str, float], dict]:
+    from tatra.negres import dac
+    try:
+        filt = dac.Filter(filter_path)
+        return {(corner, temp): filt.need(corner, dac.CORNERS[corner][2], temp) for corner in CORNERS for temp in TEMPS}
+    except DesignError as error:
+        raise StudyError(str(error)) from None
 
 
-def table(drawn: Path, doubled: Path, run_words: str) -> str:
-    lines = [f"Runs: {run_words}.", "",
-             "| corner | T (C) | Gneg N1 (mS) | Gneg N2 (mS) | Cadd N1 (pF) | Idd (mA) | Gloss (mS) | x | window | x in window | x, 2 x W | 2 x W in window |",
+def table(drawn: Path, doubled: Path, filter_path: Path, run_words: str) -> str:
+    need = needs(filter_path)
+    lines = [f"Runs: {run_words}. Gloss and the need from the spiral model of {filter_path}.", "",
+             "| corner | T (C) | Gneg N1 at 0 / 32 / 63 (mS) | Idd at 0 / 32 / 63 (mA) | Cadd N1 at 32 (pF) | "
+             "Gloss (mS) | need (mS) | code (22 C trim) | Gneg N1 there (mS) | x | code, 2 x W | x, 2 x W |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for corner in ("tt", "ss", "ff"):
+    for corner in CORNERS:
+        target = need[(corner, 22.0)]["gneg_s"] * 1e3
+        codes_22 = {name: read_codes(folder, corner, 22.0) for name, folder in (("drawn", drawn), ("doubled", doubled))}
+        code = {name: trim_code(found, target) for name, found in codes_22.items()}
         for temp in TEMPS:
-            one, two = read(drawn, corner, temp), read(doubled, corner, temp)
-            x1, x2 = x_of(one["gneg1_ms"], corner, temp), x_of(two["gneg1_ms"], corner, temp)
-            low, high = WINDOWS[temp]
-            lines.append(f"| {corner} | {temp:g} | {one['gneg1_ms']:.3f} | {one['gneg2_ms']:.3f} | {one['cadd1_pf']:.3f} | "
-                         f"{one['idd_ma']:.3f} | {gloss_ms(corner, temp):.2f} | {x1:.2f} | {low:.2f} to {high:.2f} | "
-                         f"{verdict(x1, temp)} | {x2:.2f} | {verdict(x2, temp)} |")
+            point = need[(corner, temp)]
+            gloss = point["gloss_s"] * 1e3
+            logged = read(drawn, corner, temp)
+            found = {name: read_codes(folder, corner, temp) for name, folder in (("drawn", drawn), ("doubled", doubled))}
+            gneg = " / ".join(f"{found['drawn'][c][0]:.3f}" for c in (0, 32, 63))
+            idd = " / ".join(f"{found['drawn'][c][2]:.3f}" for c in (0, 32, 63))
+            cells = []
+            for name in ("drawn", "doubled"):
+                if code[name] is None:
+                    cells.append(("none", "-", "-"))
+                else:
+                    value = found[name][code[name]][0]
+                    cells.append((str(code[name]), f"{value:.3f}", f"{abs(value) / gloss:.3f}"))
+            lines.append(f"| {corner} | {temp:g} | {gneg} | {idd} | {logged['cadd1_pf']:.3f} | {gloss:.3f} | "
+                         f"{point['gneg_s'] * 1e3:.3f} | {cells[0][0]} | {cells[0][1]} | {cells[0][2]} | "
+                         f"{cells[1][0]} | {cells[1][2]} |")
     return "\n".join(lines) + "\n"
 
 
@@ -89,11 +120,12 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tatra.negres.study")
     parser.add_argument("drawn", help="rneg runs of negres as drawn (one folder per corner and temperature)")
     parser.add_argument("doubled", help="rneg runs of negres with the generator at twice its width")
+    parser.add_argument("--filter", default="designs/bpf.yaml", help="the filter's design file")
     parser.add_argument("--doc", required=True, help="Markdown file whose marked block is rewritten")
     parser.add_argument("--runs", required=True, help="words naming the runs, written above the table")
     args = parser.parse_args(argv)
     try:
-        block = table(Path(args.drawn), Path(args.doubled), args.runs)
+        block = table(Path(args.drawn), Path(args.doubled), Path(args.filter), args.runs)
         replace_block(Path(args.doc), BEGIN, END, block)
     except StudyError as error:
         print(f"negres study: {error}", file=sys.stderr)

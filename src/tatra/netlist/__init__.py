@@ -33,8 +33,9 @@ def render(cell: str, values: dict, command: str, source: str) -> str:
     d = design.Namespace.wrap(values)
     template = env.get_template(f"{cell}.spice.j2")
     if cell == "bpf":
-        return template.render(d=d, s=d.spiral, c=d.caps, r=d.returns, um=um, command=command, source=source)
-    return template.render(d=d, g=d.generator, t=d.tail, r=d.reference, m=d.dummy, um=um, command=command, source=source)
+        bits = design.load_negres(Path(d.generator.design))["dac"]["bits"]
+        return template.render(d=d, s=d.spiral, c=d.caps, r=d.returns, bits=bits, um=um, command=command, source=source)
+    return template.render(d=d, g=d.generator, k=d.dac, r=d.reference, m=d.dummy, um=um, command=command, source=source)
 
 
 def main(argv: list[str] | None = None) -> int:

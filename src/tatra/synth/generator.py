@@ -24,36 +24,43 @@ def cmim_farads(cap: dict, cap_model: str = "typ") -> float:
 
 @dataclass
 class Generator:
-    """scale multiplies the generator's and the tail's width, C1, C2 and the current alike, so Gneg,
-    Cadd and the current scale with it at the same current density and margin a."""
+    """scale multiplies the generator's width, C1, C2 and the current alike, so Gneg, Cadd and the
+    current scale with it at the same current density and margin a (copies side by side)."""
 
     values: dict
     table: size.Table
     scale: float = 1.0
+    rg_ohm: float | None = None     # the gate resistor; None takes the design file's rppd
 
     @classmethod
     def load(cls, path, table: size.Table | None = None) -> "Generator":
         return cls(design.load_negres(path), table or size.Table())
 
     @property
-    def ratio(self) -> float:
-        """Tail fingers per reference finger: one reference feeds both tails."""
-        return self.values["tail"]["ng"] / self.values["reference"]["ng"]
+    def gate_ohm(self) -> float:
+        if self.rg_ohm is not None:
+            return self.rg_ohm
+        gate = self.values.get("gate")
+        return size.rppd_ohms(gate["rppd_w_m"] * 1e6, gate["rppd_l_m"] * 1e6) if gate else 0.0
 
     @functools.cached_property
-    def go_design_s(self) -> float:
-        return size.mirror(self.request(self.values["generator"]["id_a"]), self.table)["go_s"]
+    def go_per_a(self) -> float:
+        """The tail's output conductance per ampere, at the reference's density in the mirror at tt 22 C."""
+        reference = self.values["reference"]
+        l_nm = round(reference["l_m"] * 1e9)
+        j_ref = reference["i_ref_a"] * 1e6 / (reference["ng"] * reference["finger_w_m"] * 1e6)
+        gout = self.table.at("tt", 22, "diode", l_nm, j_ref, "gout_per_um")
+        jout = self.table.at("tt", 22, "diode", l_nm, j_ref, "jout_ua_per_um") * 1e-6
+        return gout / jout
 
     def supply_a(self, id_a: float) -> float:
         """The pair's supply current with id_a in each generator, the reference branch included."""
-        return id_a * (2 + 1 / self.ratio)
+        return 2 * id_a + self.scale * self.values["reference"]["i_ref_a"]
 
     def request(self, id_a: float) -> size.Request:
         g = self.values["generator"]
-        return size.Request(gneg_s=self.values["gneg_target_s"], f0_hz=self.values["f0_hz"], id_a=id_a,
-                            imax_a=max(id_a, g["id_a"]), gen_l_nm=round(g["l_m"] * 1e9),
-                            finger_w_um=g["finger_w_m"] * 1e6, mirror_l_nm=round(self.values["tail"]["l_m"] * 1e9),
-                            ratio=round(self.ratio))
+        return size.Request(gneg_s=-1.0, f0_hz=self.values["f0_hz"], id_a=id_a, imax_a=id_a,
+                            gen_l_nm=round(g["l_m"] * 1e9), finger_w_um=g["finger_w_m"] * 1e6)
 
     def at(self, corner: str, temp_c: float, id_a: float, cap_model: str = "typ", f_hz: float | None = None) -> dict:
         """gneg_s, cadd_f, a and dgneg_dgm of one generator; the tail's output conductance scales with its current."""
@@ -62,10 +69,10 @@ class Generator:
         if f_hz:
             request.f0_hz = f_hz
         w_um = g["finger_w_m"] * g["ng"] * 1e6 * self.scale
-        go_s = self.go_design_s * id_a / g["id_a"]
         c1 = cmim_farads(self.values["c1"], cap_model) * self.scale
         c2 = cmim_farads(self.values["c2"], cap_model) * self.scale
-        return size.generator_at(request, self.table, w_um, go_s, c1, c2, corner, temp_c, id_a)
+        return size.generator_at(request, self.table, w_um, self.go_per_a * id_a, c1, c2, corner, temp_c, id_a,
+                                 rg_ohm=self.gate_ohm / self.scale)
 
     def current_range(self, corner: str, temp_c: float) -> tuple[float, float]:
         """The tail currents that the sg13_lv_nmos table covers for this generator's width."""

@@ -1,6 +1,7 @@
 """The schematic table of the bpf sizing report: benches sp, op and rneg over tt, ss, ff x -30, 22, 100 C,
-with x = |Gneg| of every generator pair at a node over the spiral model's Gloss with its decap. Every
-run must be there and every figure a number, or no table is written."""
+with x = |Gneg| of every generator pair at a node over the spiral model's Gloss with its decap. sp and op
+run at one fixed code (the sizer's tt 22 C trim code), so x is read from rneg's sweep at that code.
+Every run must be there and every figure a number, or no table is written."""
 from __future__ import annotations
 
 import argparse
@@ -9,14 +10,13 @@ import sys
 from pathlib import Path
 
 from tatra import design
-from tatra.negres.study import StudyError, read, replace_block
+from tatra.negres.study import StudyError, read, read_codes, replace_block
 from tatra.passives import spiral
 from tatra.synth import report, solver
 from tatra.synth.generator import cmim_farads
 
 SP = ("f_peak_ghz", "bw_mhz", "s21_peak_db", "rej_1g5_db", "rej_2g5_db", "rl_f0_db")
 OP = ("idd_ma",)
-RNEG = ("gneg1_ms",)
 
 
 def gloss_ms(values: dict, corner: str, temp: float) -> float:
@@ -30,9 +30,19 @@ def gloss_ms(values: dict, corner: str, temp: float) -> float:
     return 1e3 / (q * omega * l_h)
 
 
+def fixed_code(values: dict) -> int:
+    """The code that benches sp and op hold: the negres sizer's trim code at tt 22 C."""
+    negres = design.load_negres(values["generator"]["design"])
+    code = negres.get("trim", {}).get("code_tt22")
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise design.DesignError(f"{values['generator']['design']}: trim.code_tt22 is missing; re-size negres")
+    return code
+
+
 def table(values: dict, sp: Path, op: Path, rneg: Path, run_words: str) -> str:
     copies = values["generator"]["copies"]
-    lines = [f"Runs: {run_words}.", "",
+    code = fixed_code(values)
+    lines = [f"Runs: {run_words}, at code {code}.", "",
              "| corner | T (C) | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rejection 1.5 GHz (dB) | "
              "rejection 2.5 GHz (dB) | return loss f0 (dB) | Idd (mA) | Gloss (mS) | x |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -40,7 +50,7 @@ def table(values: dict, sp: Path, op: Path, rneg: Path, run_words: str) -> str:
         for temp in solver.TEMPS:
             figures = read(sp, corner, temp, SP, ("run.log", "post.log"))
             supply = read(op, corner, temp, OP)["idd_ma"]
-            gneg = read(rneg, corner, temp, RNEG)["gneg1_ms"] * copies
+            gneg = read_codes(rneg, corner, temp)[code][0] * copies
             loss = gloss_ms(values, corner, temp)
             lines.append(f"| {corner} | {temp:g} | {figures['f_peak_ghz']:.4f} | {figures['bw_mhz']:.1f} | "
                          f"{figures['s21_peak_db']:.2f} | {figures['rej_1g5_db']:.1f} | {figures['rej_2g5_db']:.1f} | "

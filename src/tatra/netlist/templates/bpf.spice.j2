@@ -2,7 +2,7 @@
 * f0 {{ "%.4g"|format(d.request.f0_hz / 1e9) }} GHz, bandwidth {{ "%.4g"|format(d.request.bw_hz / 1e6) }} MHz, ports {{ "%g"|format(d.request.z0_ohm) }} ohm; spirals return to local decaps fed from VDD through rppd.
 * Written by: {{ command }}
 * from {{ source }}; generated, do not edit.
-.subckt bpf RF_IN RF_OUT VDD VSS
+.subckt bpf RF_IN RF_OUT VDD VSS{% for bit in range(bits) %} QT{{ bit }}{% endfor %}
 * port taps: Cp to VSS, Ce to the resonator node
 XCP1 RF_IN VSS cap_cmim w={{ um(c.cp.w_m) }}u l={{ um(c.cp.l_m) }}u m=1
 XCE1 N1 RF_IN cap_cmim w={{ um(c.ce.w_m) }}u l={{ um(c.ce.l_m) }}u m=1
@@ -26,6 +26,6 @@ XRF1 VDD VR1 VSS rppd w={{ um(r.rppd_w_m) }}u l={{ um(r.rppd_l_m) }}u m=1 b={{ r
 XRF2 VDD VR2 VSS rppd w={{ um(r.rppd_w_m) }}u l={{ um(r.rppd_l_m) }}u m=1 b={{ r.rppd_b }}
 * loss compensation: copies of the sized generator pair side by side
 {%- for k in range(1, d.generator.copies + 1) %}
-XNR{{ k }} N1 N2 VDD VSS negres
+XNR{{ k }} N1 N2 VDD VSS{% for bit in range(bits) %} QT{{ bit }}{% endfor %} negres
 {%- endfor %}
 .ends bpf

@@ -1,0 +1,138 @@
+"""Decay rate and frequency of a ring, from a transient after a kick.
+
+A moving average over one ring period is taken off first, which removes a slow offset under the ring
+(a decoupling node recharging) and keeps every mode's decay rate, at the cost of the run's last half
+period. The decay rate is the least-squares slope of ln|extremum| against time inside the window, the
+extrema refined by a parabola through three samples; with two modes beating, the fit follows whichever
+mode is larger at each time.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+START_NS, STOP_NS = 5.0, 30.0
+MIN_PEAKS = 8
+MIN_SAMPLES_PER_HALF_CYCLE = 4
+PERIOD_EXTREMA = 33
+# A peak this far below the window's largest is at the simulator's floor, and the fit ends before it.
+FLOOR = 1e-6
+
+
+class KickError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Ring:
+    decay_per_ns: float
+    frequency_hz: float
+    peaks: int
+
+
+def check(time_s, values) -> tuple[np.ndarray, np.ndarray]:
+    try:
+        time_s = np.asarray(time_s, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise KickError("the time axis or the values are not numbers") from None
+    if time_s.ndim != 1 or values.shape != time_s.shape:
+        raise KickError(f"the time axis {time_s.shape} and the values {values.shape} differ in shape or are not 1-D")
+    if len(time_s) < 3:
+        raise KickError("fewer than 3 samples")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(values))):
+        raise KickError("a sample is not finite")
+    if np.any(np.diff(time_s) <= 0):
+        at = int(np.argmax(np.diff(time_s) <= 0)) + 1
+        raise KickError(f"the time axis is out of order at sample {at} ({time_s[at]:.6g} s)")
+    return time_s, values
+
+
+def extrema(time_s, values) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Sample indices, times and values of the local extrema, each refined by a parabola through three samples."""
+    sign = np.sign(np.diff(values))
+    # A flat step joins the slope before it, so a flat top counts once.
+    for i in range(1, len(sign)):
+        if sign[i] == 0:
+            sign[i] = sign[i - 1]
+    turns = np.nonzero(sign[:-1] * sign[1:] < 0)[0] + 1
+    t0, t1, t2 = time_s[turns - 1], time_s[turns], time_s[turns + 1]
+    v0, v1, v2 = values[turns - 1], values[turns], values[turns + 1]
+    a, b = t0 - t1, t2 - t1
+    da, db = v0 - v1, v2 - v1
+    curvature = (db * a - da * b) / (a * b * (b - a))
+    slope = (da * b * b - db * a * a) / (a * b * (b - a))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        shift = np.where(curvature != 0, -slope / (2 * curvature), 0.0)
+    shift = np.clip(shift, a, b)
+    return turns, t1 + shift, v1 + slope * shift + curvature * shift * shift
+
+
+def without_offset(time_s, values, period_s) -> tuple[np.ndarray, np.ndarray]:
+    """values less their moving average over one period, where the whole period lies inside the run."""
+    steps = np.diff(time_s)
+    integral = np.concatenate([[0.0], np.cumsum(steps * (values[1:] + values[:-1]) / 2)])
+    keep = (time_s - period_s / 2 >= time_s[0]) & (time_s + period_s / 2 <= time_s[-1])
+    t = time_s[keep]
+    average = (np.interp(t + period_s / 2, time_s, integral) - np.interp(t - period_s / 2, time_s, integral)) / period_s
+    return t, values[keep] - average
+
+
+def ring(time_s, values, start_ns: float = START_NS, stop_ns: float = STOP_NS) -> Ring:
+    """Decay rate (1/ns, negative when the ring grows), frequency and peak count between start and stop."""
+    time_s, values = check(time_s, values)
+    if not 0 <= start_ns < stop_ns:
+        raise KickError(f"window: {start_ns} to {stop_ns} ns is not a window")
+    start, stop = start_ns * 1e-9, stop_ns * 1e-9
+    slack = 1e-6 * (stop - start)
+    if time_s[0] > start + slack or time_s[-1] < stop - slack:
+        raise KickError(f"the run covers {time_s[0] * 1e9:.4g} to {time_s[-1] * 1e9:.4g} ns, "
+                        f"not the window {start_ns:g} to {stop_ns:g} ns")
+
+    # Period from the raw extrema at the window's start, where the ring is largest: late ones may be
+    # the simulator's floor, as dense as its steps.
+    turns, times, _ = extrema(time_s, values)
+    inside = (times >= start) & (times <= stop)
+    turns, times = turns[inside][:PERIOD_EXTREMA], times[inside][:PERIOD_EXTREMA]
+    if len(times) < MIN_PEAKS:
+        raise KickError(f"no ring: {len(times)} extrema between {start_ns:g} and {stop_ns:g} ns, fewer than {MIN_PEAKS}")
+    samples = float(np.median(np.diff(turns)))
+    if samples < MIN_SAMPLES_PER_HALF_CYCLE:
+        raise KickError(f"the ring is sampled too coarsely: a half-cycle spans {samples:g} samples, "
+                        f"fewer than {MIN_SAMPLES_PER_HALF_CYCLE}")
+    period = 2 * float(np.median(np.diff(times)))
+
+    t_ring, v_ring = without_offset(time_s, values, period)
+    turns, times, levels = extrema(t_ring, v_ring)
+    inside = (times >= start) & (times <= stop)
+    turns, times, heights = turns[inside], times[inside], np.abs(levels[inside])
+    if len(times) < MIN_PEAKS:
+        raise KickError(f"no ring: {len(times)} peaks between {start_ns:g} and {stop_ns:g} ns, fewer than {MIN_PEAKS}")
+    # The fit ends where the peaks sink under the floor or split on its noise, a few samples apart.
+    # A half-cycle cut short by a beat null is kept: ending there would hide the slower mode.
+    low = heights < FLOOR * heights.max()
+    split = np.concatenate([np.diff(turns) < MIN_SAMPLES_PER_HALF_CYCLE, [False]])
+    end = int(np.argmax(low | split)) if np.any(low | split) else len(times)
+    end += int(end < len(times) and split[end] and not low[end])
+    times, heights = times[:end], heights[:end]
+    if len(times) < MIN_PEAKS:
+        raise KickError(f"no ring: {len(times)} peaks above the floor between {start_ns:g} and "
+                        f"{stop_ns:g} ns, fewer than {MIN_PEAKS}")
+
+    slope = np.polyfit(times * 1e9, np.log(heights), 1)[0]
+    frequency = (len(times) - 1) / (2 * (times[-1] - times[0]))
+    if not (math.isfinite(slope) and math.isfinite(frequency)):
+        raise KickError("the fit is not finite")
+    return Ring(decay_per_ns=float(-slope), frequency_hz=float(frequency), peaks=len(times))
+
+
+def decay_per_ns(time_s, values, start_ns: float = START_NS, stop_ns: float = STOP_NS) -> float:
+    """The envelope's decay rate in 1/ns between start_ns and stop_ns; negative for a growing ring."""
+    return ring(time_s, values, start_ns, stop_ns).decay_per_ns
+
+
+def ring_hz(time_s, values, start_ns: float = START_NS, stop_ns: float = STOP_NS) -> float:
+    """The ring's frequency from the spacing of its peaks between start_ns and stop_ns."""
+    return ring(time_s, values, start_ns, stop_ns).frequency_hz

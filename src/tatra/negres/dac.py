@@ -1,0 +1,498 @@
+"""Sizing of negres for a sized filter: the core at the filter's worst point, the gate rppd that rolls
+Gneg off above the passband, and the tail DAC that the 22 C trim sets.
+
+The filter's design file gives the spiral, its decaps and the compensated Q of the trim target, so the
+spiral model gives the Gneg each corner needs. The core is the narrowest generator that reaches the
+worst need within the current budget on the rising branch. The DAC's unit current and base are set so
+that the lowest code sits below the least need and one step moves Gneg by at most the step limit; the
+bits then cover the greatest need. Needs carry a stated margin for the spiral model and mismatch.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tatra import design
+from tatra.design import DesignError
+from tatra.negres import size
+from tatra.passives import spiral
+from tatra.synth.generator import CAP_AREA_FACTOR, Generator, cmim_farads
+
+TEMPS = (-30.0, 22.0, 100.0)
+RPPD_SHEET = size.RPPD_SHEET
+rppd_ohms = size.rppd_ohms
+# 22 C points the trim must cover: MOS, res, cap and the corner whose metal the spiral takes.
+# The last two are the crossings, passives against transistors.
+TRIM_POINTS = (("tt", "tt", "typ", "typ", "tt"), ("ss", "ss", "wcs", "wcs", "ss"), ("ff", "ff", "bcs", "bcs", "ff"),
+               ("ss MOS, passives bcs", "ss", "bcs", "bcs", "ff"), ("ff MOS, passives wcs", "ff", "wcs", "wcs", "ss"))
+CORNERS = {"tt": ("tt", "typ", "typ"), "ss": ("ss", "wcs", "wcs"), "ff": ("ff", "bcs", "bcs")}
+GATE_WIDTHS_UM = (2.0, 5.0, 10.0, 20.0)
+RPPD_MIN_L_UM = 0.5
+
+
+@dataclass
+class Request:
+    budget_a: float = 4.5e-3        # the filter's supply at its worst point
+    a_design: float = 0.4
+    rolloff: float = 0.7            # |Gneg(3.5 GHz)| / |Gneg(1.9 GHz)| at tt 22 C
+    step: float = 0.03              # largest Gneg step between adjacent codes, share of Gneg
+    margin: float = 0.115           # on each need: 10 % spiral model, 1.5 % mismatch (3 sigma)
+    max_bits: int = 7
+    mirror_j: float = 8.0           # uA/um in the DAC's mirror devices
+    reference_units: int = 4        # reference fingers, each a DAC unit
+    gen_l_nm: int = 130
+    finger_w_um: float = 5.0
+    mirror_l_nm: int = 1000
+    switch_l_nm: int = 130
+    switch_finger_w_um: float = 1.0
+    notes: list = field(default_factory=list)
+
+    def check(self) -> None:
+        if not 0 < self.budget_a < 0.1:
+            raise DesignError(f"budget: {self.budget_a!r} A must lie above 0 and below 0.1 A")
+        if not 0 < self.a_design <= size.A_MAX:
+            raise DesignError(f"a: {self.a_design!r} must lie above 0 and at most {size.A_MAX} (DR-5)")
+        if not 0 < self.rolloff < 1:
+            raise DesignError(f"rolloff: {self.rolloff!r} must lie between 0 and 1")
+        if not 0 < self.step < 0.5:
+            raise DesignError(f"step: {self.step!r} must lie between 0 and 0.5 (a share of Gneg)")
+        if not 0 <= self.margin < 0.5:
+            raise DesignError(f"margin: {self.margin!r} must lie from 0 to 0.5")
+
+
+def gate_rppd(ohms: float) -> dict:
+    """The narrowest rppd of the listed widths whose length for `ohms` is at least the rule's 0.5 um."""
+    for w_um in GATE_WIDTHS_UM:
+        heads = 2 * size.RPPD_END_OHM_M / (w_um * 1e-6)
+        l_um = (ohms - heads) * (w_um + 0.006) / size.RPPD_OHM_PER_SQ
+        if l_um >= RPPD_MIN_L_UM:
+            l_um = round(l_um / 0.005) * 0.005
+            return {"rppd_w_m": size.si(w_um * 1e-6), "rppd_l_m": size.si(l_um * 1e-6), "rppd_b": 0}
+    raise DesignError(f"gate rppd: {ohms:.1f} ohm is below what a {GATE_WIDTHS_UM[-1]:g} um rppd of "
+                      f"{RPPD_MIN_L_UM} um can be")
+
+
+def least_gate_ohm() -> float:
+    return rppd_ohms(GATE_WIDTHS_UM[-1], RPPD_MIN_L_UM)
+
+
+class Filter:
+    """The Gneg per node that the sized filter needs for its trim target at a point."""
+
+    def __init__(self, path):
+        self.values = design.load_bpf(path)
+        self.path = str(path)
+        synthesis = self.values.get("synthesis", {})
+        self.q_trim = design.number(synthesis, "q_trim", "synthesis.", 1, 1e6)
+        self.f0_hz = self.values["request"]["f0_hz"]
+        self.geometry = spiral.geometry_of(self.values["spiral"])
+        self.decap = self.values["returns"]["decap"]
+        self.decap_count = self.values["returns"]["decap_count"]
+
+    def need(self, metal: str, cap: str, temp_c: float) -> dict:
+        omega = 2 * math.pi * self.f0_hz
+        z_return = 1 / (1j * omega * self.decap_count * cmim_farads(self.decap, cap))
+        l_h, q = spiral.l_and_q(self.geometry, self.f0_hz, metal, temp_c, z_return=z_return)
+        gloss = 1 / (q * omega * l_h)
+        return {"l_h": l_h, "qu": q, "gloss_s": gloss, "gneg_s": -(gloss - 1 / (self.q_trim * omega * l_h))}
+
+
+def reference_density(table: size.Table, process: str, res: str, temp_c: float, r_typ_ohm: float,
+                      w_ref_um: float, l_nm: int) -> float:
+    """The reference diode's current density where (VDD - Vgs) / R meets it, by bisection."""
+    resistance = r_typ_ohm * RPPD_SHEET[res] / RPPD_SHEET["typ"]
+    low, high = table_span(table, process, temp_c, l_nm)
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        vgs = table.at(process, temp_c, "diode", l_nm, middle, "vgs")
+        if middle * w_ref_um * 1e-6 > (size.VDD - vgs) / resistance:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def table_span(table: size.Table, process: str, temp_c: float, l_nm: int) -> tuple[float, float]:
+    points = table.rows.get((process, float(temp_c), "diode", int(l_nm)))
+    if not points:
+        raise DesignError(f"table: no diode points at L = {l_nm} nm, {process}, {temp_c:g} C")
+    return min(points), max(points)
+
+
+def unit_current(values: dict, table: size.Table, process: str, res: str, temp_c: float) -> float:
+    """One DAC finger's current at a point: the reference's density, mirrored at 0.6 V drain."""
+    dac, reference = values["dac"], values["reference"]
+    l_nm = round(dac["l_m"] * 1e9)
+    w_ref = reference["finger_w_m"] * reference["ng"] * 1e6
+    r_typ = rppd_ohms(reference["rppd_w_m"] * 1e6, reference["rppd_l_m"] * 1e6)
+    j_ref = reference_density(table, process, res, temp_c, r_typ, w_ref, l_nm)
+    return table.at(process, temp_c, "diode", l_nm, j_ref, "jout_ua_per_um") * dac["finger_w_m"]
+
+
+def code_current(values: dict, table: size.Table, process: str, res: str, temp_c: float, code: int) -> float:
+    return unit_current(values, table, process, res, temp_c) * (values["dac"]["base_ng"] + code)
+
+
+def rolloff(generator: Generator, id_a: float, f_high_hz: float = 3.5e9) -> float:
+    low = generator.at("tt", 22.0, id_a)["gneg_s"]
+    high = generator.at("tt", 22.0, id_a, f_hz=f_high_hz)["gneg_s"]
+    return high / low
+
+
+def core(request: Request, table: size.Table, target: dict, rg_ohm: float, i_ref_a: float) -> dict:
+    """The narrowest generator (4-finger steps) that reaches the worst need at the budget current with
+    caps from a_design there, and the gate resistor folded in."""
+    id_a = (request.budget_a - i_ref_a) / 2
+    process, cap, temp_c, gneg = target["process"], target["cap"], target["temp_c"], target["gneg_s"]
+    j_ref = table.inverse("tt", 22, "diode", request.mirror_l_nm, "jout_ua_per_um", request.mirror_j)
+    go_s = id_a * table.at("tt", 22, "diode", request.mirror_l_nm, j_ref, "gout_per_um") / (request.mirror_j * 1e-6)
+    sizing = size.Request(gneg_s=gneg, f0_hz=target["f0_hz"], id_a=id_a, imax_a=id_a, gen_l_nm=request.gen_l_nm,
+                          finger_w_um=request.finger_w_um, a_design=request.a_design)
+    best = None
+    for ng in range(8, 1001, 4):
+        w_um = ng * request.finger_w_um
+        if id_a * 1e6 / w_um < table.lowest_density(request.gen_l_nm):
+            break
+        if id_a * 1e6 / w_um > table.highest_density(request.gen_l_nm):
+            continue
+        sized = size.generator_at(sizing, table, w_um, go_s, None, None, process, temp_c)
+        c1, c2 = sized["c1_f"] / CAP_AREA_FACTOR[cap], sized["c2_f"] / CAP_AREA_FACTOR[cap]
+        if c1 <= 0 or c2 <= 0:
+            continue
+        found = size.generator_at(sizing, table, w_um, go_s, c1 * CAP_AREA_FACTOR[cap], c2 * CAP_AREA_FACTOR[cap],
+                                  process, temp_c, rg_ohm=rg_ohm)
+        if best is None or found["gneg_s"] < best[1]["gneg_s"]:
+            best = (ng, found, c1, c2)
+        if found["gneg_s"] <= gneg and found["a"] <= size.A_MAX:
+            return {"ng": ng, "c1_f": c1, "c2_f": c2, "id_a": id_a, "found": found}
+    most = best[1]["gneg_s"] * 1e3 if best else math.nan
+    raise DesignError(f"supply current: {gneg * 1e3:.3f} mS at {process} {temp_c:g} C can't be reached with "
+                      f"{id_a * 1e3:.2f} mA per generator ({request.budget_a * 1e3:.2f} mA for the filter) on the "
+                      f"rising branch; the most is {most:.3f} mS")
+
+
+def draft(request: Request, filt: Filter, ng: int, c1_f: float, c2_f: float, gate: dict | None,
+          dac: dict, reference: dict) -> dict:
+    si = size.si
+    fw = request.finger_w_um
+    side1, side2 = size.cmim_side_um(c1_f), size.cmim_side_um(c2_f)
+    values = {
+        "schema": design.SCHEMA, "kit": design.KIT, "cell": "negres",
+        "f0_hz": si(filt.f0_hz), "gneg_target_s": 0.0,
+        "generator": {"model": "sg13_lv_nmos", "l_m": si(request.gen_l_nm * 1e-9), "finger_w_m": si(fw * 1e-6),
+                      "ng": ng, "id_a": 0.0, "a_design": si(request.a_design)},
+        "dac": dac, "reference": reference,
+        "c1": {"w_m": si(side1 * 1e-6), "l_m": si(side1 * 1e-6)},
+        "c2": {"w_m": si(side2 * 1e-6), "l_m": si(side2 * 1e-6)},
+        "dummy": {"model": "sg13_lv_nmos", "l_m": si(request.gen_l_nm * 1e-9), "finger_w_m": si(fw * 1e-6), "ng": 2},
+        "dac_dummy": {"model": "sg13_lv_nmos", "l_m": dac["l_m"], "finger_w_m": dac["finger_w_m"], "ng": 2},
+    }
+    if gate:
+        values["gate"] = gate
+    return values
+
+
+def reference_for(request: Request, table: size.Table, i_unit_a: float) -> tuple[dict, dict]:
+    """Unit finger width and the reference branch for a unit current at tt 22 C."""
+    w_unit = max(round(i_unit_a * 1e6 / request.mirror_j / 0.005) * 0.005, 0.5)
+    j_out = i_unit_a * 1e6 / w_unit
+    j_ref = table.inverse("tt", 22, "diode", request.mirror_l_nm, "jout_ua_per_um", j_out)
+    w_ref = w_unit * request.reference_units
+    i_ref = j_ref * w_ref * 1e-6
+    vgs = table.at("tt", 22, "diode", request.mirror_l_nm, j_ref, "vgs")
+    resistance = (size.VDD - vgs) / i_ref
+    heads = 2 * size.RPPD_END_OHM_M / 1e-6
+    l_um = round((resistance - heads) * 1.006 / size.RPPD_OHM_PER_SQ / 0.005) * 0.005
+    si = size.si
+    dac = {"model": "sg13_lv_nmos", "l_m": si(request.mirror_l_nm * 1e-9), "finger_w_m": si(w_unit * 1e-6)}
+    reference = {"model": "sg13_lv_nmos", "l_m": si(request.mirror_l_nm * 1e-9), "finger_w_m": si(w_unit * 1e-6),
+                 "ng": request.reference_units, "i_ref_a": si(i_ref), "rppd_w_m": 1e-06, "rppd_l_m": si(l_um * 1e-6),
+                 "rppd_b": 0}
+    return dac, reference
+
+
+@dataclass
+class Sized:
+    values: dict
+    rg_ohm: float
+    target: dict
+    needs: list
+    trim: list
+    predicted: list
+    step_worst: tuple
+    step_any: tuple
+    request: Request
+
+
+def size_for(filter_path, request: Request | None = None, table: size.Table | None = None) -> Sized:
+    request = request or Request()
+    request.check()
+    table = table or size.Table()
+    filt = Filter(filter_path)
+
+    # worst need over every corner, crossing and temperature, with the margin
+    points = [(label, process, res, cap, metal, temp) for label, process, res, cap, metal in TRIM_POINTS
+              for temp in TEMPS]
+    worst = None
+    for label, process, res, cap, metal, temp in points:
+        need = filt.need(metal, cap, temp)
+        if worst is None or need["gneg_s"] < worst["gneg_s"]:
+            worst = {**need, "label": label, "process": process, "cap": cap, "temp_c": temp}
+    target = {**worst, "gneg_s": worst["gneg_s"] * (1 + request.margin), "f0_hz": filt.f0_hz}
+
+    # core and gate resistor, twice round: the resistor costs Gneg, the core's size moves the roll-off
+    rg_ohm, i_ref = 0.0, 0.15e-3
+    for _ in range(3):
+        sized = core(request, table, target, rg_ohm, i_ref)
+        target["id_a"] = sized["id_a"]
+        values = draft(request, filt, sized["ng"], sized["c1_f"], sized["c2_f"], None,
+                       {"l_m": request.mirror_l_nm * 1e-9, "finger_w_m": 5e-6, "base_ng": 1, "bits": 1,
+                        "switch_l_m": request.switch_l_nm * 1e-9, "switch_finger_w_m": request.switch_finger_w_um * 1e-6},
+                       {"ng": request.reference_units, "finger_w_m": i_ref / request.reference_units / (request.mirror_j * 1e6) * 1e6,
+                        "i_ref_a": i_ref, "l_m": request.mirror_l_nm * 1e-9})
+        generator = Generator(values, table, rg_ohm=rg_ohm)
+        tt = filt.need("tt", "typ", 22.0)
+        id_tt = generator.current_for(tt["gneg_s"], "tt", 22.0)["id_a"]
+        rg_ohm = resistor_for(generator, id_tt, request.rolloff)
+        # below the least drawable rppd, take that one: it rolls Gneg off a little more than asked
+        if 0 < rg_ohm < least_gate_ohm():
+            rg_ohm = least_gate_ohm()
+
+    # DAC: needs at 22 C as currents, in tt units of the mirror
+    generator = Generator(values, table, rg_ohm=rg_ohm)
+    needs = []
+    for label, process, res, cap, metal in TRIM_POINTS:
+        need = filt.need(metal, cap, 22.0)
+        low = generator.current_for(need["gneg_s"] * (1 - request.margin), process, 22.0, cap)
+        high = generator.current_for(need["gneg_s"] * (1 + request.margin), process, 22.0, cap)
+        middle = generator.current_for(need["gneg_s"], process, 22.0, cap)
+        needs.append({"label": label, "process": process, "res": res, "cap": cap, "metal": metal, **need,
+                      "id_low": low["id_a"], "id_high": high["id_a"], "id_a": middle["id_a"],
+                      "table_edge": low["table_edge"]})
+    return finish(request, table, filt, values, rg_ohm, target, needs)
+
+
+def resistor_for(generator: Generator, id_a: float, ratio: float, steps: int = 30) -> float:
+    """The least gate resistance whose roll-off at tt 22 C reaches `ratio`: a scan in 5 ohm steps finds the
+    first crossing (large resistors flip Gneg's sign at f0 too, so the ratio is not monotonic), then a bisection."""
+    def at(rg):
+        return rolloff(Generator(generator.values, generator.table, rg_ohm=rg), id_a)
+    if at(0.0) <= ratio:
+        return 0.0
+    low = 0.0
+    for high in range(5, 505, 5):
+        if at(float(high)) <= ratio:
+            break
+        low = float(high)
+    else:
+        raise DesignError(f"rolloff: {ratio} is out of reach with up to 500 ohm at the gate")
+    high = float(high)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if at(middle) > ratio else (low, middle)
+    return high
+
+
+def finish(request: Request, table: size.Table, filt: Filter, values: dict, rg_ohm: float, target: dict,
+           needs: list) -> Sized:
+    """Unit, base and bits from the needs; then the design file's values and the predicted figures."""
+    # Relative mirror current at each point against tt: the unit's width cancels.
+    probe_dac, probe_reference = reference_for(request, table, 40e-6)
+    probe = {**values, "dac": {**values["dac"], **probe_dac, "base_ng": 1}, "reference": probe_reference}
+    unit_tt = unit_current(probe, table, "tt", "typ", 22.0)
+    for need in needs:
+        need["relative"] = unit_current(probe, table, need["process"], need["res"], 22.0) / unit_tt
+    least = min(need["id_low"] / need["relative"] for need in needs)
+    most = max(need["id_high"] / need["relative"] for need in needs)
+
+    # Base from the step: Gneg moves as I^e, so one unit at a point's least code is e / n of Gneg there.
+    generator = Generator(values, table, rg_ohm=rg_ohm)
+    base = max(math.ceil(elasticity(generator, need["process"], 22.0, need["id_low"], need["cap"]) / request.step
+                         * least * need["relative"] / need["id_low"]) for need in needs)
+    i_unit = least / base
+    bits = math.ceil(math.log2(most / i_unit - base + 1))
+    if bits > request.max_bits:
+        raise DesignError(f"dac: the needs span {most / least:.2f} times, which a step of {request.step:.1%} and "
+                          f"{request.max_bits} bits can't cover")
+
+    dac, reference = reference_for(request, table, i_unit)
+    dac.update(base_ng=base, bits=bits, switch_l_m=size.si(request.switch_l_nm * 1e-9),
+               switch_finger_w_m=size.si(request.switch_finger_w_um * 1e-6))
+    gate = gate_rppd(rg_ohm) if rg_ohm > 0 else None
+    values = {**values, "dac": dac, "reference": reference,
+              "dac_dummy": {**values["dac_dummy"], "l_m": dac["l_m"], "finger_w_m": dac["finger_w_m"]}}
+    if gate:
+        values["gate"] = gate
+        rg_ohm = rppd_ohms(gate["rppd_w_m"] * 1e6, gate["rppd_l_m"] * 1e6)
+    generator = Generator(values, table)
+
+    # The code each 22 C point's trim would pick, and the largest step over the codes its needs span
+    # (margin included) and over every code.
+    top = 2 ** bits - 1
+    trim, step_worst, step_any = [], (0.0, None, None), (0.0, None, None)
+    for need in needs:
+        currents = [code_current(values, table, need["process"], need["res"], 22.0, c) for c in range(top + 1)]
+        gneg = [generator.at(need["process"], 22.0, current, need["cap"])["gneg_s"] for current in currents]
+        code = next((c for c in range(top + 1) if gneg[c] <= need["gneg_s"]), None)
+        found = {"label": need["label"], "code": code, "gloss_s": need["gloss_s"], "need_s": need["gneg_s"]}
+        if code is not None:
+            found.update(gneg_s=gneg[code], x=-gneg[code] / need["gloss_s"], id_a=currents[code])
+        trim.append(found)
+        for c in range(top):
+            step = gneg[c + 1] / gneg[c] - 1
+            if step > step_any[0]:
+                step_any = (step, need["label"], c)
+            if need["id_low"] <= currents[c + 1] and currents[c] <= need["id_high"] and step > step_worst[0]:
+                step_worst = (step, need["label"], c)
+
+    # Gneg at the lowest, middle and highest code at every corner and temperature
+    predicted = []
+    for corner, (process, res, cap) in CORNERS.items():
+        for temp in TEMPS:
+            row = {"corner": corner, "temp_c": temp}
+            for name, code in (("low", 0), ("middle", 2 ** (bits - 1)), ("high", top)):
+                current = code_current(values, table, process, res, temp, code)
+                found = generator.at(process, temp, current, cap)
+                row[name] = {"code": code, "id_a": current, "gneg_s": found["gneg_s"], "a": found["a"],
+                             "cadd_f": found["cadd_f"], "dgneg_dgm": found["dgneg_dgm"]}
+            predicted.append(row)
+
+    # rising branch at every code: a grows with the current, so the highest code is the test
+    for row in predicted:
+        if row["high"]["dgneg_dgm"] >= 0:
+            raise DesignError(f"rising branch: at {row['corner']} {row['temp_c']:g} C the highest code is past the peak "
+                              f"of |Gneg| (a = {row['high']['a']:.3f})")
+
+    tt_trim = next(found for found in trim if found["label"] == "tt")
+    values["gneg_target_s"] = size.si(target["gneg_s"])
+    values["generator"]["id_a"] = size.si(tt_trim.get("id_a", 0.0))
+    values["trim"] = {"margin": request.margin, "step": request.step, "rolloff": request.rolloff,
+                      "code_tt22": tt_trim["code"]}
+    values["predicted"] = [{"corner": row["corner"], "temp_c": row["temp_c"],
+                            **{f"gneg_{name}_s": size.si(row[name]["gneg_s"]) for name in ("low", "middle", "high")}}
+                           for row in predicted]
+    return Sized(values, rg_ohm, target, needs, trim, predicted, step_worst, step_any, request)
+
+
+def elasticity(generator: Generator, process: str, temp_c: float, id_a: float, cap: str) -> float:
+    """d ln|Gneg| / d ln I at a point (at the table's least current when the point lies below it)."""
+    id_a = max(id_a, generator.current_range(process, temp_c)[0] / 0.99 * (1 + 1e-9))
+    low = generator.at(process, temp_c, id_a * 0.99, cap)["gneg_s"]
+    high = generator.at(process, temp_c, id_a * 1.01, cap)["gneg_s"]
+    return math.log(high / low) / math.log(1.01 / 0.99)
+
+
+def report(sized: Sized) -> str:
+    """The sizing in Markdown: the core and its reason, the gate rppd, the DAC and its predictions."""
+    v, request = sized.values, sized.request
+    g, k, r = v["generator"], v["dac"], v["reference"]
+    top = 2 ** k["bits"] - 1
+    target = sized.target
+    lines = [
+        f"The core is sized at the filter's worst need, {target['gneg_s'] / (1 + request.margin) * 1e3:.3f} mS at "
+        f"{target['label']} {target['temp_c']:g} C, raised by the {request.margin:.1%} margin to "
+        f"{target['gneg_s'] * 1e3:.3f} mS, at {target['id_a'] * 1e3:.3f} mA per generator "
+        f"(the filter's {request.budget_a * 1e3:g} mA budget less 0.15 mA for the reference) with gm = {request.a_design:g} "
+        "w (C1' + C2') there.",
+        "",
+        "| part | size |",
+        "|---|---|",
+        f"| generators M1A, M1B | W = {g['finger_w_m'] * g['ng'] * 1e6:g} um ({g['ng']} x {g['finger_w_m'] * 1e6:g} um), "
+        f"L = {g['l_m'] * 1e9:g} nm |",
+        f"| C1, C2 | cap_cmim {v['c1']['w_m'] * 1e6:g} and {v['c2']['w_m'] * 1e6:g} um square "
+        f"({cmim_farads(v['c1']) * 1e12:.3f} and {cmim_farads(v['c2']) * 1e12:.3f} pF) |",
+    ]
+    if v.get("gate"):
+        gate = v["gate"]
+        lines.append(f"| gate rppd RGA, RGB | w {gate['rppd_w_m'] * 1e6:g} um, l {gate['rppd_l_m'] * 1e6:g} um "
+                     f"({sized.rg_ohm:.1f} ohm) |")
+    lines += [
+        f"| DAC unit | one finger of {k['finger_w_m'] * 1e6:g} um, L = {k['l_m'] * 1e9:g} nm |",
+        f"| DAC | base {k['base_ng']} units, {k['bits']} bits (codes 0 to {top}), switches "
+        f"{k['switch_finger_w_m'] * 1e6:g} um per unit at L = {k['switch_l_m'] * 1e9:g} nm |",
+        f"| reference | {r['ng']} units, Iref {r['i_ref_a'] * 1e6:.1f} uA, rppd w {r['rppd_w_m'] * 1e6:g} um, "
+        f"l {r['rppd_l_m'] * 1e6:g} um |",
+        "",
+        f"The gate rppd is chosen so that |Gneg| at 3.5 GHz is {request.rolloff:g} of |Gneg| at 1.9 GHz at tt 22 C "
+        "at the tt trim current.",
+        "",
+        f"The DAC covers the 22 C needs, each moved by the margin both ways. The base sets the step: over the "
+        f"codes that the needs span, the largest step between adjacent codes is {sized.step_worst[0]:.2%} of Gneg "
+        f"({sized.step_worst[1]}, code {sized.step_worst[2]} to {sized.step_worst[2] + 1}), for a limit of "
+        f"{request.step:.0%}; over every code at these points it is {sized.step_any[0]:.2%} "
+        f"({sized.step_any[1]}, code {sized.step_any[2]} to {sized.step_any[2] + 1}). The highest code keeps "
+        f"a = gm/(w (C1' + C2')) at {max(row['high']['a'] for row in sized.predicted):.3f} or less, and |Gneg| "
+        "rises with the current at every code.",
+        "",
+        "| point (22 C) | Gloss (mS) | Gneg needed (mS) | current needed (mA), less margin to more | "
+        "mirror current vs tt | code the trim picks | x there |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for need, trim in zip(sized.needs, sized.trim):
+        code = "none" if trim["code"] is None else str(trim["code"])
+        x = f"{trim['x']:.3f}" if trim.get("x") is not None else "-"
+        edge = " (at most: below the table)" if need["table_edge"] else ""
+        lines.append(f"| {need['label']} | {need['gloss_s'] * 1e3:.3f} | {need['gneg_s'] * 1e3:.3f} | "
+                     f"{need['id_low'] * 1e3:.3f}{edge} to {need['id_high'] * 1e3:.3f} | {need['relative']:.3f} | "
+                     f"{code} | {x} |")
+    lines += ["", "Predicted at the lowest, middle and highest code, with the reference as drawn (no tracking):", "",
+              "| corner | T (C) | I low (mA) | Gneg low (mS) | I middle (mA) | Gneg middle (mS) | a middle | "
+              "I high (mA) | Gneg high (mS) | a high |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in sized.predicted:
+        low, middle, high = row["low"], row["middle"], row["high"]
+        lines.append(f"| {row['corner']} | {row['temp_c']:g} | {low['id_a'] * 1e3:.3f} | {low['gneg_s'] * 1e3:.3f} | "
+                     f"{middle['id_a'] * 1e3:.3f} | {middle['gneg_s'] * 1e3:.3f} | {middle['a']:.3f} | "
+                     f"{high['id_a'] * 1e3:.3f} | {high['gneg_s'] * 1e3:.3f} | {high['a']:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="tatra negres", description="size the negres pair for a sized filter")
+    parser.add_argument("--filter", required=True, help="the filter's design file (tatra size)")
+    parser.add_argument("--budget", default="4.5e-3", help="the filter's supply at its worst point, A")
+    parser.add_argument("--a", default="0.4", help="gm / (w (C1' + C2')) at the worst point, at most 0.5")
+    parser.add_argument("--rolloff", default="0.7", help="|Gneg(3.5 GHz)| / |Gneg(1.9 GHz)| at tt 22 C")
+    parser.add_argument("--step", default="0.03", help="largest Gneg step between adjacent codes, a share")
+    parser.add_argument("--margin", default="0.115", help="on each need, a share (spiral model and mismatch)")
+    parser.add_argument("--kit", default=design.KIT)
+    parser.add_argument("--table", default=str(size.TABLE))
+    parser.add_argument("--doc", help="a Markdown file whose sizing block is replaced")
+    parser.add_argument("-o", "--output", help="design file to write (YAML)")
+    parser.add_argument("--force", action="store_true", help="overwrite an existing output")
+    argv = sys.argv[1:] if argv is None else argv
+    args = parser.parse_args(design.numbers_joined(argv))
+    try:
+        design.check_kit(args.kit)
+        numbers = {}
+        for name in ("budget", "a", "rolloff", "step", "margin"):
+            try:
+                numbers[name] = float(getattr(args, name))
+            except ValueError:
+                raise DesignError(f"{name}: {getattr(args, name)!r} is not a number") from None
+        request = Request(budget_a=numbers["budget"], a_design=numbers["a"], rolloff=numbers["rolloff"],
+                          step=numbers["step"], margin=numbers["margin"])
+        sized = size_for(args.filter, request, size.Table(args.table))
+        text = report(sized)
+        command = "tatra negres " + " ".join(argv)
+        if args.output:
+            design.save(args.output, sized.values, f"negres generator pair, written by: {command}", force=args.force)
+        if args.doc:
+            from tatra.negres.study import StudyError, replace_block
+            try:
+                replace_block(Path(args.doc), "<!-- negres sizing: begin -->", "<!-- negres sizing: end -->",
+                              f"Written by `{command}`.\n\n{text}")
+            except StudyError as error:
+                raise DesignError(str(error)) from None
+    except DesignError as error:
+        print(f"tatra negres: {error}", file=sys.stderr)
+        return 2
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+* negres_dac: supply current of the negres schematic (negres.spice beside this deck) at tt, 27 C, at codes 0,
+* 1 and 32, and the reference diode's current; N1 and N2 at VDD as in the filter.
+.temp 27
+.include negres.spice
+VDD vdd 0 1.2
+VQT0 qt0 0 0
+VQT1 qt1 0 0
+VQT2 qt2 0 0
+VQT3 qt3 0 0
+VQT4 qt4 0 0
+VQT5 qt5 0 0
+XDUT vdd vdd vdd 0 qt0 qt1 qt2 qt3 qt4 qt5 negres
+.control
+set num_threads=1
+
+* code 0
+op
+let idd = -i(vdd)
+let iref = @n.xdut.xm3.nsg13_lv_nmos[ids]
+echo "idd_code0 = $&idd"
+echo "iref = $&iref"
+
+* code 1
+alter vqt0 dc = 1.2
+op
+let idd = -i(vdd)
+echo "idd_code1 = $&idd"
+
+* code 32
+alter vqt0 dc = 0
+alter vqt5 dc = 1.2
+op
+let idd = -i(vdd)
+echo "idd_code32 = $&idd"
+.endc
+.end

@@ -5,11 +5,12 @@ receiver front end on IHP SG13G2 (1.2 V CMOS): two top-C-coupled resonators whos
 compensated by negative-conductance generators, and the cascode LNA that follows it. It is for an RF lab
 that needs an on-chip preselect filter between the antenna port and the LNA.
 
-Built so far: the generator pair `negres` (sized from its derivation, laid out with the kit's PCells,
-extracted and benched), the spiral's stated pi-model, `tatra size` (the filter's solver and its report)
-and the filter's schematic `bpf` with its benches sp and op. Everything not built yet, and every figure
-not met yet, stands in `signoff/pending`, which CI prints on every run. The reference sizing misses the
-plan's worst-point current budget (doc/bpf_sizing.md), so its report opens with that miss.
+Built so far: the generator pair `negres` with its 6-bit Q-trim DAC and gate rppds (sized for the
+filter, laid out with the kit's PCells, extracted and benched over the code), the spiral's stated
+pi-model, `tatra size` (the filter's solver and its report) and the filter's schematic `bpf` with the code
+pins QT0..QT5 and its benches sp and op, which hold one fixed code until the trim search is built.
+Everything not built yet, and every figure not met yet, stands in `signoff/pending`, which CI prints on
+every run.
 
 ## What it needs
 
@@ -33,11 +34,13 @@ Each sets itself up on a fresh machine (`.ci/run` also installs the system packa
     make negres          # build/negres/negres.{spice,gds} from designs/negres.yaml
     make bpf             # negres and build/bpf/bpf.spice from designs/bpf.yaml
     make bpf-design      # re-size the filter: designs/bpf.yaml and doc/bpf_sizing.md (tatra size)
+    make negres-design   # re-size the generator pair for the filter: designs/negres.yaml, doc/negres.md
     make bpf-study       # the schematic's table in doc/bpf_sizing.md (sp, op, rneg at 3 corners x 3 temperatures)
     make check-rings     # the project's ring-continuity check on the built layout
     make nr2x            # the generator at twice its width (study DR-6), for -D build=build/nr2x
+    make negres-study    # the corner table of doc/negres.md (rneg over the code, extracted)
     make pending         # the list of what is not met or not built yet
-    tatra negres --gneg -3.1e-3 --f0 1.9e9 -o designs/negres.yaml --force   # re-size the generator pair
+    tatra negres --filter designs/bpf.yaml -o designs/negres.yaml --force     # size the pair and its DAC
     tatra size --f0 1.9e9 --bw 200e6 --order 2 --topology top-c --z0 50      # size a filter: design.yaml, design.md
 
 `tatra size` refuses a request that no candidate meets within the plan's budgets (status 2, one line
@@ -55,6 +58,6 @@ design file and the report, and exits with status 3.
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limit files and the pending list |
 | doc/ | the filter's sizing report (doc/bpf_sizing.md), the generator pair (doc/negres.md) and the review table with what covers each finding (doc/design_review.rst) |
-| studies/ | hand-model studies, such as the four cases of the second review (studies/review2) |
+| studies/ | studies run outside CI: the four cases of the second review (studies/review2) and the generator's band limit at RF_IN's reactive loads (studies/bandlimit) |
 | tests/ | pytest, with self-written inputs in tests/cases and planted faults in tests/faults |
 | build/ | everything the Makefile and signoff make (not in git) |

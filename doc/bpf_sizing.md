@@ -1,54 +1,48 @@
 # bpf sizing report
 
-Written by `tatra size --f0 1.9e9 --bw 200e6 --order 2 --topology top-c --z0 50 --keep-best -o designs/bpf.yaml --report doc/bpf_sizing.md --force` (tatra.synth.size); generated, do not edit. The table of the schematic's runs at the end is written by `make bpf-study`.
-
-## Budgets missed
-
-This design misses a budget of the plan, so `tatra size` refuses it unless --keep-best is given. It is kept as the nearest candidate, and each miss stands on signoff/pending:
-
-- supply current: 5.28 mA at ss 100 C is above the budget of 4.50 mA
+Written by `tatra size --f0 1.9e9 --bw 200e6 --order 2 --topology top-c --z0 50 -o designs/bpf.yaml --report doc/bpf_sizing.md --force` (tatra.synth.size); generated, do not edit. The table of the schematic's runs at the end is written by `make bpf-study`.
 
 ## The design
 
 | part | value |
 |---|---|
-| L1, L2 | inductor2, w 21 um, s 2.1 um, d 236.93 um, 2 turns, outer 325.2 um |
-| L and Qu at f0 with the decap | 1.883 nH, 9.74 (tt, 22 C) |
-| Ce1, Ce2 (node to port) | 1.421 pF (30.73 um square) |
+| L1, L2 | inductor2, w 23 um, s 2.1 um, d 229.34 um, 2 turns, outer 325.6 um |
+| L and Qu at f0 with the decap | 1.783 nH, 10.17 (tt, 22 C) |
+| Ce1, Ce2 (node to port) | 1.482 pF (31.375 um square) |
 | Cp1, Cp2 (port to VSS) | 1.675 pF (33.365 um square), Qp = 1 |
-| C12 (top-C coupling) | 0.273 pF (13.44 um square) |
-| Ct1, Ct2 (tank) | 0.530 pF (18.75 um square) |
+| C12 (top-C coupling) | 0.288 pF (13.8 um square) |
+| Ct1, Ct2 (tank) | 0.527 pF (18.695 um square) |
 | decaps at each spiral's return | 4 cap_cmim of 75 um square, 33.8 pF |
 | feeds of the returns | rppd w 1 um, l 3.6 um (about 1000 ohm) |
-| generators | 2 copies of negres (designs/negres.yaml) |
+| generators | 1 copies of negres (designs/negres.yaml) |
 
 ## Synthesis
 
 We start from the second-order Butterworth prototype (g1 = g2 = 1.4142) at FBW = 0.1053. That gives an external Q of Qe = g0 g1 / FBW = 13.44 and a coupling of k12 = FBW / sqrt(g1 g2) = 0.0744. The loaded Q of the whole filter is QL = f0 / BW = 9.50 (the dissertation's equation 2.4).
 
-Each resonator is the spiral (L = 1.883 nH at f0 with its decap) and a node capacitance Cr = 1/(w0^2 L) = 3.726 pF. Its unloaded Q is Qu = Rp/(w0 L) = 9.74 (equation 2.1), and its port sets Qext = Rp,ext/(w0 L) = Qe (equation 2.3). One port-loaded resonator without compensation would have 1/Q = 1/Qu + 1/Qext, so Q = 5.65 (equation 2.2).
+Each resonator is the spiral (L = 1.783 nH at f0 with its decap) and a node capacitance Cr = 1/(w0^2 L) = 3.935 pF. Its unloaded Q is Qu = Rp/(w0 L) = 10.17 (equation 2.1), and its port sets Qext = Rp,ext/(w0 L) = Qe (equation 2.3). One port-loaded resonator without compensation would have 1/Q = 1/Qu + 1/Qext, so Q = 5.79 (equation 2.2).
 
-Cohn's estimate IL = 4.343 (g1 + g2) / (FBW Qu,eff) asks for Qu,eff of at least 38.9 to keep the loss within 3 dB, where Qu,eff = Qu/(1 - x) and x = |Gneg|/Gloss. The generators trim the filter to peak S21 = -1 dB, which on the hand model is Qu,eff = 89.4.
+Cohn's estimate IL = 4.343 (g1 + g2) / (FBW Qu,eff) asks for Qu,eff of at least 38.9 to keep the loss within 3 dB, where Qu,eff = Qu/(1 - x) and x = |Gneg|/Gloss. The generators trim the filter to peak S21 = -1 dB, which on the hand model is Qu,eff = 89.6.
 
-The narrowband formulas land wide: the hand model of the trimmed filter came out 1.6 % too wide, so Qe and k12 are taken for 196.9 MHz (Qe = 13.646, k12 = 0.0733). The solver then moves Ct so that the trimmed peak at tt 22 C, with 0.1 pF of wiring allowed at each node, lies on f0.
+The narrowband formulas land wide: the hand model of the trimmed filter came out 1.7 % too wide, so Qe and k12 are taken for 196.6 MHz (Qe = 13.666, k12 = 0.0732). The solver then moves Ct so that the trimmed peak at tt 22 C, with 0.1 pF of wiring allowed at each node, lies on f0.
 
 ## Spiral
 
 The spiral's values come from the project's own stated lumped pi-model (models/inductor.spice, with the same equations in tatra.passives.spiral): modified Wheeler inductance, Yue-Wong strip resistance with skin depth at 1.9 GHz and TopMetal2's temperature coefficient, the underpass overlap, the oxide and a 50 ohm cm substrate. No field solver was run, so L and Q carry that model's error.
 
-The geometry search takes the best Q at the target L within an outer diameter of 325.7 um, the most that two spirals one diameter apart leave in 0.4 mm2. The plan aims for Qu of at least 12 at tt 22 C; this spiral reaches 10.63 alone and 9.74 with its decap.
+The geometry search takes the best Q at the target L within an outer diameter of 325.7 um, the most that two spirals one diameter apart leave in 0.4 mm2. The plan aims for Qu of at least 12 at tt 22 C; this spiral reaches 11.14 alone and 10.17 with its decap.
 
 | corner | T (C) | L (nH) | Q | L with decap (nH) | Q with decap |
 |---|---|---|---|---|---|
-| tt | -30 | 2.101 | 12.27 | 1.884 | 11.27 |
-| tt | 22 | 2.100 | 10.63 | 1.883 | 9.74 |
-| tt | 100 | 2.099 | 8.91 | 1.882 | 8.14 |
-| ss | -30 | 2.100 | 10.37 | 1.903 | 9.58 |
-| ss | 22 | 2.099 | 8.92 | 1.902 | 8.22 |
-| ss | 100 | 2.098 | 7.41 | 1.901 | 6.81 |
-| ff | -30 | 2.101 | 15.17 | 1.860 | 13.86 |
-| ff | 22 | 2.101 | 13.30 | 1.860 | 12.11 |
-| ff | 100 | 2.100 | 11.30 | 1.860 | 10.25 |
+| tt | -30 | 2.001 | 12.84 | 1.784 | 11.75 |
+| tt | 22 | 2.000 | 11.14 | 1.783 | 10.17 |
+| tt | 100 | 1.999 | 9.34 | 1.782 | 8.50 |
+| ss | -30 | 2.000 | 10.87 | 1.803 | 10.01 |
+| ss | 22 | 1.999 | 9.35 | 1.802 | 8.59 |
+| ss | 100 | 1.998 | 7.77 | 1.801 | 7.12 |
+| ff | -30 | 2.001 | 15.86 | 1.760 | 14.43 |
+| ff | 22 | 2.001 | 13.91 | 1.760 | 12.62 |
+| ff | 100 | 2.000 | 11.82 | 1.759 | 10.68 |
 
 ## Port coupling
 
@@ -117,130 +111,130 @@ tap Qp = 1 is chosen: its worst-case window is 0.164 wide in x, at Qu = 6 with p
 
 ## Budgets that bind together
 
-The chosen candidate is L 2.10 nH with 2 generator pairs. At each corner and temperature the generators must give the Gneg that brings the filter to the trim target there (x = 1 - Qu/Qu,eff), which sets their current, their margin a = gm/(w (C1' + C2')) and the capacitance they add. Where the current falls below the least density of the sg13_lv_nmos table it is given as a bound, with a and Cadd at that bound. Ct's room is what the node leaves after C12, the tap, the generators and the wiring allowance, with cmim at typical.
+The chosen candidate is L 2.00 nH with 1 generator pair. At each corner and temperature the generators must give the Gneg that brings the filter to the trim target there (x = 1 - Qu/Qu,eff), which sets their current, their margin a = gm/(w (C1' + C2')) and the capacitance they add. Where the current falls below the least density of the sg13_lv_nmos table it is given as a bound, with a and Cadd at that bound. Ct's room is what the node leaves after C12, the tap, the generators and the wiring allowance, with cmim at typical.
 
 | corner | T (C) | Qu | Gloss (mS) | x | Gneg per node (mS) | I per generator (mA) | a | supply (mA) | Cadd per node (pF) | Ct room (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | 11.27 | 3.947 | 0.874 | -3.450 | at most 0.800 | 0.190 | 1.70 | 2.046 | 0.390 |
-| tt | 22 | 9.74 | 4.566 | 0.891 | -4.068 | 1.087 | 0.227 | 2.31 | 2.019 | 0.418 |
-| tt | 100 | 8.14 | 5.465 | 0.909 | -4.967 | 1.919 | 0.301 | 4.08 | 1.959 | 0.477 |
-| ss | -30 | 9.58 | 4.595 | 0.893 | -4.103 | 0.902 | 0.199 | 1.92 | 2.216 | 0.413 |
-| ss | 22 | 8.22 | 5.356 | 0.908 | -4.864 | 1.346 | 0.247 | 2.86 | 2.176 | 0.454 |
-| ss | 100 | 6.81 | 6.467 | 0.924 | -5.975 | 2.484 | 0.332 | 5.28 | 2.097 | 0.537 |
-| ff | -30 | 13.86 | 3.249 | 0.845 | -2.746 | at most 0.800 | 0.207 | 1.70 | 1.863 | 0.382 |
-| ff | 22 | 12.11 | 3.717 | 0.865 | -3.214 | 0.809 | 0.197 | 1.72 | 1.865 | 0.381 |
-| ff | 100 | 10.25 | 4.394 | 0.885 | -3.890 | 1.296 | 0.255 | 2.75 | 1.826 | 0.417 |
+| tt | -30 | 11.75 | 3.996 | 0.869 | -3.472 | 0.704 | 0.217 | 1.48 | 2.224 | 0.384 |
+| tt | 22 | 10.17 | 4.621 | 0.886 | -4.097 | 0.974 | 0.258 | 2.02 | 2.199 | 0.409 |
+| tt | 100 | 8.50 | 5.530 | 0.905 | -5.005 | 1.600 | 0.328 | 3.27 | 2.151 | 0.457 |
+| ss | -30 | 10.01 | 4.643 | 0.888 | -4.125 | 0.774 | 0.226 | 1.62 | 2.382 | 0.409 |
+| ss | 22 | 8.59 | 5.412 | 0.904 | -4.893 | 1.080 | 0.271 | 2.23 | 2.350 | 0.443 |
+| ss | 100 | 7.12 | 6.533 | 0.921 | -6.014 | 1.827 | 0.350 | 3.72 | 2.289 | 0.509 |
+| ff | -30 | 14.43 | 3.297 | 0.839 | -2.766 | 0.572 | 0.200 | 1.21 | 2.069 | 0.359 |
+| ff | 22 | 12.62 | 3.772 | 0.859 | -3.240 | 0.808 | 0.234 | 1.69 | 2.051 | 0.375 |
+| ff | 100 | 10.68 | 4.458 | 0.881 | -3.927 | 1.202 | 0.292 | 2.47 | 2.018 | 0.405 |
 
 | budget | limit | figure | verdict |
 |---|---|---|---|
-| supply current at the worst point | 4.5 mA | 5.28 mA | missed |
-| Ct at every corner and temperature, peak centred | 0.3 pF or more | 0.493 pF | met |
-| rising branch, a at every point | 0.5 or less | 0.332 | met |
+| supply current at the worst point | 4.5 mA | 3.72 mA | met |
+| Ct at every corner and temperature, peak centred | 0.3 pF or more | 0.477 pF | met |
+| rising branch, a at every point | 0.5 or less | 0.350 | met |
 
 The same spiral and pairs with one input changed, before the peak is centred:
 
 | change | worst supply (mA) | Ct room (pF) | verdict |
 |---|---|---|---|
-| as sized | 5.28 | 0.381 | supply current: 5.28 mA at ss 100 C is above the budget of 4.50 mA |
-| trim target -1.5 dB | 4.97 | 0.380 | supply current: 4.97 mA at ss 100 C is above the budget of 4.50 mA |
-| trim target -2.0 dB | 4.63 | 0.380 | supply current: 4.63 mA at ss 100 C is above the budget of 4.50 mA |
-| 6 decaps per spiral | 4.59 | 0.268 | supply current: 4.59 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = 0.268 pF at ff 22 C is below 0.30 pF |
-| 8 decaps per spiral | 4.30 | 0.215 | tank capacitance: Ct = 0.215 pF at ff 22 C is below 0.30 pF |
+| as sized | 3.72 | 0.359 | meets every budget |
+| trim target -1.5 dB | 3.57 | 0.356 | meets every budget |
+| trim target -2.0 dB | 3.42 | 0.354 | meets every budget |
+| 6 decaps per spiral | 3.40 | 0.231 | tank capacitance: Ct = 0.231 pF at ff -30 C is below 0.30 pF |
+| 8 decaps per spiral | 3.23 | 0.171 | tank capacitance: Ct = 0.171 pF at ff -30 C is below 0.30 pF |
 
 Every candidate of the scan:
 
 | L (nH) | pairs | spiral | Qu | worst supply (mA) | Ct room (pF) | verdict |
 |---|---|---|---|---|---|---|
-| 1.5 | 1 |  |  |  |  | rising branch: Gneg -5.857 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 1.6 | 1 |  |  |  |  | rising branch: Gneg -5.007 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 1.7 | 1 |  |  |  |  | rising branch: Gneg -4.370 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 1.8 | 1 |  |  |  |  | rising branch: Gneg -3.896 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 1.9 | 1 |  |  |  |  | rising branch: Gneg -4.163 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
-| 2.0 | 1 |  |  |  |  | rising branch: Gneg -4.087 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
-| 2.1 | 1 |  |  |  |  | rising branch: Gneg -4.060 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
-| 2.2 | 1 |  |  |  |  | rising branch: Gneg -4.086 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
-| 2.3 | 1 |  |  |  |  | rising branch: Gneg -4.091 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
-| 2.4 | 1 |  |  |  |  | rising branch: Gneg -4.237 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
-| 2.5 | 1 |  |  |  |  | rising branch: Gneg -3.671 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 2.6 | 1 |  |  |  |  | rising branch: Gneg -3.835 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 2.7 | 1 |  |  |  |  | rising branch: Gneg -4.089 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 2.8 | 1 |  |  |  |  | rising branch: Gneg -4.151 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 2.9 | 1 |  |  |  |  | rising branch: Gneg -3.666 mS is needed at tt -30 C, and the most with a <= 0.5 is -3.632 mS at 1.68 mA per generator |
-| 3.0 | 1 |  |  |  |  | rising branch: Gneg -4.092 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
-| 3.1 | 1 |  |  |  |  | rising branch: Gneg -3.785 mS is needed at tt 22 C, and the most with a <= 0.5 is -3.561 mS at 1.79 mA per generator |
-| 3.2 | 1 |  |  |  |  | rising branch: Gneg -4.259 mS is needed at tt 100 C, and the most with a <= 0.5 is -3.441 mS at 2.04 mA per generator |
-| 3.3 | 1 |  |  |  |  | rising branch: Gneg -3.970 mS is needed at tt 100 C, and the most with a <= 0.5 is -3.441 mS at 2.04 mA per generator |
-| 1.5 | 2 |  |  |  |  | rising branch: Gneg -8.509 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.882 mS at 4.08 mA per generator |
-| 1.6 | 2 |  |  |  |  | rising branch: Gneg -7.280 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.882 mS at 4.08 mA per generator |
-| 1.7 | 2 | 2 x 23 um, outer 296 um | 9.70 | 9.24 | 1.193 | supply current: 9.24 mA at ss 100 C is above the budget of 4.50 mA |
-| 1.8 | 2 | 2 x 24 um, outer 311 um | 10.15 | 6.96 | 0.947 | supply current: 6.96 mA at ss 100 C is above the budget of 4.50 mA |
-| 1.9 | 2 | 2 x 25 um, outer 325 um | 10.52 | 5.52 | 0.733 | supply current: 5.52 mA at ss 100 C is above the budget of 4.50 mA |
-| 2.0 | 2 | 2 x 23 um, outer 326 um | 10.17 | 5.33 | 0.541 | supply current: 5.33 mA at ss 100 C is above the budget of 4.50 mA |
-| 2.1 | 2 | 2 x 21 um, outer 325 um | 9.74 | 5.26 | 0.370 | supply current: 5.26 mA at ss 100 C is above the budget of 4.50 mA |
-| 2.2 | 2 | 2 x 19 um, outer 324 um | 9.25 | 5.33 | 0.218 | supply current: 5.33 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = 0.218 pF at ff 22 C is below 0.30 pF |
-| 2.3 | 2 | 2 x 17.5 um, outer 326 um | 8.84 | 5.34 | 0.081 | supply current: 5.34 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = 0.081 pF at ff 22 C is below 0.30 pF |
-| 2.4 | 2 | 2 x 15.5 um, outer 324 um | 8.21 | 5.72 | -0.043 | supply current: 5.72 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.043 pF at ff -30 C is below 0.30 pF |
-| 2.5 | 2 | 2 x 14 um, outer 324 um | 7.75 | 5.99 | -0.155 | supply current: 5.99 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.155 pF at ff -30 C is below 0.30 pF |
-| 2.6 | 2 | 2 x 12.5 um, outer 324 um | 7.16 | 6.59 | -0.258 | supply current: 6.59 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.258 pF at ff -30 C is below 0.30 pF |
-| 2.7 | 2 | 2 x 11 um, outer 324 um | 6.51 | 7.52 | -0.352 | supply current: 7.52 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.352 pF at ff -30 C is below 0.30 pF |
-| 2.8 | 2 | 3 x 9.5 um, outer 211 um | 6.22 | 7.41 | -0.441 | supply current: 7.41 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.441 pF at ff -30 C is below 0.30 pF |
-| 2.9 | 2 | 3 x 10 um, outer 219 um | 6.71 | 5.81 | -0.519 | supply current: 5.81 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.519 pF at ff -30 C is below 0.30 pF |
-| 3.0 | 2 | 3 x 10 um, outer 224 um | 6.78 | 5.28 | -0.593 | supply current: 5.28 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.593 pF at ff 22 C is below 0.30 pF |
-| 3.1 | 2 | 3 x 10.5 um, outer 232 um | 7.06 | 4.46 | -0.662 | tank capacitance: Ct = -0.662 pF at ff 22 C is below 0.30 pF |
-| 3.2 | 2 | 3 x 11 um, outer 240 um | 7.32 | 3.87 | -0.725 | tank capacitance: Ct = -0.725 pF at ff 22 C is below 0.30 pF |
-| 3.3 | 2 | 3 x 11.5 um, outer 248 um | 7.57 | 3.43 | -0.784 | tank capacitance: Ct = -0.784 pF at ff 22 C is below 0.30 pF |
-| 1.5 | 3 | 2 x 20 um, outer 262 um | 8.47 | 10.41 | 0.769 | supply current: 10.41 mA at ss 100 C is above the budget of 4.50 mA |
-| 1.6 | 3 | 2 x 21.5 um, outer 279 um | 9.13 | 7.47 | 0.441 | supply current: 7.47 mA at ss 100 C is above the budget of 4.50 mA |
-| 1.7 | 3 | 2 x 23 um, outer 296 um | 9.70 | 5.67 | 0.161 | supply current: 5.67 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = 0.161 pF at ff 22 C is below 0.30 pF |
-| 1.8 | 3 | 2 x 24 um, outer 311 um | 10.15 | 4.60 | -0.085 | supply current: 4.60 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.085 pF at ff 100 C is below 0.30 pF |
-| 1.9 | 3 | 2 x 25 um, outer 325 um | 10.52 | 3.80 | -0.307 | tank capacitance: Ct = -0.307 pF at ff 100 C is below 0.30 pF |
-| 2.0 | 3 | 2 x 23 um, outer 326 um | 10.17 | 3.69 | -0.499 | tank capacitance: Ct = -0.499 pF at ff 100 C is below 0.30 pF |
-| 2.1 | 3 | 2 x 21 um, outer 325 um | 9.74 | 3.65 | -0.669 | tank capacitance: Ct = -0.669 pF at ff 100 C is below 0.30 pF |
-| 2.2 | 3 | 2 x 19 um, outer 324 um | 9.25 | 3.69 | -0.821 | tank capacitance: Ct = -0.821 pF at ff 100 C is below 0.30 pF |
-| 2.3 | 3 | 2 x 17.5 um, outer 326 um | 8.84 | 3.69 | -0.959 | tank capacitance: Ct = -0.959 pF at ff 100 C is below 0.30 pF |
-| 2.4 | 3 | 2 x 15.5 um, outer 324 um | 8.21 | 3.92 | -1.083 | tank capacitance: Ct = -1.083 pF at ff 100 C is below 0.30 pF |
-| 2.5 | 3 | 2 x 14 um, outer 324 um | 7.75 | 4.07 | -1.195 | tank capacitance: Ct = -1.195 pF at ff 100 C is below 0.30 pF |
-| 2.6 | 3 | 2 x 12.5 um, outer 324 um | 7.16 | 4.39 | -1.295 | tank capacitance: Ct = -1.295 pF at ff 100 C is below 0.30 pF |
-| 2.7 | 3 | 2 x 11 um, outer 324 um | 6.51 | 4.96 | -1.382 | supply current: 4.96 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -1.382 pF at ff 22 C is below 0.30 pF |
-| 2.8 | 3 | 3 x 9.5 um, outer 211 um | 6.22 | 4.89 | -1.471 | supply current: 4.89 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -1.471 pF at ff 22 C is below 0.30 pF |
-| 2.9 | 3 | 3 x 10 um, outer 219 um | 6.71 | 3.97 | -1.560 | tank capacitance: Ct = -1.560 pF at ff 100 C is below 0.30 pF |
-| 3.0 | 3 | 3 x 10 um, outer 224 um | 6.78 | 3.66 | -1.633 | tank capacitance: Ct = -1.633 pF at ff 100 C is below 0.30 pF |
-| 3.1 | 3 | 3 x 10.5 um, outer 232 um | 7.06 | 3.23 | -1.700 | tank capacitance: Ct = -1.700 pF at ff 100 C is below 0.30 pF |
-| 3.2 | 3 | 3 x 11 um, outer 240 um | 7.32 | 2.91 | -1.763 | tank capacitance: Ct = -1.763 pF at ff 100 C is below 0.30 pF |
-| 3.3 | 3 | 3 x 11.5 um, outer 248 um | 7.57 | 2.66 | -1.822 | tank capacitance: Ct = -1.822 pF at ff 100 C is below 0.30 pF |
+| 1.5 | 1 |  |  |  |  | rising branch: Gneg -8.509 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.937 mS at 2.79 mA per generator |
+| 1.6 | 1 |  |  |  |  | rising branch: Gneg -7.280 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.937 mS at 2.79 mA per generator |
+| 1.7 | 1 | 2 x 23 um, outer 296 um | 9.70 | 5.72 | 1.009 | supply current: 5.72 mA at ss 100 C is above the budget of 4.50 mA |
+| 1.8 | 1 | 2 x 24 um, outer 311 um | 10.15 | 4.50 | 0.757 | meets every budget |
+| 1.9 | 1 | 2 x 25 um, outer 325 um | 10.52 | 3.81 | 0.539 | meets every budget |
+| 2.0 | 1 | 2 x 23 um, outer 326 um | 10.17 | 3.72 | 0.347 | meets every budget |
+| 2.1 | 1 | 2 x 21 um, outer 325 um | 9.74 | 3.68 | 0.176 | tank capacitance: Ct = 0.176 pF at ff -30 C is below 0.30 pF |
+| 2.2 | 1 | 2 x 19 um, outer 324 um | 9.25 | 3.72 | 0.024 | tank capacitance: Ct = 0.024 pF at ff -30 C is below 0.30 pF |
+| 2.3 | 1 | 2 x 17.5 um, outer 326 um | 8.84 | 3.72 | -0.113 | tank capacitance: Ct = -0.113 pF at ff -30 C is below 0.30 pF |
+| 2.4 | 1 | 2 x 15.5 um, outer 324 um | 8.21 | 3.91 | -0.236 | tank capacitance: Ct = -0.236 pF at ff -30 C is below 0.30 pF |
+| 2.5 | 1 | 2 x 14 um, outer 324 um | 7.75 | 4.04 | -0.348 | tank capacitance: Ct = -0.348 pF at ff -30 C is below 0.30 pF |
+| 2.6 | 1 | 2 x 12.5 um, outer 324 um | 7.16 | 4.31 | -0.448 | tank capacitance: Ct = -0.448 pF at ff -30 C is below 0.30 pF |
+| 2.7 | 1 | 2 x 11 um, outer 324 um | 6.51 | 4.82 | -0.539 | supply current: 4.82 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.539 pF at ff -30 C is below 0.30 pF |
+| 2.8 | 1 | 3 x 9.5 um, outer 211 um | 6.22 | 4.76 | -0.625 | supply current: 4.76 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.625 pF at ff -30 C is below 0.30 pF |
+| 2.9 | 1 | 3 x 10 um, outer 219 um | 6.71 | 3.95 | -0.712 | tank capacitance: Ct = -0.712 pF at ff -30 C is below 0.30 pF |
+| 3.0 | 1 | 3 x 10 um, outer 224 um | 6.78 | 3.69 | -0.787 | tank capacitance: Ct = -0.787 pF at ff -30 C is below 0.30 pF |
+| 3.1 | 1 | 3 x 10.5 um, outer 232 um | 7.06 | 3.33 | -0.857 | tank capacitance: Ct = -0.857 pF at ff -30 C is below 0.30 pF |
+| 3.2 | 1 | 3 x 11 um, outer 240 um | 7.32 | 2.94 | -0.922 | tank capacitance: Ct = -0.922 pF at ff -30 C is below 0.30 pF |
+| 3.3 | 1 | 3 x 11.5 um, outer 248 um | 7.57 | 2.65 | -0.982 | tank capacitance: Ct = -0.982 pF at ff -30 C is below 0.30 pF |
+| 1.5 | 2 | 2 x 20 um, outer 262 um | 8.47 | 5.79 | -0.657 | supply current: 5.79 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.657 pF at ff -30 C is below 0.30 pF |
+| 1.6 | 2 | 2 x 21.5 um, outer 279 um | 9.13 | 4.69 | -0.988 | supply current: 4.69 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.988 pF at ff -30 C is below 0.30 pF |
+| 1.7 | 2 | 2 x 23 um, outer 296 um | 9.70 | 4.03 | -1.270 | tank capacitance: Ct = -1.270 pF at ff -30 C is below 0.30 pF |
+| 1.8 | 2 | 2 x 24 um, outer 311 um | 10.15 | 3.61 | -1.515 | tank capacitance: Ct = -1.515 pF at ff -30 C is below 0.30 pF |
+| 1.9 | 2 | 2 x 25 um, outer 325 um | 10.52 | 3.26 | -1.730 | tank capacitance: Ct = -1.730 pF at ff -30 C is below 0.30 pF |
+| 2.0 | 2 | 2 x 23 um, outer 326 um | 10.17 | 3.18 | -1.921 | tank capacitance: Ct = -1.921 pF at ff -30 C is below 0.30 pF |
+| 2.1 | 2 | 2 x 21 um, outer 325 um | 9.74 | 3.16 | -2.091 | tank capacitance: Ct = -2.091 pF at ff -30 C is below 0.30 pF |
+| 2.2 | 2 | 2 x 19 um, outer 324 um | 9.25 | 3.18 | -2.243 | tank capacitance: Ct = -2.243 pF at ff -30 C is below 0.30 pF |
+| 2.3 | 2 | 2 x 17.5 um, outer 326 um | 8.84 | 3.19 | -2.381 | tank capacitance: Ct = -2.381 pF at ff -30 C is below 0.30 pF |
+| 2.4 | 2 | 2 x 15.5 um, outer 324 um | 8.21 | 3.33 | -2.505 | tank capacitance: Ct = -2.505 pF at ff -30 C is below 0.30 pF |
+| 2.5 | 2 | 2 x 14 um, outer 324 um | 7.75 | 3.42 | -2.617 | tank capacitance: Ct = -2.617 pF at ff -30 C is below 0.30 pF |
+| 2.6 | 2 | 2 x 12.5 um, outer 324 um | 7.16 | 3.54 | -2.720 | tank capacitance: Ct = -2.720 pF at ff -30 C is below 0.30 pF |
+| 2.7 | 2 | 2 x 11 um, outer 324 um | 6.51 | 3.73 | -2.814 | tank capacitance: Ct = -2.814 pF at ff -30 C is below 0.30 pF |
+| 2.8 | 2 | 3 x 9.5 um, outer 211 um | 6.22 | 3.71 | -2.902 | tank capacitance: Ct = -2.902 pF at ff -30 C is below 0.30 pF |
+| 2.9 | 2 | 3 x 10 um, outer 219 um | 6.71 | 3.36 | -2.982 | tank capacitance: Ct = -2.982 pF at ff -30 C is below 0.30 pF |
+| 3.0 | 2 | 3 x 10 um, outer 224 um | 6.78 | 3.16 | -3.055 | tank capacitance: Ct = -3.055 pF at ff -30 C is below 0.30 pF |
+| 3.1 | 2 | 3 x 10.5 um, outer 232 um | 7.06 | 2.88 | -3.122 | tank capacitance: Ct = -3.122 pF at ff -30 C is below 0.30 pF |
+| 3.2 | 2 | 3 x 11 um, outer 240 um | 7.32 | 2.66 | -3.185 | tank capacitance: Ct = -3.185 pF at ff -30 C is below 0.30 pF |
+| 3.3 | 2 | 3 x 11.5 um, outer 248 um | 7.57 | 2.48 | -3.243 | tank capacitance: Ct = -3.243 pF at ff -30 C is below 0.30 pF |
+| 1.5 | 3 | 2 x 20 um, outer 262 um | 8.47 | 5.41 | -2.924 | supply current: 5.41 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -2.924 pF at ff -30 C is below 0.30 pF |
+| 1.6 | 3 | 2 x 21.5 um, outer 279 um | 9.13 | 4.58 | -3.249 | supply current: 4.58 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -3.249 pF at ff -30 C is below 0.30 pF |
+| 1.7 | 3 | 2 x 23 um, outer 296 um | 9.70 | 3.94 | -3.529 | tank capacitance: Ct = -3.529 pF at ff -30 C is below 0.30 pF |
+| 1.8 | 3 | 2 x 24 um, outer 311 um | 10.15 | 3.54 | -3.771 | tank capacitance: Ct = -3.771 pF at ff -30 C is below 0.30 pF |
+| 1.9 | 3 | 2 x 25 um, outer 325 um | 10.52 | 3.24 | -3.984 | tank capacitance: Ct = -3.984 pF at ff -30 C is below 0.30 pF |
+| 2.0 | 3 | 2 x 23 um, outer 326 um | 10.17 | 3.20 | -4.175 | tank capacitance: Ct = -4.175 pF at ff -30 C is below 0.30 pF |
+| 2.1 | 3 | 2 x 21 um, outer 325 um | 9.74 | 3.18 | -4.345 | tank capacitance: Ct = -4.345 pF at ff -30 C is below 0.30 pF |
+| 2.2 | 3 | 2 x 19 um, outer 324 um | 9.25 | 3.20 | -4.498 | tank capacitance: Ct = -4.498 pF at ff -30 C is below 0.30 pF |
+| 2.3 | 3 | 2 x 17.5 um, outer 326 um | 8.84 | 3.20 | -4.635 | tank capacitance: Ct = -4.635 pF at ff -30 C is below 0.30 pF |
+| 2.4 | 3 | 2 x 15.5 um, outer 324 um | 8.21 | 3.29 | -4.760 | tank capacitance: Ct = -4.760 pF at ff -30 C is below 0.30 pF |
+| 2.5 | 3 | 2 x 14 um, outer 324 um | 7.75 | 3.35 | -4.873 | tank capacitance: Ct = -4.873 pF at ff -30 C is below 0.30 pF |
+| 2.6 | 3 | 2 x 12.5 um, outer 324 um | 7.16 | 3.46 | -4.976 | tank capacitance: Ct = -4.976 pF at ff -30 C is below 0.30 pF |
+| 2.7 | 3 | 2 x 11 um, outer 324 um | 6.51 | 3.65 | -5.071 | tank capacitance: Ct = -5.071 pF at ff -30 C is below 0.30 pF |
+| 2.8 | 3 | 3 x 9.5 um, outer 211 um | 6.22 | 3.63 | -5.160 | tank capacitance: Ct = -5.160 pF at ff -30 C is below 0.30 pF |
+| 2.9 | 3 | 3 x 10 um, outer 219 um | 6.71 | 3.31 | -5.237 | tank capacitance: Ct = -5.237 pF at ff -30 C is below 0.30 pF |
+| 3.0 | 3 | 3 x 10 um, outer 224 um | 6.78 | 3.19 | -5.309 | tank capacitance: Ct = -5.309 pF at ff -30 C is below 0.30 pF |
+| 3.1 | 3 | 3 x 10.5 um, outer 232 um | 7.06 | 3.01 | -5.376 | tank capacitance: Ct = -5.376 pF at ff -30 C is below 0.30 pF |
+| 3.2 | 3 | 3 x 11 um, outer 240 um | 7.32 | 2.86 | -5.438 | tank capacitance: Ct = -5.438 pF at ff -30 C is below 0.30 pF |
+| 3.3 | 3 | 3 x 11.5 um, outer 248 um | 7.57 | 2.73 | -5.495 | tank capacitance: Ct = -5.495 pF at ff -30 C is below 0.30 pF |
 
 ## f_peak budget
 
-The row holds f_peak within 1.75 to 2.05 GHz. The budget is the cap corners (every cmim moves by 10 %), the generators' added capacitance and the peak's shift with x, all in the hand model of the drawn filter below, and the spiral model's own error, which we allow 2 % for. The lossless network peaks at 1.9003 GHz with 204.3 MHz.
+The row holds f_peak within 1.75 to 2.05 GHz. The budget is the cap corners (every cmim moves by 10 %), the generators' added capacitance and the peak's shift with x, all in the hand model of the drawn filter below, and the spiral model's own error, which we allow 2 % for. The lossless network peaks at 1.9003 GHz with 204.0 MHz.
 
 | corner | T (C) | trimmed, after layout (GHz) | trimmed, schematic (GHz) | present fixed bias, schematic (GHz) | x trimmed | x at fixed bias |
 |---|---|---|---|---|---|---|
-| tt | -30 | 1.8910 | 1.9198 | 2.0146 | 0.874 | 1.665 |
-| tt | 22 | 1.8999 | 1.9294 | 2.0052 | 0.891 | 1.372 |
-| tt | 100 | 1.9178 | 1.9486 | 1.9794 | 0.909 | 1.049 |
-| ss | -30 | 1.8047 | 1.8298 | 1.9125 | 0.893 | 1.548 |
-| ss | 22 | 1.8141 | 1.8399 | 1.8974 | 0.908 | 1.257 |
-| ss | 100 | 1.8328 | 1.8599 | 1.8643 | 0.924 | 0.946 |
-| ff | -30 | 1.9944 | 2.0278 | 1.9760 | 0.845 | 1.929 |
-| ff | 22 | 1.9961 | 2.0298 | 2.1329 | 0.865 | 1.610 |
-| ff | 100 | 2.0115 | 2.0464 | 2.1151 | 0.885 | 1.248 |
+| tt | -30 | 1.8922 | 1.9194 | 1.9463 | 0.869 | 1.132 |
+| tt | 22 | 1.9000 | 1.9278 | 1.9285 | 0.886 | 0.893 |
+| tt | 100 | 1.9139 | 1.9428 | 1.9161 | 0.905 | 0.630 |
+| ss | -30 | 1.8117 | 1.8357 | 1.8530 | 0.888 | 1.071 |
+| ss | 22 | 1.8190 | 1.8436 | 1.8379 | 0.904 | 0.839 |
+| ss | 100 | 1.8329 | 1.8584 | 1.8321 | 0.921 | 0.587 |
+| ff | -30 | 1.9824 | 2.0133 | 2.0571 | 0.839 | 1.304 |
+| ff | 22 | 1.9901 | 2.0216 | 2.0425 | 0.859 | 1.038 |
+| ff | 100 | 2.0029 | 2.0353 | 2.0182 | 0.881 | 0.739 |
 
-Trimmed and after layout the peak spans 1.8047 to 2.0115 GHz, which leaves 3.1 % below and 1.9 % above for the spiral model's error.
+Trimmed and after layout the peak spans 1.8117 to 2.0029 GHz, which leaves 3.5 % below and 2.3 % above for the spiral model's error.
 
 ## The schematic at the present fixed bias
 
 <!-- schematic table: begin -->
-Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 4 --schematic for BENCH sp, op and rneg, on 2026-12-23.
+Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 2 --schematic for BENCH sp, op and rneg, on 2026-12-23, at code 23.
 
 | corner | T (C) | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rejection 1.5 GHz (dB) | rejection 2.5 GHz (dB) | return loss f0 (dB) | Idd (mA) | Gloss (mS) | x |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | 1.9740 | 25.3 | 14.90 | 48.6 | 42.3 | 1.1 | 5.57 | 3.947 | 1.720 |
-| tt | 22 | 1.9700 | 10.6 | 21.89 | 55.4 | 49.5 | 8.7 | 5.59 | 4.566 | 1.428 |
-| tt | 100 | 1.9550 | 88.6 | 5.22 | 38.6 | 33.2 | 16.1 | 5.59 | 5.465 | 1.099 |
-| ss | -30 | 1.8860 | 30.0 | 12.57 | 41.6 | 42.3 | -9.9 | 4.76 | 4.595 | 1.472 |
-| ss | 22 | 1.8750 | 98.0 | 4.51 | 33.4 | 34.4 | -2.6 | 4.80 | 5.356 | 1.203 |
-| ss | 100 | 1.8530 | 150.8 | -1.97 | 26.9 | 28.2 | 2.7 | 4.83 | 6.467 | 0.912 |
-| ff | -30 | 1.9610 | 30.4 | 12.23 | 50.5 | 36.3 | -4.9 | 6.53 | 3.249 | 2.140 |
-| ff | 22 | 1.9540 | 1.4 | 42.65 | 80.8 | 67.0 | -4.6 | 6.52 | 3.717 | 1.799 |
-| ff | 100 | 2.0640 | 15.5 | 19.37 | 57.3 | 44.2 | -2.9 | 6.47 | 4.394 | 1.408 |
+| tt | -30 | 1.9220 | 85.1 | 4.97 | 38.0 | 36.0 | 4.7 | 2.00 | 3.996 | 1.237 |
+| tt | 22 | 1.9110 | 128.0 | 0.19 | 33.3 | 31.1 | 10.7 | 2.01 | 4.621 | 0.969 |
+| tt | 100 | 1.8980 | 159.5 | -4.89 | 28.3 | 26.0 | 16.7 | 2.02 | 5.530 | 0.673 |
+| ss | -30 | 1.8400 | 130.1 | -0.27 | 28.5 | 32.1 | 0.5 | 1.70 | 4.643 | 1.020 |
+| ss | 22 | 1.8300 | 152.4 | -4.04 | 24.8 | 28.3 | 2.8 | 1.72 | 5.412 | 0.787 |
+| ss | 100 | 1.8250 | 185.6 | -8.53 | 20.7 | 23.7 | 4.4 | 1.73 | 6.533 | 0.538 |
+| ff | -30 | 2.0100 | 3.5 | 31.52 | 68.9 | 60.7 | -1.5 | 2.36 | 3.297 | 1.638 |
+| ff | 22 | 2.0070 | 46.7 | 9.27 | 46.7 | 38.4 | 2.3 | 2.36 | 3.772 | 1.306 |
+| ff | 100 | 1.9910 | 124.7 | 0.75 | 38.2 | 29.9 | 6.4 | 2.35 | 4.458 | 0.926 |
 <!-- schematic table: end -->
