@@ -243,7 +243,7 @@ def size_for(filter_path, request: Request | None = None, table: size.Table | No
             worst = {**need, "label": label, "process": process, "cap": cap, "temp_c": temp}
     target = {**worst, "gneg_s": worst["gneg_s"] * (1 + request.margin), "f0_hz": filt.f0_hz}
 
-    # core and gate resistor, twice round: the resistor costs Gneg, the core's size moves the roll-off
+    # core and gate resistor in three rounds: the resistor costs Gneg, the core's size moves the roll-off
     rg_ohm, i_ref = 0.0, 0.15e-3
     for _ in range(3):
         sized = core(request, table, target, rg_ohm, i_ref)
