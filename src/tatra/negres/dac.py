@@ -66,8 +66,7 @@ class Request:
 def gate_rppd(ohms: float) -> dict:
     """The narrowest rppd of the listed widths whose length for `ohms` is at least the rule's 0.5 um."""
     for w_um in GATE_WIDTHS_UM:
-        heads = 2 * size.RPPD_END_OHM_M / (w_um * 1e-6)
-        l_um = (ohms - heads) * (w_um + 0.006) / size.RPPD_OHM_PER_SQ
+        l_um = size.rppd_length_um(ohms, w_um)
         if l_um >= RPPD_MIN_L_UM:
             l_um = round(l_um / 0.005) * 0.005
             return {"rppd_w_m": size.si(w_um * 1e-6), "rppd_l_m": size.si(l_um * 1e-6), "rppd_b": 0}
@@ -204,8 +203,7 @@ def reference_for(request: Request, table: size.Table, i_unit_a: float) -> tuple
     i_ref = j_ref * w_ref * 1e-6
     vgs = table.at("tt", 22, "diode", request.mirror_l_nm, j_ref, "vgs")
     resistance = (size.VDD - vgs) / i_ref
-    heads = 2 * size.RPPD_END_OHM_M / 1e-6
-    l_um = round((resistance - heads) * 1.006 / size.RPPD_OHM_PER_SQ / 0.005) * 0.005
+    l_um = round(size.rppd_length_um(resistance, 1.0) / 0.005) * 0.005
     si = size.si
     dac = {"model": "sg13_lv_nmos", "l_m": si(request.mirror_l_nm * 1e-9), "finger_w_m": si(w_unit * 1e-6)}
     reference = {"model": "sg13_lv_nmos", "l_m": si(request.mirror_l_nm * 1e-9), "finger_w_m": si(w_unit * 1e-6),

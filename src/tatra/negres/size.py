@@ -126,6 +126,11 @@ def rppd_ohms(w_um: float, l_um: float, corner: str = "typ") -> float:
     return scale * (RPPD_OHM_PER_SQ * l_um / (w_um + 0.006) + 2 * RPPD_END_OHM_M / (w_um * 1e-6))
 
 
+def rppd_length_um(ohms: float, w_um: float) -> float:
+    """The body length of an rppd of this width and typical resistance, the inverse of rppd_ohms."""
+    return (ohms - 2 * RPPD_END_OHM_M / (w_um * 1e-6)) * (w_um + 0.006) / RPPD_OHM_PER_SQ
+
+
 def si(value: float) -> float:
     """A value rounded to 6 significant digits, so that the design file reads cleanly."""
     return float(f"{value:.6g}")

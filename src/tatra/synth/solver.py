@@ -226,7 +226,7 @@ def cmim_square(capacitance_f: float) -> dict:
 
 def rppd_feed(ohms: float, width_um: float = 1.0) -> dict:
     """An rppd bar of about this resistance (sheet and head terms of the kit's model)."""
-    length = (ohms - 2 * negres_size.RPPD_END_OHM_M / (width_um * 1e-6)) * (width_um + 0.006) / negres_size.RPPD_OHM_PER_SQ
+    length = negres_size.rppd_length_um(ohms, width_um)
     if length < 0.5:
         raise DesignError(f"feed: {ohms:g} ohm is too small for an rppd of {width_um:g} um")
     return {"rppd_w_m": negres_size.si(width_um * 1e-6), "rppd_l_m": negres_size.si(round(length / 0.005) * 0.005e-6),
