@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 DESIGN := designs/negres.yaml
 LAYOUT_SOURCES := $(wildcard src/tatra/layout/*.py) src/tatra/design.py
 
-.PHONY: all demo test pytest bpf bpf-design negres-design bpf-study negres nr2x negres-study check-rings signoff pending clean-build clean
+.PHONY: all demo test pytest bpf bpf-design negres-design bpf-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
 
 all: bpf
 
@@ -52,12 +52,13 @@ negres-design: $(VENV)/installed
 # tatra.synth.study refuses a run that lacks a figure or holds one that is not a number.
 bpf-study: bpf
 	rm -rf build/study/bpf && mkdir -p build/study/bpf
-	for bench in sp op rneg; do \
-	    signoff sim signoff/bpf.toml $$bench $(STUDY_ARGS) --schematic --out build/study/bpf/$$bench || true; \
+	for bench in sp op; do \
+	    signoff sim signoff/bpf.toml $$bench $(POINTS) --schematic --out build/study/bpf/$$bench || true; \
 	done
+	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) --schematic --out build/study/bpf/rneg || true
 	$(RUN) -m tatra.synth.study $(BPF) build/study/bpf/sp/spec/sp build/study/bpf/op/spec/op build/study/bpf/rneg/spec/rneg \
 	    --doc doc/bpf_sizing.md \
-	    --runs "signoff sim signoff/bpf.toml BENCH $(STUDY_ARGS) --schematic for BENCH sp, op and rneg, on $$(date -u +%Y-%m-%d)"
+	    --runs "signoff sim signoff/bpf.toml BENCH $(POINTS) --schematic for BENCH sp and op, and rneg with --at sweep=1, on $$(date -u +%Y-%m-%d)"
 
 # negres at twice its width, for -D build=build/nr2x
 build/nr2x/negres.yaml: $(DESIGN) $(VENV)/installed
@@ -75,7 +76,8 @@ nr2x: build/nr2x/negres/negres.spice build/nr2x/negres/negres.gds
 # The runs go over every corner and temperature, where negres's own rows (some held at tt only, the
 # step row missed after extraction) miss by design, so their status is ignored; tatra.negres.study
 # still refuses a run that lacks a figure or holds one that is not a number.
-STUDY_ARGS := --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j $(JOBS)
+POINTS := --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j $(JOBS)
+STUDY_ARGS := $(POINTS) --at sweep=1
 negres-study: negres nr2x
 	rm -rf build/study/negres && mkdir -p build/study/negres
 	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) --out build/study/negres/drawn || true
@@ -83,6 +85,20 @@ negres-study: negres nr2x
 	$(RUN) -m tatra.negres.study build/study/negres/drawn/spec/rneg build/study/negres/doubled/spec/rneg --filter $(BPF) \
 	    --doc doc/negres.md \
 	    --runs "signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) (extracted negres), then the same with -D build=build/nr2x, on $$(date -u +%Y-%m-%d)"
+
+# Crossings of negres's tracking (architecture section 7), once outside CI: rneg on the extracted cell at
+# ss -30 C, ff at 1.08 V and the passives against the transistors (studies/crossings/negres.toml)
+CROSS_ARGS := --corner ss,ff_low,ss_bcs,ff_wcs --at temp=-30,22,100 --samples 0 -j $(JOBS)
+crossings: negres
+	rm -rf build/study/crossings && mkdir -p build/study/crossings
+	signoff sim studies/crossings/negres.toml rneg $(CROSS_ARGS) --out build/study/crossings/rneg || true
+	signoff sim studies/crossings/negres.toml startup $(CROSS_ARGS) --out build/study/crossings/startup || true
+	$(RUN) -m tatra.negres.study build/study/crossings/rneg/spec/rneg --crossings --doc doc/negres.md \
+	    --runs "signoff sim studies/crossings/negres.toml rneg $(CROSS_ARGS) (extracted negres) on $$(date -u +%Y-%m-%d)"
+
+# Candidate tracking references against the filter's windows (studies/tracking/results.md)
+tracking-study: $(VENV)/installed
+	JOBS=$(JOBS) $(RUN) studies/tracking/run_tracking.py
 
 # Sizer's sg13_lv_nmos table
 # The table is committed and is remade only on demand.

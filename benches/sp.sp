@@ -4,14 +4,15 @@ LBOND vsup vdd 1n
 VP1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 VP2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 * code pins at the sizer's tt 22 C trim code (designs/negres.yaml) until the trim search is built
-.param qt_code = 23
+.param qt_code = 38
 VQT0 qt0 0 {vdd * (qt_code - 2 * floor(qt_code / 2))}
 VQT1 qt1 0 {vdd * (floor(qt_code / 2) - 2 * floor(qt_code / 4))}
 VQT2 qt2 0 {vdd * (floor(qt_code / 4) - 2 * floor(qt_code / 8))}
 VQT3 qt3 0 {vdd * (floor(qt_code / 8) - 2 * floor(qt_code / 16))}
 VQT4 qt4 0 {vdd * (floor(qt_code / 16) - 2 * floor(qt_code / 32))}
 VQT5 qt5 0 {vdd * (floor(qt_code / 32) - 2 * floor(qt_code / 64))}
-XDUT rf_in rf_out vdd 0 qt0 qt1 qt2 qt3 qt4 qt5 bpf
+VQT6 qt6 0 {vdd * (floor(qt_code / 64) - 2 * floor(qt_code / 128))}
+XDUT rf_in rf_out vdd 0 qt0 qt1 qt2 qt3 qt4 qt5 qt6 bpf
 .control
 set num_threads=1
 set wr_singlescale

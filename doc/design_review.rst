@@ -32,10 +32,12 @@ yet" stays open under the signoff/pending row named with it.
      - high
      - Windows per temperature, a bias whose Gneg rises about 1.6 times from -30 to 100 C and follows
        the corners, and a PVT study of x before bpf's layout.
-     - ``make negres-study`` (doc/negres.md) trims the extracted negres at 22 C: x is 0.86 to 0.90
-       there, but at that code 1.14 to 1.17 at -30 C and 0.56 to 0.61 at 100 C, since the mirror's
-       current stays flat and \|Gneg\| falls about 30 % at tt. tests/test_study.py holds the trim code
-       and x to hand values. Not built yet: ``brief:design:bias``, ``brief:study:pvt``.
+     - The tracking bias of negres (doc/negres.md, Tracking bias): an rppd from VDD into two weak-inversion
+       diodes stacked on the mirror diode, so that the tail current rises about 1.4 times from 22 to
+       100 C at tt. ``make negres-study`` trims the extracted cell at 22 C and holds the code: x(T)/x(22 C)
+       is 0.906 and 0.976 at tt, 1.022 and 0.882 at ff, 1.111 at ss 100 C, but 0.738 at ss -30 C, where
+       the steeper slope of the ss corner takes too much current away (rows negres_tracking_low and
+       _high, band 0.87 to 1.13; the ss -30 C point is on pending). Not built yet: ``brief:study:pvt``.
    * - DR-3
      - The corners never moved the spiral's loss. TopMetal2 spans 7.5 to 14.5 mohm/sq, and at 14.5 x
        falls from 0.9 to about 0.7, which puts IL over 3 dB.
@@ -77,9 +79,10 @@ yet" stays open under the signoff/pending row named with it.
        fault the honest design does not catch stays a listed miss.
      - ``make negres-study`` trims the doubled generator at 22 C as in production (doc/negres.md).
        With the re-sized core, which runs in moderate to weak inversion, twice the width gives less
-       \|Gneg\| after extraction, not more: no code reaches the need at tt and ss, and ff trims at code
-       60 (x 0.87 at 22 C, 0.29 at 100 C). The fault would then show as missing compensation rather
-       than as a ring. Not built yet: ``brief:fault:nr_width_doubled``,
+       \|Gneg\| after extraction at the low codes (a loss of +4.87 mS at code 0, tt 22 C): with the
+       tracking bias the trim takes code 118 at tt (x 0.51, 0.89, 1.03 at -30, 22, 100 C) and 56 at
+       ff (0.72, 0.87, 0.79), and no code reaches the need at ss. The fault would show as missing
+       compensation at 22 C rather than as a ring there. Not built yet: ``brief:fault:nr_width_doubled``,
        ``brief:fault:nr_width_doubled_mc``.
    * - DR-7
      - A fallback extractor that annotates the schematic hides a real short. When Magic fails, a metal
@@ -149,13 +152,13 @@ yet" stays open under the signoff/pending row named with it.
      - high
      - The Q-trim and the tracking bias both in the baseline, with static code pins QT on bpf's ports,
        symbol, LEF, model and datasheet, and the code held by the user.
-     - negres has a 6-bit tail DAC on pins QT0..QT5, and bpf's schematic carries the pins. The range
+     - negres has a 7-bit tail DAC on pins QT0..QT6, and bpf's schematic carries the pins. The range
        is derived in doc/negres.md from the 22 C needs at the three corners and both crossings, with an
-       11.5 % margin: codes 5 to 40 by the sizer, each step at most 2.9 % of Gneg over the codes the
-       needs span. After extraction the trim codes at 22 C are 28, 44 and 10 (tt, ss, ff) and the
-       step from code 0 to 1 grows to 7.9 % (``bpf:spec:negres_step``). Not built yet:
-       ``brief:design:bias``, ``brief:study:trim_procedure``, and the code pins on the views
-       (``brief:view:*``).
+       11.5 % margin and the tracking reference's spread: codes 6 to 103 by the sizer, each step at
+       most 3 % of Gneg over the codes the needs span. After extraction the trim codes at 22 C are 44,
+       117 and 8 (tt, ss, ff), and the step from code 0 to 1 grows past the 4 % row
+       (``bpf:spec:negres_step``). The tracking bias is built (DR-19). Not built yet:
+       ``brief:study:trim_procedure``, and the code pins on the views (``brief:view:*``).
    * - DR-15
      - Each bench could search its own trim code. Adjacent codes give x = 0.74 and 1.30, sp settles on
        1.30 and the kick on 0.74, so every row passes while the part fails one.
@@ -182,7 +185,9 @@ yet" stays open under the signoff/pending row named with it.
        generator in moderate inversion, sized at ss 100 C within the budget, doc/negres.md) the
        reference design meets all three: 3.72 mA at ss 100 C, Ct room 0.499 pF, a at most 0.352
        (doc/bpf_sizing.md). The spiral still reaches only Qu 11.14 alone and 10.17 with its decap:
-       ``brief:budget:spiral_qu``. The worst-point figure assumes the tracking bias: ``brief:design:bias``.
+       ``brief:budget:spiral_qu``. With the tracking bias built, the worst point itself (ss 100 C at the
+       code the ss trim picks) is a row of the op bench, supply_worst (4.5 mA): 3.29 mA on the schematic
+       at the sizer's ss code.
    * - DR-18
      - The port-state rows, held to 1 % in 20 ns, fail at the trim point. With a tap of Qp = 1 and
        Qu = 9, RF_IN open at x = 0.9 leaves 3.5 % and RF_IN shorted fails even at x = 0.8 (2.9 %).
@@ -200,8 +205,15 @@ yet" stays open under the signoff/pending row named with it.
      - high
      - A bias of sg13_lv_nmos, cap_cmim and rppd only with a stronger slope and a supply check at
        1.08 V, or the rows stay unmet with the analysis.
-     - Not built yet: ``brief:design:bias``. The rppd mirror of negres holds its current nearly flat
-       over temperature (``make negres-study``).
+     - Built from sg13_lv_nmos and rppd only: studies/tracking (``make tracking-study``) measures nine
+       candidate references against the current ratios the filter's x windows allow. Every balanced one
+       comes out at about absolute temperature's own slope, 1.09 to 1.17 at 100 C (the peaking
+       source's dVgs / R gives 1.17), and 1.17 squared would give only 1.36 against the 1.34 ss needs at
+       the edge, with no room at 1.08 V for a translinear loop that feeds the mirror diode without PMOS.
+       The design takes two weak-inversion diodes on the mirror diode (1.42 at 100 C at tt on ngspice,
+       tests/test_reference.py), whose slope and current move with the MOS corner and the supply:
+       bench startup reads 0.59 to 0.80 of the current at 1.08 V and 1.22 to 1.52 at 1.32 V. Rows
+       negres_tracking_low and _high, negres_supply_low and _high; the misses stand on pending.
    * - DR-20
      - \|Gneg\| does not roll off above the passband (2.91, 3.17 and 3.24 mS at 2, 3.5 and 5 GHz). With
        Qp = 1 and x = 0.8, a lossless 1 nH at RF_IN gives a mode at 3.44 GHz growing at 0.095 per ns.
@@ -283,7 +295,9 @@ yet" stays open under the signoff/pending row named with it.
      - The drains see the supply lead. With VDD through 1 nH, |Gneg| at code 19 is 13 % above that
        with an ideal supply (-4.14 against -3.66 mS, tt 22 C, schematic); 10 pF of decap at the drains
        makes it 20 % lower, 34 pF leaves 3 %. The sizer, which takes the drains as AC ground, reads
-       the schematic's Gneg about 9 % low, so the trim code at tt 22 C is 19, not the predicted 23.
+       the schematic's Gneg about 9 % low, so the trim code at tt 22 C is 19, not the predicted 23
+       (first cell); with the tracking bias and seven bits it is about 30 on the schematic against the
+       sizer's 38.
      - medium
      - None yet. The trim at test takes the package as it is, and the DAC's 11.5 % margin covers the
        shift at tt; a drain decap with the supply's LC damped is the fix.
@@ -298,9 +312,48 @@ yet" stays open under the signoff/pending row named with it.
      - Bench rneg with alterparam and reset for every code took 1204 s per run on the extracted cell,
        because each reset expands the netlist again.
      - low
-     - The code pins are altered in one session with KLU (116 s per extracted run), and mismatch
-       samples sweep only the 13 codes at the binary carries, where a step can fall.
+     - The code pins are altered in one session with KLU (116 s per extracted run on the first cell),
+       and mismatch samples sweep only the codes at the binary carries, where a step can fall (15 codes
+       with seven bits; row tracking 4).
      - benches/rneg.sp, tests/test_measure_rneg.py (the carry set read, a partial set refused).
+   * - tracking 1
+     - The stacked-diode reference's slope follows the MOS corner: with only 0.2 V left across its rppd
+       at 22 C, the ss threshold (higher) steepens it and ff's flattens it. After extraction, at the
+       code held from 22 C, x(T)/x(22 C) is 0.738 at ss -30 C, where x falls to about 0.67 and the
+       filter's loss passes 3 dB, and 1.111 at ss 100 C; ff gives 0.882 at 100 C.
+     - high
+     - None within the listed devices at 1.08 V (studies/tracking/results.md): a balanced reference is
+       no steeper than absolute temperature, and a steeper one needs an absolute voltage, VDD or a
+       threshold count, whose price is supply or corner sensitivity. The band is kept, the miss listed.
+     - Rows negres_tracking_low and _high on bench rneg (tests/test_measure_rneg.py: each edge, both
+       orders, the trim code interpolated, no code reaching the need); ``bpf:spec:negres_tracking_low``.
+   * - tracking 2
+     - The same reference moves about 3.5 % per 1 % of supply (0.68 at 1.08 V and 1.37 at 1.32 V at tt,
+       22 C), and its current at ss is about half of tt's, so the DAC needs a seventh bit, and at ss
+       1.08 V the trim runs out of codes (ss needs code 116 of 127 at 1.2 V after extraction).
+     - medium
+     - The trim at test takes the part's own supply; a supply that drifts after the trim moves x.
+       Rows negres_supply_low and _high (0.6 to 1.5) hold the DAC's reach; the ss misses are listed.
+     - Bench startup (tests/test_measure_startup.py); ``bpf:spec:negres_supply_low``,
+       ``bpf:spec:negres_supply_high``.
+   * - tracking 3
+     - The sizer read the mirror diode's Vgs from 5 um fingers while the DAC's units are 2 um; with
+       0.2 V across the rppd, 14 mV put the predicted reference current 4.5 % high and the sized
+       supply 4.8 % off the schematic.
+     - medium
+     - The table holds the diode in 2 um fingers too, and the sizer takes Vgs at the unit's own width
+       (tatra.negres.reference.mirror_vgs): the equation now lands within 0.5 % of ngspice at tt 22 C.
+     - tests/test_reference.py (current within 3 %, slopes within 4 % at tt, ss and ff),
+       tests/test_size.py (sized supply against the schematic).
+   * - tracking 4
+     - With seven bits and the stack, the extracted cell takes about 2.7 s per code for the ac and 3 s
+       more for each operating point (12,000 parasitic elements): rneg over every code with a 22 C pass
+       would take about 63 min on 2 cores.
+     - low
+     - The supply's operating point is taken at codes 0, 64 and 127 only, sign-off's corner runs sweep
+       the carries and every fourth code (41 codes; every step at a carry, where a step can fall), and
+       ``make negres-study`` sweeps every code outside CI.
+     - benches/rneg.sp, tests/test_measure_rneg.py (the three code sets).
    * - study 1
      - ``make negres-study`` read its runs from folders named ``CORNER_temp_-30.0``, while signoff names them
        ``CORNER_temp_-30`` when the rows give the temperatures.
@@ -320,6 +373,13 @@ failing on them:
 
 - tests/test_hand.py, ``test_lossless_bandwidth_within_2_percent_of_target`` (three sources): the plain
   narrowband synthesis lands 3.9 % wide (row sizing 2).
+- tests/test_size.py, ``test_every_code_within_half``: the DAC spans the stack reference's spread over
+  corners, so its top codes at tt and ff, which no 22 C need reaches, run past a = 0.5 (the rising
+  branch holds there, and a is within 0.5 over every need's span).
+- tests/test_size.py, ``test_margin_a_of_half_is_sized`` and ``test_budget_just_big_enough_is_sized``:
+  at a = 0.5, or just above the least budget, the core is narrower and the 22 C needs span 3.9 times,
+  which seven bits at a 3 % step can't cover with the stack's spread; the sizer refuses, naming the span
+  (row tracking 2).
 - tests/test_derive.py, ``test_gate_resistor_derivation_matches_ngspice_above_the_passband``: with the
   gate rppd, the derivation gives Gneg -3.013 mS at 3.5 GHz against -2.683 mS from ngspice (+12.3 %),
   a roll-off of 0.729 against 0.660. The gate's capacitance to bulk (42 fF) sits behind Rg and is in

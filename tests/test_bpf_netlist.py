@@ -45,10 +45,10 @@ def code_pins():
 def test_title_and_subcircuit_line(text, values):
     """A title line first, then the subcircuit with the four ports and the code pins in order."""
     assert values["generator"]["design"] == "designs/negres.yaml"
-    assert code_pins() == ["QT0", "QT1", "QT2", "QT3", "QT4", "QT5"]
+    assert code_pins() == ["QT0", "QT1", "QT2", "QT3", "QT4", "QT5", "QT6"]
     assert text.startswith("* bpf: ")
     assert "* Written by: tatra netlist bpf" in text
-    assert re.search(r"^\.subckt bpf RF_IN RF_OUT VDD VSS QT0 QT1 QT2 QT3 QT4 QT5$", text, re.M)
+    assert re.search(r"^\.subckt bpf RF_IN RF_OUT VDD VSS QT0 QT1 QT2 QT3 QT4 QT5 QT6$", text, re.M)
     assert re.search(r"^\.ends bpf$", text, re.M)
 
 

@@ -6,6 +6,7 @@ import pytest
 import yaml
 
 from tatra import design
+from tatra.measure import rneg
 from tatra.negres.study import StudyError
 from tatra.passives import spiral
 from tatra.synth import study
@@ -28,9 +29,9 @@ def gneg_ms(corner, temp, code):
 
 
 def codes_file(corner, temp):
-    """rneg_codes.data of one run: Gneg at N1 and N2 and the supply at every code."""
-    lines = ["code gneg1_ms gneg2_ms idd_ma"]
-    lines += [f"{code} {gneg_ms(corner, temp, code):.6f} -3.1 {1.2 + 0.02 * code:.3f}" for code in range(64)]
+    """rneg_codes.data of one run: Gneg at N1 and N2 at every code."""
+    lines = ["code gneg1_ms gneg2_ms"]
+    lines += [f"{code} {gneg_ms(corner, temp, code):.6f} -3.1" for code in range(rneg.CODES)]
     return "\n".join(lines) + "\n"
 
 
@@ -102,7 +103,21 @@ def test_codes_file_short_of_a_code_fails(tmp_path, values):
     path = folders[2] / "ff_temp_22" / "rneg_codes.data"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:10] + lines[11:]) + "\n")
-    with pytest.raises(StudyError, match="1 of the codes 0 to 63 missing \\(9\\)"):
+    with pytest.raises(StudyError, match="1 of every code from 0 to 127 missing \\(9\\)"):
+        study.table(values, *folders, "made-up runs")
+
+
+@pytest.mark.parametrize("kept", ["grid", "carries"])
+def test_codes_file_of_a_partial_sweep_fails(tmp_path, values, kept):
+    """A file of one of rneg's partial sweeps lacks the fixed code: the table stops naming it."""
+    folders = runs(tmp_path)
+    path = folders[2] / "ff_temp_22" / "rneg_codes.data"
+    codes = rneg.GRID if kept == "grid" else rneg.CARRIES
+    code = design.load_negres(NEGRES)["trim"]["code_tt22"]
+    assert code not in codes
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [line for line in lines[1:] if int(line.split()[0]) in codes]) + "\n")
+    with pytest.raises(StudyError, match=f"code {code}"):
         study.table(values, *folders, "made-up runs")
 
 

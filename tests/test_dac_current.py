@@ -17,13 +17,13 @@ def seen(tmp_path_factory):
     return run_ngspice(CASES / "negres_dac.sp", folder)
 
 
-@pytest.mark.parametrize("bit", [0, 5])
+@pytest.mark.parametrize("bit", [0, 6])
 def test_bit_adds_its_mirror_share(seen, bit):
     # Both generators' DACs switch with the pin, so the supply steps by twice one bit's current. 3 % catches a
-    # bit of twice or half its weight, and a bit order swapped end for end (a factor of 32 either way).
+    # bit of twice or half its weight, and a bit order swapped end for end (a factor of 64 either way).
     values = design.load_negres(DESIGN)
     dac, reference = values["dac"], values["reference"]
-    assert dac["bits"] == 6, "negres_dac.sp drives six code pins"
+    assert dac["bits"] == 7, "negres_dac.sp drives seven code pins"
     ratio = 2 ** bit * dac["finger_w_m"] / (reference["ng"] * reference["finger_w_m"])
     step = seen[f"idd_code{2 ** bit}"] - seen["idd_code0"]
     assert step == pytest.approx(2 * seen["iref"] * ratio, rel=0.03)

@@ -101,18 +101,21 @@ def test_schematic_header_devices_and_ports(tmp_path):
     text = out.read_text()
     values = design.load_negres(REFERENCE)
     bits = values["dac"]["bits"]
-    assert bits == 6
+    assert bits == 7
     assert text.startswith("* negres: loss-compensation generator pair")
     assert "* Written by: tatra netlist negres" in text
-    assert re.search(r"^\.subckt negres N1 N2 VDD VSS QT0 QT1 QT2 QT3 QT4 QT5$", text, re.M)
+    assert re.search(r"^\.subckt negres N1 N2 VDD VSS QT0 QT1 QT2 QT3 QT4 QT5 QT6$", text, re.M)
     found = devices(text)
     assert found and all(name.startswith("X") for name in found)   # kit subcircuits only, no ideal R, L, C, V, I
     for line in text.splitlines():
         if line.startswith("X"):
             assert len({"sg13_lv_nmos", "cap_cmim", "rppd"} & set(line.split())) == 1, line
 
-    # generators behind their gate rppd, DAC base and bits behind switches, reference, dummies
-    expected = {"XM3": ["NB", "NB", "VSS", "VSS"], "XRREF": ["VDD", "NB", "VSS"]}
+    # generators behind their gate rppd, DAC base and bits behind switches, reference and its stack, dummies
+    stack = values["reference"]["stack"]
+    assert stack["count"] == 2
+    expected = {"XM3": ["NB", "NB", "VSS", "VSS"], "XMS0": ["ST0", "ST0", "ST1", "VSS"],
+                "XMS1": ["ST1", "ST1", "NB", "VSS"], "XRREF": ["VDD", "ST0", "VSS"]}
     for side, node, source, gate in (("A", "N1", "S1", "G1"), ("B", "N2", "S2", "G2")):
         expected[f"XM1{side}"] = ["VDD", gate, source, "VSS"]
         expected[f"XRG{side}"] = [node, gate, "VSS"]
@@ -129,6 +132,8 @@ def test_schematic_header_devices_and_ports(tmp_path):
     for bit in range(bits):
         assert found[f"XM2A{bit}"][2]["ng"] == found[f"XSWB{bit}"][2]["ng"] == str(2 ** bit)
     assert found["XRGA"][1] == "rppd" and found["XRGA"][2]["w"] == "20u" and found["XRGA"][2]["l"] == "0.69u"
+    for name in ("XMS0", "XMS1"):
+        assert found[name][2]["ng"] == str(stack["ng"]) and found[name][2]["l"] == "0.3u", name
 
     assert netlist.main(["negres", str(REFERENCE), "-o", str(out)]) == 2      # exists, no --force
 

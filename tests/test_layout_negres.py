@@ -53,17 +53,39 @@ def variant():
     return build(values)
 
 
-def twin(device):
+@pytest.fixture(scope="module")
+def plain():
+    """The plain reference: no stack, the rppd straight onto NB."""
+    values = design.load_negres(DESIGN)
+    values["reference"].pop("stack")
+    return build(values)
+
+
+@pytest.fixture(scope="module")
+def three_high():
+    """A stack of three small diodes: the middle one at the row's centre."""
+    values = design.load_negres(DESIGN)
+    values["reference"]["stack"].update(count=3, ng=20)
+    return build(values)
+
+
+def twin(device, values):
     if device.startswith("XMD"):
-        return {"XMD1": "XMD2", "XMD2": "XMD1", "XMD3": "XMD4", "XMD4": "XMD3"}[device]
+        return {"XMD1": "XMD2", "XMD2": "XMD1", "XMD3": "XMD4", "XMD4": "XMD3", "XMD5": "XMD6", "XMD6": "XMD5"}[device]
+    if device.startswith("XMS"):
+        return f"XMS{values['reference']['stack']['count'] - 1 - int(device[3:])}"
     if device == "XM3":
         return device
     return device[:3] + {"A": "B", "B": "A"}[device[3]] + device[4:]
 
 
 def odd_devices(values):
-    """Devices whose finger count on a side is odd: they keep one finger over, off the centre."""
-    odd = {"XMD1", "XMD2", "XMD3", "XMD4"}
+    """Devices mirrored onto their twin rather than centred: the dummies, the stacked diodes (whole,
+    but the middle one of an odd count) and those whose finger count on a side is odd."""
+    odd = {"XMD1", "XMD2", "XMD3", "XMD4", "XMD5", "XMD6"}
+    stack = values["reference"].get("stack")
+    if stack:
+        odd |= {f"XMS{index}" for index in range(stack["count"]) if 2 * index + 1 != stack["count"]}
     dac = values["dac"]
     for side in "AB":
         if dac["base_ng"] % 2:
@@ -87,11 +109,12 @@ def check_centroids(values, drawing):
     assert set(centroids) == set(negres.nets(values)), "every MOS of the schematic is drawn"
     odd = odd_devices(values)
     for device, (x, y) in centroids.items():
-        other_x, other_y = centroids[twin(device)]
-        assert abs(y - other_y) <= GRID_UM, f"{device} and {twin(device)} at different heights: {y:.3f}, {other_y:.3f}"
+        other = twin(device, values)
+        other_x, other_y = centroids[other]
+        assert abs(y - other_y) <= GRID_UM, f"{device} and {other} at different heights: {y:.3f}, {other_y:.3f}"
         if device in odd:
             assert abs(x + other_x - 2 * centre) <= GRID_UM, \
-                f"{device} at {x:.4f} um and {twin(device)} at {other_x:.4f} um, not mirrored about {centre:.4f} um"
+                f"{device} at {x:.4f} um and {other} at {other_x:.4f} um, not mirrored about {centre:.4f} um"
         else:
             assert abs(x - centre) <= GRID_UM, f"{device} centroid {x:.4f} um, row centre {centre:.4f} um"
 
@@ -138,6 +161,56 @@ def test_common_centroid_of_every_split_device(drawn):
 
 def test_common_centroid_holds_for_other_sizes(variant):
     check_centroids(*variant)
+
+
+def test_common_centroid_holds_without_a_stack_and_with_three(plain, three_high):
+    check_centroids(*plain)
+    check_centroids(*three_high)
+
+
+def stack_of(values, drawing):
+    stack = values["reference"]["stack"]
+    diodes = [f"XMS{index}" for index in range(stack["count"])]
+    slots = drawing.rows["stack"]
+    assert [slot.device for slot in slots] == ["XMD5"] + diodes + ["XMD6"]
+    for slot in slots[1:-1]:
+        gates = [finger & slot.activ for finger in slot.fingers()]
+        assert len(gates) == stack["ng"], slot.device
+        assert all(abs(gate.width() - stack["l_m"] * 1e6) <= GRID_UM for gate in gates), slot.device
+        assert abs(slot.activ.height() - stack["finger_w_m"] * 1e6) <= GRID_UM, slot.device
+    return slots
+
+
+def test_stack_row_takes_its_diodes_from_the_design(drawn, three_high):
+    for values, drawing in (drawn, three_high):
+        stack_of(values, drawing)
+
+
+def test_stack_row_lies_under_the_dac_inside_the_ring(drawn):
+    values, drawing = drawn
+    slots = stack_of(values, drawing)
+    dac = [slot.activ for name, row_slots in drawing.rows.items() if name != "stack" for slot in row_slots]
+    assert max(slot.activ.top for slot in slots) < min(activ.bottom for activ in dac)
+    widest = max(max(abs(a.left), abs(a.right)) for a in dac)
+    assert all(abs(slot.activ.left) <= widest and abs(slot.activ.right) <= widest for slot in slots)
+
+
+def test_plain_reference_draws_no_stack(plain, drawn):
+    values, drawing = plain
+    assert drawing.rows["stack"] == []
+    assert not any(device.startswith("XMS") or device in ("XMD5", "XMD6") for device in negres.nets(values))
+    assert drawing.cell.dbbox().height() < drawn[1].cell.dbbox().height()
+
+
+@pytest.mark.parametrize("key", ["count", "ng"])
+def test_empty_stack_ends_with_one_line(tmp_path, capsys, key):
+    values = yaml.safe_load(DESIGN.read_text())
+    values["reference"]["stack"][key] = 0
+    bad = tmp_path / "empty.yaml"
+    bad.write_text(yaml.safe_dump(values))
+    assert negres.main([str(bad), "-o", str(tmp_path / "empty.gds")]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and f"reference.stack.{key}" in lines[0], lines
 
 
 def test_generator_row_mirror_swaps_the_two_generators(drawn):

@@ -124,7 +124,7 @@ def test_benches_hold_the_sizers_trim_code(bench):
 
 
 def test_bench_op_through_ngspice(tmp_path):
-    # 1.2 V over the stand-in's 1.2 kohm, and 10 uA per unit of the bench's code: a bit off by one unit is 0.8 %
+    # 1.2 V over the stand-in's 1.2 kohm, and 10 uA per unit of the bench's code: a bit off by one unit is 0.75 %
     expected = 1.0 + bench_code() * 0.01
     assert bench_on_standin(ROOT / "benches" / "op.sp", tmp_path)["idd_ma"] == pytest.approx(expected, rel=0.005)
 

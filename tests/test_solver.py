@@ -60,11 +60,11 @@ def test_synthesis_numbers_of_the_reference_request():
 # Generator model
 
 def test_supply_current_by_hand(generator):
-    """Two generators at id and the reference's Iref of 69.19 uA; two copies carry two references."""
-    assert generator.values["reference"]["i_ref_a"] == 6.91936e-05
-    assert generator.supply_a(1.3e-3) == pytest.approx(2 * 1.3e-3 + 69.1936e-6, rel=1e-12)
+    """Two generators at id and the reference's Iref of 54.50 uA; two copies carry two references."""
+    assert generator.values["reference"]["i_ref_a"] == 5.44989e-05
+    assert generator.supply_a(1.3e-3) == pytest.approx(2 * 1.3e-3 + 54.4989e-6, rel=1e-12)
     two = Generator(generator.values, generator.table, scale=2)
-    assert two.supply_a(2.6e-3) == pytest.approx(2 * 2.6e-3 + 2 * 69.1936e-6, rel=1e-12)
+    assert two.supply_a(2.6e-3) == pytest.approx(2 * 2.6e-3 + 2 * 54.4989e-6, rel=1e-12)
 
 
 def test_two_copies_at_twice_the_current_give_twice_gneg_and_cadd(generator):
@@ -252,7 +252,7 @@ def schematic(tmp_path_factory):
 
     # the tt 22 C trim code, whose current is the solver's fixed one (generator id_a)
     code = yaml.safe_load(NEGRES.read_text())["trim"]["code_tt22"]
-    assert code == 23
+    assert code == 38
     (folder / "code.inc").write_text(f".param qt_code = {code}\n")
     shutil.copy(ROOT / "models" / "inductor.spice", folder / "inductor.spice")
     seen = run_ngspice(CASES / "bpf_schematic_sp.sp", folder, "tt")

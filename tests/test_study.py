@@ -3,15 +3,17 @@ from pathlib import Path
 
 import pytest
 
+from tatra.measure import rneg
 from tatra.negres import dac, study
 
 FILTER = Path(__file__).resolve().parents[1] / "designs" / "bpf.yaml"
-LOG = "idd_ma = 2.79\ngneg1_ms = -3.26\ngneg2_ms = -3.25\ncadd1_pf = 0.97\ncadd2_pf = 0.97\n"
+LOG = ("idd_ma = 2.79\nidd_low_ma = 1.21\nidd_high_ma = 4.40\ngneg1_ms = -3.26\ngneg2_ms = -3.25\ncadd1_pf = 0.97\n"
+       "cadd2_pf = 0.97\n")
 
 
 def codes_text(gneg1=lambda code: -2.0 - 0.05 * code):
-    lines = ["code gneg1_ms gneg2_ms idd_ma"]
-    lines += [f"{code} {gneg1(code):.6g} {gneg1(code):.6g} {1.0 + 0.02 * code:.6g}" for code in range(64)]
+    lines = ["code gneg1_ms gneg2_ms"]
+    lines += [f"{code} {gneg1(code):.6g} {gneg1(code):.6g}" for code in range(rneg.CODES)]
     return "\n".join(lines) + "\n"
 
 
@@ -27,12 +29,12 @@ def runs(folder, text=LOG, codes=None, leave_out=None):
 
 
 def test_trim_code_is_the_lowest_that_reaches():
-    codes = {code: (-2.0 - 0.1 * code, 0.0, 1.0) for code in range(64)}
+    codes = {code: (-2.0 - 0.1 * code, 0.0) for code in range(64)}
     assert study.trim_code(codes, -3.0) == 10
     assert study.trim_code(codes, -3.01) == 11
     assert study.trim_code(codes, -9.0) is None
     # a code that reaches early wins over every later one
-    codes[4] = (-3.5, 0.0, 1.0)
+    codes[4] = (-3.5, 0.0)
     assert study.trim_code(codes, -3.0) == 4
 
 
@@ -46,7 +48,14 @@ def test_x_at_the_trim_code_by_hand(tmp_path):
     assert cells[7] == str(code)
     x = (2.0 + 0.05 * code) / (need["gloss_s"] * 1e3)
     assert float(cells[9]) == pytest.approx(x, abs=0.001)
+    assert float(cells[10]) == pytest.approx(1.0, abs=0.001)
     assert text.count("\n| ") == 9 + 1
+    # tt 100 C: the same Gneg at the 22 C code, so x(T)/x(22 C) is the loss at 22 C over the loss at 100 C
+    hot = dac.Filter(FILTER).need("tt", "typ", 100.0)
+    row = next(line for line in text.splitlines() if line.startswith("| tt | 100 |"))
+    cells = [cell.strip() for cell in row.split("|")[1:-1]]
+    assert cells[7] == str(code)
+    assert float(cells[10]) == pytest.approx(need["gloss_s"] / hot["gloss_s"], abs=0.001)
 
 
 def test_no_code_reaches(tmp_path):
@@ -61,6 +70,15 @@ def test_both_folder_names_read(tmp_path):
     (tmp_path / "tt_temp_22").mkdir()
     (tmp_path / "tt_temp_22" / "run.log").write_text(LOG)
     assert study.read(tmp_path, "tt", -30.0)["idd_ma"] == study.read(tmp_path, "tt", 22.0)["idd_ma"] == 2.79
+
+
+def test_folder_named_with_the_sweep_read(tmp_path):
+    # --at sweep=1 puts the parameter before the temperature; a crossing corner of the same prefix stays apart
+    for name in ("ss_sweep_1.0_temp_-30.0", "ss_bcs_temp_-30.0"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text(LOG.replace("2.79", "3.1" if "bcs" in name else "2.79"))
+    assert study.run_folder(tmp_path, "ss", -30.0).name == "ss_sweep_1.0_temp_-30.0"
+    assert study.read(tmp_path, "ss_bcs", -30.0)["idd_ma"] == 3.1
 
 
 def test_missing_run_fails(tmp_path):

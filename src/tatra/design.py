@@ -108,6 +108,14 @@ def load_negres(path: str | Path) -> dict:
     for key in ("rppd_w_m", "rppd_l_m"):
         number(values["reference"], key, "reference.", 0.5e-6 - 1e-12, 1e-3)
     number(values["reference"], "rppd_b", "reference.", -1, 20, integer=True)
+    stack = values["reference"].get("stack")
+    if stack is not None:
+        if not isinstance(stack, dict):
+            raise DesignError("reference.stack: a table with l_m, finger_w_m, ng and count is needed (or no stack entry)")
+        number(stack, "l_m", "reference.stack.", 0.13e-6 - 1e-12, 10e-6)
+        number(stack, "finger_w_m", "reference.stack.", 0.15e-6 - 1e-12, 10e-6)
+        number(stack, "ng", "reference.stack.", 0, 1000, integer=True)
+        number(stack, "count", "reference.stack.", 0, 3, integer=True)
     gate = values.get("gate")
     if gate is not None:
         if not isinstance(gate, dict):

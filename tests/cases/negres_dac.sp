@@ -1,5 +1,5 @@
 * negres_dac: supply current of the negres schematic (negres.spice beside this deck) at tt, 27 C, at codes 0,
-* 1 and 32, and the reference diode's current; N1 and N2 at VDD as in the filter.
+* 1 and 64, and the reference diode's current; N1 and N2 at VDD as in the filter.
 .temp 27
 .include negres.spice
 VDD vdd 0 1.2
@@ -9,7 +9,8 @@ VQT2 qt2 0 0
 VQT3 qt3 0 0
 VQT4 qt4 0 0
 VQT5 qt5 0 0
-XDUT vdd vdd vdd 0 qt0 qt1 qt2 qt3 qt4 qt5 negres
+VQT6 qt6 0 0
+XDUT vdd vdd vdd 0 qt0 qt1 qt2 qt3 qt4 qt5 qt6 negres
 .control
 set num_threads=1
 
@@ -26,11 +27,11 @@ op
 let idd = -i(vdd)
 echo "idd_code1 = $&idd"
 
-* code 32
+* code 64
 alter vqt0 dc = 0
-alter vqt5 dc = 1.2
+alter vqt6 dc = 1.2
 op
 let idd = -i(vdd)
-echo "idd_code32 = $&idd"
+echo "idd_code64 = $&idd"
 .endc
 .end

@@ -11,7 +11,8 @@ VQT2 qt2 0 {1.2 * (floor(qt_code / 4) - 2 * floor(qt_code / 8))}
 VQT3 qt3 0 {1.2 * (floor(qt_code / 8) - 2 * floor(qt_code / 16))}
 VQT4 qt4 0 {1.2 * (floor(qt_code / 16) - 2 * floor(qt_code / 32))}
 VQT5 qt5 0 {1.2 * (floor(qt_code / 32) - 2 * floor(qt_code / 64))}
-XDUT vdd vdd vdd 0 qt0 qt1 qt2 qt3 qt4 qt5 negres
+VQT6 qt6 0 {1.2 * (floor(qt_code / 64) - 2 * floor(qt_code / 128))}
+XDUT vdd vdd vdd 0 qt0 qt1 qt2 qt3 qt4 qt5 qt6 negres
 .control
 set num_threads=1
 op

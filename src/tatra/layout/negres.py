@@ -7,15 +7,18 @@ Floor plan (architecture section 5):
     +-- ptap1 guard ring (VSS) ------------------------------------------+
     | RGA  gate tracks: VSS | G1 | VSS | G2 | VSS                   RGB   |
     |      D A|B B|A|B A|A B D          (generator row, L 130 nm)        |  rppd XRREF
-    |      tracks: VDD | VSS | T1 (S2) | VSS | T2 (S1)                   |  (VDD -> NB)
+    |      tracks: VDD | VSS | T1 (S2) | VSS | T2 (S1)                   |  (VDD -> ST0)
     |  - - ptap1 tie - - - - - - - - - - - - - - - - - - - - - - - - -   |  beside the ring
-    |  QT lines of the upper DAC row's bits          +-------+-------+   |
-    |  switches over their current sources (L 130nm) |       |       |   |
-    |  S1 | VSS | S2 | VSS | DA.. | VSS | DB.. | VSS  |  C2A  |  C2B  |   |
-    |  D3  current sources, base, R at the centre D4 |  S1   |  S2   |   |
-    |  - - ptap1 tie under the NB line - - - - - - - | over  | over  | - |
-    |  D3  the lower DAC row, mirrored in y       D4 |  VSS  |  VSS  |   |
-    |  ... S lines, switches, QT lines               +-------+-------+   |
+    |  QT lines of the upper DAC row's bits          +-------+-------+   |     |
+    |  switches over their current sources (L 130nm) |       |       |   |     |
+    |  S1 | VSS | S2 | VSS | DA.. | VSS | DB.. | VSS |  C2A  |  C2B  |   |     |
+    |  D3  current sources, base, R at the centre D4 |  S1   |  S2   |   |     |
+    |  - - ptap1 tie under the NB line - - - - - - - | over  | over  | - - +   |
+    |  D3  the lower DAC row, mirrored in y       D4 |  VSS  |  VSS  |   | |   |
+    |  ... S lines, switches, QT lines               +-------+-------+   | |   |
+    |        D5  XMS0 | XMS1  D6        (tracking stack, L 300 nm)       | |   |
+    |        tracks: ST1 | NB  - - - - - - - - - - - - - - - - - - - - - - +   |
+    |                      ST0 - - - - - - - - - - - - - - - - - - - - - - - - +
     |  VSS band over the ring's bottom side                              |
     +--------------------------------------------------------------------+
     QT0.. at the left edge; over the rows' left and right halves the S1 and S2 straps (TopMetal1),
@@ -28,6 +31,8 @@ XM2x<n>) in halves mirrored about the centre, A's beside B's, so each device's g
 the centre; a device of odd finger count keeps one finger over, placed next to the centre, A's on
 the left and B's on the right (so is a one-finger LSB). Each bit's switch XSWx<n> is split the same
 way and sits over its current source. The reference XM3 and the dummies are shared between rows.
+The tracking stack (XMS0 on the rppd's foot ST0 down to the last on NB) has its own row under the
+DAC, its diodes whole; without reference.stack the row is left out and XRREF's foot is NB itself.
 
 Seen at its port a generator is a series negative resistance, and any series resistance in its
 loop (N -> C1 -> S -> C2 -> VSS, and S -> source fingers) adds against it. So each generator's S
@@ -104,6 +109,8 @@ N_STACK_SPACE = 0.3       # ... its pads to the gate track
 RPPD_GAP = 1.0            # a gate rppd to the generator row's outermost quarter
 RPPD_TO_RING = 2.0
 PIN_OUT = 1.0             # QT lines end this far outside the ring, at the cell's left edge
+RISER = 0.8               # width of the NB riser beside the ring, up from the stack's foot
+RISER_FROM_RING = 0.4     # ... its space to the ring's outer edge
 TIE = 0.78                # ptap1 bars across the ring, within LU.b's 20 um of every device
 TIE_SPACE = 0.6           # ... to the tracks and rows beside them
 MIDDLE_BAR = 0.4          # Metal1 joining a DAC column's strips on its middle track
@@ -113,7 +120,8 @@ MIN_FINGER_UM = 0.3       # below this the kit's nmos PCell offsets its diffusio
 
 
 def nets(values: dict) -> dict[str, tuple[str, str, str]]:
-    """Gate, drain and source of every MOS of the schematic (bulk is VSS throughout)."""
+    """Gate, drain and source of every MOS drawn (bulk is VSS throughout). The stack row's dummies
+    XMD5 and XMD6 are the layout's own: LVS drops them as shorted."""
     gated = values.get("gate") is not None
     dac = values["dac"]
     table = {}
@@ -126,7 +134,13 @@ def nets(values: dict) -> dict[str, tuple[str, str, str]]:
             table[f"XM2{side}{bit}"] = ("NB", middle, "VSS")
             table[f"XSW{side}{bit}"] = (f"QT{bit}", source, middle)
     table["XM3"] = ("NB", "NB", "VSS")
+    stack = values["reference"].get("stack")
     dummies = ("XMD1", "XMD2", "XMD3", "XMD4") if values.get("dac_dummy") else ("XMD1", "XMD2")
+    if stack:
+        for index in range(stack["count"]):
+            node = f"ST{index}"
+            table[f"XMS{index}"] = (node, node, f"ST{index + 1}" if index + 1 < stack["count"] else "NB")
+        dummies += ("XMD5", "XMD6")
     for dummy in dummies:
         table[dummy] = ("VSS", "VSS", "VSS")
     return table
@@ -149,6 +163,15 @@ def check(values: dict) -> None:
                                  "DAC devices a side; the layout spreads them over two rows")
     if values["reference"]["ng"] < 1:
         raise design.DesignError("reference.ng: 0; the reference diode needs a finger")
+    stack = values["reference"].get("stack")
+    if stack is not None:
+        for key in ("count", "ng"):
+            if stack[key] < 1:
+                raise design.DesignError(f"reference.stack.{key}: 0 leaves the rppd's foot ST0 open; give the "
+                                         "stack a diode of one finger or more, or drop the stack entry")
+        if stack["finger_w_m"] * 1e6 < MIN_FINGER_UM - 1e-9:
+            raise design.DesignError(f"reference.stack.finger_w_m: {stack['finger_w_m']!r} is below {MIN_FINGER_UM} "
+                                     "um, where the kit's nmos PCell can't contact a finger; allowed: 3e-07 and above")
     gate = values.get("gate")
     if gate is not None and gate["rppd_b"] % 2:
         raise design.DesignError(f"gate.rppd_b: {gate['rppd_b']} puts both ends of the gate rppd on one side; "
@@ -246,7 +269,24 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
     pair.gate_tracks = Tracks(switch_top - switch_height - M1_STRAP[1] - ROW_TO_TRACK, -1, DAC_SPACE)
     for bit in sorted(pair.bits, reverse=True):
         pair.gate_tracks.add(f"QT{bit}", DA_LINE)
-    vss_band = (snap(pair.gate_tracks.edge - TRACK_SPACE - VSS_BAND), snap(pair.gate_tracks.edge - TRACK_SPACE))
+    floor = pair.gate_tracks.edge
+
+    # tracking stack: its own row under the lower QT lines, gate straps up, strips down to its
+    # tracks; ST0 lowest and NB over it, the two that run out past the ring to the risers beside it
+    stack_row = _stack_row(values, mos)
+    stack_slots, stack_tracks = [], None
+    if stack_row is not None:
+        stack_bottom = floor - ROW_TO_TRACK - M1_STRAP[1] - _tier_height(stack_row, 0)
+        stack_slots = stack_row.slots(0, stack_bottom)
+        stack_tracks = Tracks(stack_bottom - ROW_TO_TRACK, -1, DAC_SPACE)
+        inner_nodes = [f"ST{index}" for index in range(values["reference"]["stack"]["count"] - 1, 0, -1)]
+        for name in inner_nodes + ["NB", "ST0"]:
+            stack_tracks.add(name, DA_LINE)
+        floor = stack_tracks.edge
+        for slot in stack_slots:
+            slot.nets = dict(zip(("gate", "drain", "source"), net[slot.device]))
+        row.place_slots(top, stack_slots)
+    vss_band = (snap(floor - TRACK_SPACE - VSS_BAND), snap(floor - TRACK_SPACE))
     vss_mid = snap(sum(vss_band) / 2)
     for pair in pairs:
         for slot in pair.switches + pair.sources:
@@ -314,6 +354,13 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
                 box(top, "Metal1", *edges(bar))
                 place(top, stack.fitted(layout, "Metal1", "Metal2", bar.width(), MIDDLE_BAR),
                       snap(bar.center().x), mid)
+    # the stack's diodes take their gates from their drain strips, so no gate track; the dummies'
+    # strips go on down past the tracks' ends to the VSS band
+    if stack_tracks is not None:
+        strip_mid = {name: stack_tracks.mid(name) for name, _ in stack_tracks.items()}
+        strip_mid["VSS"] = vss_mid
+        for slot in stack_slots:
+            wire(slot, "stack", strip_mid, None)
 
     # --- VSS fences between an A and a B generator quarter, Metal2 to Metal4 --------------------
     activ = next(slot.activ for slot in gen_slots if slot.device.startswith("XM1"))
@@ -444,7 +491,7 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
 
     # --- guard ring: four ptap1 bars whose corner squares coincide ---------------------------
     dac_slots = [slot for pair in pairs for slot in pair.switches + pair.sources]
-    all_slots = gen_slots + dac_slots
+    all_slots = gen_slots + dac_slots + stack_slots
     half = max(max(abs(slot.activ.left), abs(slot.activ.right)) for slot in all_slots) + RING_TO_ROW
     half = max([half] + [abs(x) + 1.0 for pair in n_strap_x.values() for x in pair])
     if not gate_extent.empty():
@@ -596,8 +643,22 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
     # tracks end flush with the resistor's terminals (an odd b puts both ends side by side)
     spans.setdefault(("gen", "VDD"), []).append(vdd_end.right - 0.6)
     nb_reach = nb_end.right - 0.6
-    riser = sorted((nb_end.center().y, nb_mid))
-    box(top, "Metal2", nb_end.left, riser[0] - 0.5, nb_end.right, riser[1] + 0.5)
+    if stack_tracks is None:
+        riser = sorted((nb_end.center().y, nb_mid))
+        box(top, "Metal2", nb_end.left, riser[0] - 0.5, nb_end.right, riser[1] + 0.5)
+    else:
+        # the resistor's foot down to ST0 past the ring's side; NB from the stack's foot up to the NB
+        # line on a riser nearer the ring, where the line now ends
+        low, high = stack_tracks["ST0"]
+        box(top, "Metal2", nb_end.left, min(low, nb_end.center().y - 0.5), nb_end.right,
+            max(high, nb_end.center().y + 0.5))
+        nb_riser = (snap(outer.right + RISER_FROM_RING), snap(outer.right + RISER_FROM_RING + RISER))
+        box(top, "Metal2", nb_riser[0], stack_tracks["NB"][0], nb_riser[1], nb[1])
+        nb_reach = nb_riser[1] - 0.6
+        reach_right = {"ST0": nb_end.right, "NB": nb_riser[1]}
+        for name, (low, high) in stack_tracks.items():
+            xs = spans[("stack", name)]
+            box(top, "Metal2", min(xs) - 0.6, low, reach_right.get(name, max(xs) + 0.6), high)
     # the VDD port where the two generators' drain currents meet, at the row centre
     pcells.label(top, "Metal2", "VDD", kdb.DBox(centre - 0.4, below["VDD"][0], centre + 0.4, below["VDD"][1]))
 
@@ -694,7 +755,7 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
     shift = kdb.DVector(-snap(bbox.left), -snap(bbox.bottom))
     top.transform(kdb.DTrans(shift))
     rows = {"generator": gen_slots, "dac upper": pairs[0].sources, "dac lower": pairs[1].sources,
-            "switch upper": pairs[0].switches, "switch lower": pairs[1].switches}
+            "switch upper": pairs[0].switches, "switch lower": pairs[1].switches, "stack": stack_slots}
     return Drawing(layout, top, all_slots, rows, shift)
 
 
@@ -749,6 +810,22 @@ def _dac_rows(values: dict, mos) -> tuple[tuple[Row, list[int]], tuple[Row, list
         bits = [item[3] for item in items_here if item[3] is not None]
         planned.append((Row(left, centre, lambda a, b: SLOT_GAP, SLOT_GAP), bits))
     return planned[0], planned[1]
+
+
+def _stack_row(values: dict, mos) -> Row | None:
+    """The tracking stack's row, or None for the plain reference: its diodes whole and in order from
+    the left, an odd count's middle one at the centre, dummies of the stack's own length at the ends."""
+    stack = values["reference"].get("stack")
+    if not stack:
+        return None
+    count, ng = stack["count"], stack["ng"]
+    devices = [f"XMS{index}" for index in range(count)]
+    diode = mos(stack, ng)
+    dummy_ng = values["dummy"]["ng"]
+    left = [Piece("XMD5", "XMD6", dummy_ng, (mos(stack, dummy_ng),))]
+    left += [Piece(devices[index], devices[-1 - index], ng, (diode,)) for index in range(count // 2)]
+    centre = Piece(devices[count // 2], devices[count // 2], ng, (diode,)) if count % 2 else None
+    return Row(left, centre, lambda a, b: SLOT_GAP, SLOT_GAP)
 
 
 def _strip_tracks(edge: float, bits: list[int], reverse: bool) -> Tracks:

@@ -1,11 +1,13 @@
 """Sizing of negres for a sized filter: the core at the filter's worst point, the gate rppd that rolls
-Gneg off above the passband, and the tail DAC that the 22 C trim sets.
+Gneg off above the passband, the tracking reference and the tail DAC that the 22 C trim sets.
 
 The filter's design file gives the spiral, its decaps and the compensated Q of the trim target, so the
 spiral model gives the Gneg each corner needs. The core is the narrowest generator that reaches the
-worst need within the current budget on the rising branch. The DAC's unit current and base are set so
-that the lowest code sits below the least need and one step moves Gneg by at most the step limit; the
-bits then cover the greatest need. Needs carry a stated margin for the spiral model and mismatch.
+worst need within the current budget on the rising branch. The reference's stack is the density whose
+current, held at each 22 C need's code, keeps x(T)/x(22 C) closest to 1. The DAC's unit current and
+base are set so that the lowest code sits below the least need and one step moves Gneg by at most the
+step limit; the bits then cover the greatest need. Needs carry a stated margin for the spiral model and
+mismatch.
 """
 from __future__ import annotations
 
@@ -17,6 +19,7 @@ from pathlib import Path
 
 from tatra import design
 from tatra.design import DesignError
+from tatra.negres import reference as tracking
 from tatra.negres import size
 from tatra.passives import spiral
 from tatra.synth.generator import CAP_AREA_FACTOR, Generator, cmim_farads
@@ -43,6 +46,9 @@ class Request:
     max_bits: int = 7
     mirror_j: float = 8.0           # uA/um in the DAC's mirror devices
     reference_units: int = 4        # reference fingers, each a DAC unit
+    stack_count: int = 2            # weak-inversion diodes stacked on the reference diode (0: plain rppd mirror)
+    stack_finger_w_um: float = 5.0
+    stack_densities: tuple = (0.05, 0.1, 0.2, 0.4)   # uA/um at tt 22 C, the sizer picks one
     gen_l_nm: int = 130
     finger_w_um: float = 5.0
     mirror_l_nm: int = 1000
@@ -99,35 +105,13 @@ class Filter:
         return {"l_h": l_h, "qu": q, "gloss_s": gloss, "gneg_s": -(gloss - 1 / (self.q_trim * omega * l_h))}
 
 
-def reference_density(table: size.Table, process: str, res: str, temp_c: float, r_typ_ohm: float,
-                      w_ref_um: float, l_nm: int) -> float:
-    """The reference diode's current density where (VDD - Vgs) / R meets it, by bisection."""
-    resistance = r_typ_ohm * RPPD_SHEET[res] / RPPD_SHEET["typ"]
-    low, high = table_span(table, process, temp_c, l_nm)
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        vgs = table.at(process, temp_c, "diode", l_nm, middle, "vgs")
-        if middle * w_ref_um * 1e-6 > (size.VDD - vgs) / resistance:
-            high = middle
-        else:
-            low = middle
-    return math.sqrt(low * high)
-
-
-def table_span(table: size.Table, process: str, temp_c: float, l_nm: int) -> tuple[float, float]:
-    points = table.rows.get((process, float(temp_c), "diode", int(l_nm)))
-    if not points:
-        raise DesignError(f"table: no diode points at L = {l_nm} nm, {process}, {temp_c:g} C")
-    return min(points), max(points)
-
-
-def unit_current(values: dict, table: size.Table, process: str, res: str, temp_c: float) -> float:
-    """One DAC finger's current at a point: the reference's density, mirrored at 0.6 V drain."""
-    dac, reference = values["dac"], values["reference"]
+def unit_current(values: dict, table: size.Table, process: str, res: str, temp_c: float,
+                 vdd: float = size.VDD) -> float:
+    """One DAC finger's current at a point: the reference branch's density, mirrored at 0.6 V drain."""
+    dac, ref = values["dac"], values["reference"]
     l_nm = round(dac["l_m"] * 1e9)
-    w_ref = reference["finger_w_m"] * reference["ng"] * 1e6
-    r_typ = rppd_ohms(reference["rppd_w_m"] * 1e6, reference["rppd_l_m"] * 1e6)
-    j_ref = reference_density(table, process, res, temp_c, r_typ, w_ref, l_nm)
+    w_ref = ref["finger_w_m"] * ref["ng"] * 1e6
+    j_ref = tracking.current(ref, table, process, res, temp_c, vdd) * 1e6 / w_ref
     return table.at(process, temp_c, "diode", l_nm, j_ref, "jout_ua_per_um") * dac["finger_w_m"]
 
 
@@ -194,22 +178,57 @@ def draft(request: Request, filt: Filter, ng: int, c1_f: float, c2_f: float, gat
     return values
 
 
-def reference_for(request: Request, table: size.Table, i_unit_a: float) -> tuple[dict, dict]:
-    """Unit finger width and the reference branch for a unit current at tt 22 C."""
+def reference_for(request: Request, table: size.Table, i_unit_a: float, stack_j: float | None = None) -> tuple[dict, dict]:
+    """Unit finger width and the reference branch for a unit current at tt 22 C: the mirror diode, the
+    stack at stack_j uA/um (none when the request has no stack) and the rppd that sets the current."""
     w_unit = max(round(i_unit_a * 1e6 / request.mirror_j / 0.005) * 0.005, 0.5)
     j_out = i_unit_a * 1e6 / w_unit
     j_ref = table.inverse("tt", 22, "diode", request.mirror_l_nm, "jout_ua_per_um", j_out)
     w_ref = w_unit * request.reference_units
     i_ref = j_ref * w_ref * 1e-6
-    vgs = table.at("tt", 22, "diode", request.mirror_l_nm, j_ref, "vgs")
-    resistance = (size.VDD - vgs) / i_ref
-    l_um = round(size.rppd_length_um(resistance, 1.0) / 0.005) * 0.005
     si = size.si
-    dac = {"model": "sg13_lv_nmos", "l_m": si(request.mirror_l_nm * 1e-9), "finger_w_m": si(w_unit * 1e-6)}
     reference = {"model": "sg13_lv_nmos", "l_m": si(request.mirror_l_nm * 1e-9), "finger_w_m": si(w_unit * 1e-6),
-                 "ng": request.reference_units, "i_ref_a": si(i_ref), "rppd_w_m": 1e-06, "rppd_l_m": si(l_um * 1e-6),
+                 "ng": request.reference_units, "i_ref_a": si(i_ref), "rppd_w_m": 1e-06, "rppd_l_m": 1e-06,
                  "rppd_b": 0}
+    if request.stack_count:
+        stack_j = stack_j or request.stack_densities[0]
+        ng = max(1, round(i_ref * 1e6 / stack_j / request.stack_finger_w_um))
+        reference["stack"] = {"model": "sg13_lv_nmos", "l_m": si(tracking.STACK_L_NM * 1e-9),
+                              "finger_w_m": si(request.stack_finger_w_um * 1e-6), "ng": ng,
+                              "count": request.stack_count}
+    ohms = tracking.resistance_for(reference, table, i_ref)
+    reference["rppd_l_m"] = si(round(size.rppd_length_um(ohms, 1.0) / 0.005) * 0.005 * 1e-6)
+    dac = {"model": "sg13_lv_nmos", "l_m": si(request.mirror_l_nm * 1e-9), "finger_w_m": si(w_unit * 1e-6)}
     return dac, reference
+
+
+def tracking_error(filt: Filter, generator: Generator, table: size.Table, values: dict, need: dict,
+                   id22_a: float, temp_c: float) -> dict:
+    """x(T) / x(22 C) at one point with the 22 C current id22_a held by the code: the mirror carries the
+    reference's ratio to temperature T, the spiral model gives the loss there."""
+    ratio = (unit_current(values, table, need["process"], need["res"], temp_c)
+             / unit_current(values, table, need["process"], need["res"], 22.0))
+    gneg22 = generator.at(need["process"], 22.0, id22_a, need["cap"])["gneg_s"]
+    gneg = generator.at(need["process"], temp_c, id22_a * ratio, need["cap"])["gneg_s"]
+    loss = filt.need(need["metal"], need["cap"], temp_c)["gloss_s"]
+    x22 = -gneg22 / need["gloss_s"]
+    x = -gneg / loss
+    return {"ratio": ratio, "x22": x22, "x": x, "error": x / x22, "id_a": id22_a * ratio}
+
+
+def stack_density(request: Request, table: size.Table, filt: Filter, generator: Generator, values: dict,
+                  needs: list) -> tuple[float, list]:
+    """The stack density whose tracking error, x(T)/x(22 C) at -30 and 100 C over the 22 C points at
+    their needed current, lies closest to 1 at its worst (in log), and the errors of each density."""
+    scores = []
+    for stack_j in request.stack_densities:
+        dac, ref = reference_for(request, table, 40e-6, stack_j)
+        probe = {**values, "dac": {**values["dac"], **dac, "base_ng": 1}, "reference": ref}
+        errors = [tracking_error(filt, generator, table, probe, need, need["id_a"], temp)["error"]
+                  for need in needs for temp in (TEMPS[0], TEMPS[-1])]
+        scores.append((max(abs(math.log(e)) for e in errors), stack_j, errors))
+    best = min(scores)
+    return best[1], scores
 
 
 @dataclass
@@ -223,6 +242,10 @@ class Sized:
     step_worst: tuple
     step_any: tuple
     request: Request
+    tracked: list = field(default_factory=list)
+    worst: dict | None = None
+    stack_j: float | None = None
+    scores: list = field(default_factory=list)
 
 
 def size_for(filter_path, request: Request | None = None, table: size.Table | None = None) -> Sized:
@@ -270,7 +293,9 @@ def size_for(filter_path, request: Request | None = None, table: size.Table | No
         needs.append({"label": label, "process": process, "res": res, "cap": cap, "metal": metal, **need,
                       "id_low": low["id_a"], "id_high": high["id_a"], "id_a": middle["id_a"],
                       "table_edge": low["table_edge"]})
-    return finish(request, table, filt, values, rg_ohm, target, needs)
+    stack_j, scores = (stack_density(request, table, filt, generator, values, needs) if request.stack_count
+                       else (None, []))
+    return finish(request, table, filt, values, rg_ohm, target, needs, stack_j, scores)
 
 
 def resistor_for(generator: Generator, id_a: float, ratio: float, steps: int = 30) -> float:
@@ -295,10 +320,10 @@ def resistor_for(generator: Generator, id_a: float, ratio: float, steps: int = 3
 
 
 def finish(request: Request, table: size.Table, filt: Filter, values: dict, rg_ohm: float, target: dict,
-           needs: list) -> Sized:
+           needs: list, stack_j: float | None = None, scores: list | None = None) -> Sized:
     """Unit, base and bits from the needs; then the design file's values and the predicted figures."""
     # Relative mirror current at each point against tt: the unit's width cancels.
-    probe_dac, probe_reference = reference_for(request, table, 40e-6)
+    probe_dac, probe_reference = reference_for(request, table, 40e-6, stack_j)
     probe = {**values, "dac": {**values["dac"], **probe_dac, "base_ng": 1}, "reference": probe_reference}
     unit_tt = unit_current(probe, table, "tt", "typ", 22.0)
     for need in needs:
@@ -307,44 +332,44 @@ def finish(request: Request, table: size.Table, filt: Filter, values: dict, rg_o
     most = max(need["id_high"] / need["relative"] for need in needs)
 
     # Base from the step: Gneg moves as I^e, so one unit at a point's least code is e / n of Gneg there.
+    # The estimate can fall a little short where e changes over a need's span: the base then grows
+    # until the largest step over the codes the needs span meets the limit.
     generator = Generator(values, table, rg_ohm=rg_ohm)
     base = max(math.ceil(elasticity(generator, need["process"], 22.0, need["id_low"], need["cap"]) / request.step
                          * least * need["relative"] / need["id_low"]) for need in needs)
-    i_unit = least / base
-    bits = math.ceil(math.log2(most / i_unit - base + 1))
-    if bits > request.max_bits:
-        raise DesignError(f"dac: the needs span {most / least:.2f} times, which a step of {request.step:.1%} and "
-                          f"{request.max_bits} bits can't cover")
-
-    dac, reference = reference_for(request, table, i_unit)
-    dac.update(base_ng=base, bits=bits, switch_l_m=size.si(request.switch_l_nm * 1e-9),
-               switch_finger_w_m=size.si(request.switch_finger_w_um * 1e-6))
-    gate = gate_rppd(rg_ohm) if rg_ohm > 0 else None
-    values = {**values, "dac": dac, "reference": reference,
-              "dac_dummy": {**values["dac_dummy"], "l_m": dac["l_m"], "finger_w_m": dac["finger_w_m"]}}
+    plain = values
+    for _ in range(40):
+        i_unit = least / base
+        # The drawn reference rounds the unit and the stack, which moves each point's mirror current a
+        # little against the probe's: the unit shrinks until code 0 lies below every need less the margin.
+        for _ in range(4):
+            bits = math.ceil(math.log2(most / i_unit - base + 1))
+            if bits > request.max_bits:
+                raise DesignError(f"dac: the needs span {most / least:.2f} times, which a step of {request.step:.1%} "
+                                  f"and {request.max_bits} bits can't cover")
+            dac, reference = reference_for(request, table, i_unit, stack_j)
+            dac.update(base_ng=base, bits=bits, switch_l_m=size.si(request.switch_l_nm * 1e-9),
+                       switch_finger_w_m=size.si(request.switch_finger_w_um * 1e-6))
+            gate = gate_rppd(rg_ohm) if rg_ohm > 0 else None
+            values = {**plain, "dac": dac, "reference": reference,
+                      "dac_dummy": {**plain["dac_dummy"], "l_m": dac["l_m"], "finger_w_m": dac["finger_w_m"]}}
+            if gate:
+                values["gate"] = gate
+            over = max(code_current(values, table, need["process"], need["res"], 22.0, 0) / need["id_low"]
+                       for need in needs)
+            if over <= 1:
+                break
+            i_unit /= over * 1.001
+        generator = Generator(values, table)
+        trim, step_worst, step_any = trim_codes(values, table, generator, needs)
+        if step_worst[0] <= request.step:
+            break
+        base += 1
+    else:
+        raise DesignError(f"dac: no base up to {base} keeps the step within {request.step:.1%}")
     if gate:
-        values["gate"] = gate
         rg_ohm = rppd_ohms(gate["rppd_w_m"] * 1e6, gate["rppd_l_m"] * 1e6)
-    generator = Generator(values, table)
-
-    # The code each 22 C point's trim would pick, and the largest step over the codes its needs span
-    # (margin included) and over every code.
     top = 2 ** bits - 1
-    trim, step_worst, step_any = [], (0.0, None, None), (0.0, None, None)
-    for need in needs:
-        currents = [code_current(values, table, need["process"], need["res"], 22.0, c) for c in range(top + 1)]
-        gneg = [generator.at(need["process"], 22.0, current, need["cap"])["gneg_s"] for current in currents]
-        code = next((c for c in range(top + 1) if gneg[c] <= need["gneg_s"]), None)
-        found = {"label": need["label"], "code": code, "gloss_s": need["gloss_s"], "need_s": need["gneg_s"]}
-        if code is not None:
-            found.update(gneg_s=gneg[code], x=-gneg[code] / need["gloss_s"], id_a=currents[code])
-        trim.append(found)
-        for c in range(top):
-            step = gneg[c + 1] / gneg[c] - 1
-            if step > step_any[0]:
-                step_any = (step, need["label"], c)
-            if need["id_low"] <= currents[c + 1] and currents[c] <= need["id_high"] and step > step_worst[0]:
-                step_worst = (step, need["label"], c)
 
     # Gneg at the lowest, middle and highest code at every corner and temperature
     predicted = []
@@ -353,6 +378,9 @@ def finish(request: Request, table: size.Table, filt: Filter, values: dict, rg_o
             row = {"corner": corner, "temp_c": temp}
             for name, code in (("low", 0), ("middle", 2 ** (bits - 1)), ("high", top)):
                 current = code_current(values, table, process, res, temp, code)
+                if current < generator.current_range(process, temp)[0]:
+                    row[name] = {"code": code, "id_a": current, "below": True}     # below the table
+                    continue
                 found = generator.at(process, temp, current, cap)
                 row[name] = {"code": code, "id_a": current, "gneg_s": found["gneg_s"], "a": found["a"],
                              "cadd_f": found["cadd_f"], "dgneg_dgm": found["dgneg_dgm"]}
@@ -364,15 +392,62 @@ def finish(request: Request, table: size.Table, filt: Filter, values: dict, rg_o
             raise DesignError(f"rising branch: at {row['corner']} {row['temp_c']:g} C the highest code is past the peak "
                               f"of |Gneg| (a = {row['high']['a']:.3f})")
 
+    # tracking at each point's own 22 C code, and the supply at the worst point (ss 100 C at its code)
+    tracked = []
+    for need, found in zip(needs, trim):
+        if found["code"] is None:
+            continue
+        for temp in (TEMPS[0], TEMPS[-1]):
+            tracked.append({"label": need["label"], "code": found["code"], "temp_c": temp,
+                            **tracking_error(filt, generator, table, values, need, found["id_a"], temp)})
+    ss_trim = next(found for found in trim if found["label"] == "ss")
+    worst = None
+    if ss_trim["code"] is not None:
+        id_a = code_current(values, table, "ss", "wcs", TEMPS[-1], ss_trim["code"])
+        i_ref = tracking.current(values["reference"], table, "ss", "wcs", TEMPS[-1])
+        worst = {"code": ss_trim["code"], "id_a": id_a, "supply_a": 2 * id_a + i_ref}
+        if worst["supply_a"] > request.budget_a:
+            raise DesignError(f"supply current: {worst['supply_a'] * 1e3:.2f} mA at ss 100 C at the ss code "
+                              f"{ss_trim['code']} is above the budget of {request.budget_a * 1e3:.2f} mA")
+
     tt_trim = next(found for found in trim if found["label"] == "tt")
     values["gneg_target_s"] = size.si(target["gneg_s"])
     values["generator"]["id_a"] = size.si(tt_trim.get("id_a", 0.0))
     values["trim"] = {"margin": request.margin, "step": request.step, "rolloff": request.rolloff,
-                      "code_tt22": tt_trim["code"]}
+                      "code_tt22": tt_trim["code"], "code_ss22": ss_trim["code"]}
     values["predicted"] = [{"corner": row["corner"], "temp_c": row["temp_c"],
-                            **{f"gneg_{name}_s": size.si(row[name]["gneg_s"]) for name in ("low", "middle", "high")}}
+                            **{f"gneg_{name}_s": size.si(row[name]["gneg_s"]) for name in ("low", "middle", "high")
+                               if "gneg_s" in row[name]}}
                            for row in predicted]
-    return Sized(values, rg_ohm, target, needs, trim, predicted, step_worst, step_any, request)
+    return Sized(values, rg_ohm, target, needs, trim, predicted, step_worst, step_any, request,
+                 tracked, worst, stack_j, scores or [])
+
+
+def trim_codes(values: dict, table: size.Table, generator: Generator, needs: list) -> tuple[list, tuple, tuple]:
+    """The code each 22 C point's trim would pick, and the largest step over the codes its needs span
+    (margin included) and over every code. A code whose current lies below the table has no Gneg here:
+    it reaches no need and takes no step."""
+    top = 2 ** values["dac"]["bits"] - 1
+    trim, step_worst, step_any = [], (0.0, None, None), (0.0, None, None)
+    for need in needs:
+        least = generator.current_range(need["process"], 22.0)[0]
+        currents = [code_current(values, table, need["process"], need["res"], 22.0, c) for c in range(top + 1)]
+        gneg = [generator.at(need["process"], 22.0, current, need["cap"])["gneg_s"] if current >= least else None
+                for current in currents]
+        code = next((c for c in range(top + 1) if gneg[c] is not None and gneg[c] <= need["gneg_s"]), None)
+        found = {"label": need["label"], "code": code, "gloss_s": need["gloss_s"], "need_s": need["gneg_s"]}
+        if code is not None:
+            found.update(gneg_s=gneg[code], x=-gneg[code] / need["gloss_s"], id_a=currents[code])
+        trim.append(found)
+        for c in range(top):
+            if gneg[c] is None:
+                continue
+            step = gneg[c + 1] / gneg[c] - 1
+            if step > step_any[0]:
+                step_any = (step, need["label"], c)
+            if need["id_low"] <= currents[c + 1] and currents[c] <= need["id_high"] and step > step_worst[0]:
+                step_worst = (step, need["label"], c)
+    return trim, step_worst, step_any
 
 
 def elasticity(generator: Generator, process: str, temp_c: float, id_a: float, cap: str) -> float:
@@ -413,6 +488,13 @@ def report(sized: Sized) -> str:
         f"{k['switch_finger_w_m'] * 1e6:g} um per unit at L = {k['switch_l_m'] * 1e9:g} nm |",
         f"| reference | {r['ng']} units, Iref {r['i_ref_a'] * 1e6:.1f} uA, rppd w {r['rppd_w_m'] * 1e6:g} um, "
         f"l {r['rppd_l_m'] * 1e6:g} um |",
+    ]
+    stack = r.get("stack")
+    if stack:
+        lines.append(f"| tracking stack MS0, MS1 | {stack['count']} diodes, each W = {stack['finger_w_m'] * stack['ng'] * 1e6:g} um "
+                     f"({stack['ng']} x {stack['finger_w_m'] * 1e6:g} um), L = {stack['l_m'] * 1e9:g} nm, "
+                     f"{sized.stack_j:g} uA/um at tt 22 C |")
+    lines += [
         "",
         f"The gate rppd is chosen so that |Gneg| at 3.5 GHz is {request.rolloff:g} of |Gneg| at 1.9 GHz at tt 22 C "
         "at the tt trim current.",
@@ -421,9 +503,9 @@ def report(sized: Sized) -> str:
         f"codes that the needs span, the largest step between adjacent codes is {sized.step_worst[0]:.2%} of Gneg "
         f"({sized.step_worst[1]}, code {sized.step_worst[2]} to {sized.step_worst[2] + 1}), for a limit of "
         f"{request.step:.0%}; over every code at these points it is {sized.step_any[0]:.2%} "
-        f"({sized.step_any[1]}, code {sized.step_any[2]} to {sized.step_any[2] + 1}). The highest code keeps "
-        f"a = gm/(w (C1' + C2')) at {max(row['high']['a'] for row in sized.predicted):.3f} or less, and |Gneg| "
-        "rises with the current at every code.",
+        f"({sized.step_any[1]}, code {sized.step_any[2]} to {sized.step_any[2] + 1}). At the highest code "
+        f"a = gm/(w (C1' + C2')) reaches {max(row['high']['a'] for row in sized.predicted if 'a' in row['high']):.3f} "
+        "(those codes lie past every need), and |Gneg| rises with the current at every code.",
         "",
         "| point (22 C) | Gloss (mS) | Gneg needed (mS) | current needed (mA), less margin to more | "
         "mirror current vs tt | code the trim picks | x there |",
@@ -436,15 +518,36 @@ def report(sized: Sized) -> str:
         lines.append(f"| {need['label']} | {need['gloss_s'] * 1e3:.3f} | {need['gneg_s'] * 1e3:.3f} | "
                      f"{need['id_low'] * 1e3:.3f}{edge} to {need['id_high'] * 1e3:.3f} | {need['relative']:.3f} | "
                      f"{code} | {x} |")
-    lines += ["", "Predicted at the lowest, middle and highest code, with the reference as drawn (no tracking):", "",
+    if stack:
+        lines += ["", "The reference's current is (VDD - V_NB - the stack's Vgs) / R: the stacked weak-inversion diodes' Vgs "
+                  "falls with temperature, so the mirror's current rises, and the stack's density is the one whose tracking "
+                  "error, x(T)/x(22 C) at each 22 C point's needed current, lies closest to 1 at its worst:", "",
+                  "| stack density (uA/um) | worst abs(ln(x(T)/x(22 C))) |", "|---|---|"]
+        lines += [f"| {stack_j:g} | {score:.3f} |" for score, stack_j, _ in sized.scores]
+    if sized.tracked:
+        lines += ["", "Tracking at each 22 C point's own code (the code held, the spiral model's loss at -30 and 100 C):", "",
+                  "| point | code | T (C) | current vs 22 C | x at 22 C | x at T | x(T)/x(22 C) |",
+                  "|---|---|---|---|---|---|---|"]
+        lines += [f"| {t['label']} | {t['code']} | {t['temp_c']:g} | {t['ratio']:.3f} | {t['x22']:.3f} | {t['x']:.3f} | "
+                  f"{t['error']:.3f} |" for t in sized.tracked]
+    if sized.worst:
+        w = sized.worst
+        lines += ["", f"At the worst point, ss 100 C at the ss code {w['code']}, the pair and its reference draw "
+                  f"{w['supply_a'] * 1e3:.2f} mA (budget {request.budget_a * 1e3:g} mA)."]
+    lines += ["", "Predicted at the lowest, middle and highest code, with the reference as drawn:", "",
               "| corner | T (C) | I low (mA) | Gneg low (mS) | I middle (mA) | Gneg middle (mS) | a middle | "
               "I high (mA) | Gneg high (mS) | a high |",
               "|---|---|---|---|---|---|---|---|---|---|"]
+
+    def cells(point, with_a):
+        if point.get("below"):
+            return [f"{point['id_a'] * 1e3:.3f}", "below the table"] + (["-"] if with_a else [])
+        return [f"{point['id_a'] * 1e3:.3f}", f"{point['gneg_s'] * 1e3:.3f}"] + ([f"{point['a']:.3f}"] if with_a else [])
+
     for row in sized.predicted:
-        low, middle, high = row["low"], row["middle"], row["high"]
-        lines.append(f"| {row['corner']} | {row['temp_c']:g} | {low['id_a'] * 1e3:.3f} | {low['gneg_s'] * 1e3:.3f} | "
-                     f"{middle['id_a'] * 1e3:.3f} | {middle['gneg_s'] * 1e3:.3f} | {middle['a']:.3f} | "
-                     f"{high['id_a'] * 1e3:.3f} | {high['gneg_s'] * 1e3:.3f} | {high['a']:.3f} |")
+        parts = [row["corner"], f"{row['temp_c']:g}", *cells(row["low"], False), *cells(row["middle"], True),
+                 *cells(row["high"], True)]
+        lines.append("| " + " | ".join(parts) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -199,7 +199,10 @@ def _model(w, s, d, nr, rsh_tm2, rsh_tm1, temp_c, skin_hz):
     return ls, rs, cs, cox / 2, csub / 2, rsub * 2
 
 
-def _corner(corner: str) -> dict[str, float]:
+def _corner(corner) -> dict[str, float]:
+    """A corner's TopMetal sheet resistances, by name or given as rsh_tm2 and rsh_tm1 themselves."""
+    if isinstance(corner, dict):
+        return {"rsh_tm2": float(corner["rsh_tm2"]), "rsh_tm1": float(corner["rsh_tm1"])}
     if corner not in CORNERS:
         raise DesignError(f"corner: {corner!r}; allowed: {', '.join(CORNER_NAMES)}")
     return CORNERS[corner]

@@ -26,8 +26,8 @@ KEEPOUT_UM = 30.0
 
 
 def corners(path: Path = LIMITS) -> dict[str, dict]:
-    """The specification's corners: name -> MOS process and cap model."""
-    found = {corner["name"]: {"process": corner["process"], "cap": corner.get("cap", "typ")}
+    """The specification's corners: name -> MOS process, res and cap model."""
+    found = {corner["name"]: {"process": corner["process"], "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ")}
              for corner in design.read_limits(path).get("corner", [])}
     if "tt" not in found:
         raise DesignError(f"limits: {path} has no tt corner")
@@ -309,12 +309,18 @@ def centre(solver: Solver, chosen: Candidate, values: dict, qp: float, steps: in
 
 def predictions(solver: Solver, chosen: Candidate, values: dict, qp: float) -> dict:
     """S21 figures of the drawn filter on the hand model at every point: trimmed (the current that the
-    point needs) and with the pairs' present fixed current, each with and without the wiring allowance."""
+    point needs) and at the pairs' present fixed code, whose current follows the reference over corners
+    and temperature, each with and without the wiring allowance."""
+    from tatra.negres.dac import unit_current
     found = {}
-    pair = Generator(solver.generator.values, solver.generator.table, scale=chosen.copies)
-    fixed_id = solver.generator.values["generator"]["id_a"] * chosen.copies
+    values_nr, table = solver.generator.values, solver.generator.table
+    pair = Generator(values_nr, table, scale=chosen.copies)
+    fixed_id = values_nr["generator"]["id_a"] * chosen.copies
+    unit_tt = unit_current(values_nr, table, "tt", "typ", 22.0)
     for (corner, temp), point in chosen.points.items():
-        fixed = pair.at(solver.corners[corner]["process"], temp, fixed_id, solver.corners[corner]["cap"])
+        where = solver.corners[corner]
+        follows = unit_current(values_nr, table, where["process"], where["res"], temp) / unit_tt
+        fixed = pair.at(where["process"], temp, fixed_id * follows, where["cap"])
         row = {"trim_x": point["x"], "fixed_x": -fixed["gneg_s"] / point["gloss_s"]}
         for name, cadd, x in (("trim", point["cadd_f"], point["x"]), ("fixed", fixed["cadd_f"], row["fixed_x"])):
             for where, wiring in (("layout", solver.request.wiring_f), ("schematic", 0.0)):

@@ -50,7 +50,10 @@ def table(values: dict, sp: Path, op: Path, rneg: Path, run_words: str) -> str:
         for temp in solver.TEMPS:
             figures = read(sp, corner, temp, SP, ("run.log", "post.log"))
             supply = read(op, corner, temp, OP)["idd_ma"]
-            gneg = read_codes(rneg, corner, temp)[code][0] * copies
+            codes = read_codes(rneg, corner, temp)
+            if code not in codes:
+                raise StudyError(f"{rneg}: the {corner} {temp:g} C sweep holds no code {code}; run rneg with every code")
+            gneg = codes[code][0] * copies
             loss = gloss_ms(values, corner, temp)
             lines.append(f"| {corner} | {temp:g} | {figures['f_peak_ghz']:.4f} | {figures['bw_mhz']:.1f} | "
                          f"{figures['s21_peak_db']:.2f} | {figures['rej_1g5_db']:.1f} | {figures['rej_2g5_db']:.1f} | "

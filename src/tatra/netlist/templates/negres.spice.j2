@@ -2,7 +2,8 @@
 * Two capacitive-feedback NMOS generators (C1 from the resonator node N1 or N2 to the source, C2 source to
 * VSS, drain at VDD, gate fed from the node through a small rppd that rolls Gneg off above the passband)
 * and their tail DAC: binary-weighted mirror outputs switched by the static code QT0..QT{{ k.bits - 1 }}, on a base
-* that is always on, all mirrored from one rppd-referenced diode. Kit devices only.
+* that is always on, all mirrored from one diode whose current an rppd from VDD sets; with a stack of weak-inversion
+* diodes above it, that current rises with temperature as the spiral's loss does. Kit devices only.
 * Gneg target {{ "%.3g"|format(d.gneg_target_s * 1e3) }} mS per generator at {{ "%.4g"|format(d.f0_hz / 1e9) }} GHz (tt, 22 C).
 * Written by: {{ command }}
 * from {{ source }}; generated, do not edit.
@@ -22,9 +23,18 @@ XM2{{ side }}{{ bit }} D{{ side }}{{ bit }} NB VSS VSS sg13_lv_nmos w={{ um(k.fi
 XSW{{ side }}{{ bit }} {{ source }} QT{{ bit }} D{{ side }}{{ bit }} VSS sg13_lv_nmos w={{ um(k.switch_finger_w_m * 2 ** bit) }}u l={{ um(k.switch_l_m) }}u ng={{ 2 ** bit }} m=1
 {%- endfor %}
 {%- endfor %}
+{%- if r.get("stack") %}
+* tracking reference: rppd from VDD into weak-inversion diodes stacked on the mirror diode
+XM3 NB NB VSS VSS sg13_lv_nmos w={{ um(r.finger_w_m * r.ng) }}u l={{ um(r.l_m) }}u ng={{ r.ng }} m=1
+{%- for i in range(r.stack.count) %}
+XMS{{ i }} ST{{ i }} ST{{ i }} {{ "NB" if loop.last else "ST" ~ (i + 1) }} VSS sg13_lv_nmos w={{ um(r.stack.finger_w_m * r.stack.ng) }}u l={{ um(r.stack.l_m) }}u ng={{ r.stack.ng }} m=1
+{%- endfor %}
+XRREF VDD ST0 VSS rppd w={{ um(r.rppd_w_m) }}u l={{ um(r.rppd_l_m) }}u m=1 b={{ r.rppd_b }}
+{%- else %}
 * reference diode fed from VDD through rppd
 XM3 NB NB VSS VSS sg13_lv_nmos w={{ um(r.finger_w_m * r.ng) }}u l={{ um(r.l_m) }}u ng={{ r.ng }} m=1
 XRREF VDD NB VSS rppd w={{ um(r.rppd_w_m) }}u l={{ um(r.rppd_l_m) }}u m=1 b={{ r.rppd_b }}
+{%- endif %}
 * dummies at the row ends, every terminal on VSS
 XMD1 VSS VSS VSS VSS sg13_lv_nmos w={{ um(m.finger_w_m * m.ng) }}u l={{ um(m.l_m) }}u ng={{ m.ng }} m=1
 XMD2 VSS VSS VSS VSS sg13_lv_nmos w={{ um(m.finger_w_m * m.ng) }}u l={{ um(m.l_m) }}u ng={{ m.ng }} m=1

@@ -5,10 +5,11 @@ receiver front end on IHP SG13G2 (1.2 V CMOS): two top-C-coupled resonators whos
 compensated by negative-conductance generators, and the cascode LNA that follows it. It is for an RF lab
 that needs an on-chip preselect filter between the antenna port and the LNA.
 
-Built so far: the generator pair `negres` with its 6-bit Q-trim DAC and gate rppds (sized for the
-filter, laid out with the kit's PCells, extracted and benched over the code), the spiral's stated
-pi-model, `tatra size` (the filter's solver and its report) and the filter's schematic `bpf` with the code
-pins QT0..QT5 and its benches sp and op, which hold one fixed code until the trim search is built.
+Built so far: the generator pair `negres` with its 7-bit Q-trim DAC, gate rppds and a tracking bias
+whose current rises with temperature as the spirals' loss does (sized for the filter, laid out with the
+kit's PCells, extracted and benched over the code, temperature, supply and power-up), the spiral's
+stated pi-model, `tatra size` (the filter's solver and its report) and the filter's schematic `bpf` with
+the code pins QT0..QT6 and its benches sp and op, which hold one fixed code until the trim search is built.
 Everything not built yet, and every figure not met yet, stands in `signoff/pending`, which CI prints on
 every run.
 
@@ -39,6 +40,8 @@ Each sets itself up on a fresh machine (`.ci/run` also installs the system packa
     make check-rings     # the project's ring-continuity check on the built layout
     make nr2x            # the generator at twice its width (study DR-6), for -D build=build/nr2x
     make negres-study    # the corner table of doc/negres.md (rneg over the code, extracted)
+    make crossings       # negres's tracking at the crossings, outside CI (studies/crossings/negres.toml)
+    make tracking-study  # candidate tracking references against the filter's windows (studies/tracking)
     make pending         # the list of what is not met or not built yet
     tatra negres --filter designs/bpf.yaml -o designs/negres.yaml --force     # size the pair and its DAC
     tatra size --f0 1.9e9 --bw 200e6 --order 2 --topology top-c --z0 50      # size a filter: design.yaml, design.md
@@ -58,6 +61,6 @@ design file and the report, and exits with status 3.
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limit files and the pending list |
 | doc/ | the filter's sizing report (doc/bpf_sizing.md), the generator pair (doc/negres.md) and the review table with what covers each finding (doc/design_review.rst) |
-| studies/ | studies run outside CI: the four cases of the second review (studies/review2) and the generator's band limit at RF_IN's reactive loads (studies/bandlimit) |
+| studies/ | studies run outside CI: the four cases of the second review (studies/review2), the generator's band limit at RF_IN's reactive loads (studies/bandlimit), candidate tracking references (studies/tracking) and the crossings' configuration (studies/crossings) |
 | tests/ | pytest, with self-written inputs in tests/cases and planted faults in tests/faults |
 | build/ | everything the Makefile and signoff make (not in git) |

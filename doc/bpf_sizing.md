@@ -115,19 +115,19 @@ The chosen candidate is L 2.00 nH with 1 generator pair. At each corner and temp
 
 | corner | T (C) | Qu | Gloss (mS) | x | Gneg per node (mS) | I per generator (mA) | a | supply (mA) | Cadd per node (pF) | Ct room (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | 11.75 | 3.996 | 0.869 | -3.472 | 0.704 | 0.217 | 1.48 | 2.224 | 0.384 |
-| tt | 22 | 10.17 | 4.621 | 0.886 | -4.097 | 0.974 | 0.258 | 2.02 | 2.199 | 0.409 |
-| tt | 100 | 8.50 | 5.530 | 0.905 | -5.005 | 1.600 | 0.328 | 3.27 | 2.151 | 0.457 |
-| ss | -30 | 10.01 | 4.643 | 0.888 | -4.125 | 0.774 | 0.226 | 1.62 | 2.382 | 0.409 |
-| ss | 22 | 8.59 | 5.412 | 0.904 | -4.893 | 1.080 | 0.271 | 2.23 | 2.350 | 0.443 |
-| ss | 100 | 7.12 | 6.533 | 0.921 | -6.014 | 1.827 | 0.350 | 3.72 | 2.289 | 0.509 |
-| ff | -30 | 14.43 | 3.297 | 0.839 | -2.766 | 0.572 | 0.200 | 1.21 | 2.069 | 0.359 |
-| ff | 22 | 12.62 | 3.772 | 0.859 | -3.240 | 0.808 | 0.234 | 1.69 | 2.051 | 0.375 |
-| ff | 100 | 10.68 | 4.458 | 0.881 | -3.927 | 1.202 | 0.292 | 2.47 | 2.018 | 0.405 |
+| tt | -30 | 11.75 | 3.996 | 0.869 | -3.472 | 0.704 | 0.217 | 1.46 | 2.224 | 0.384 |
+| tt | 22 | 10.17 | 4.621 | 0.886 | -4.097 | 0.974 | 0.258 | 2.00 | 2.199 | 0.409 |
+| tt | 100 | 8.50 | 5.530 | 0.905 | -5.005 | 1.600 | 0.328 | 3.25 | 2.151 | 0.457 |
+| ss | -30 | 10.01 | 4.643 | 0.888 | -4.125 | 0.774 | 0.226 | 1.60 | 2.382 | 0.409 |
+| ss | 22 | 8.59 | 5.412 | 0.904 | -4.893 | 1.080 | 0.271 | 2.21 | 2.350 | 0.443 |
+| ss | 100 | 7.12 | 6.533 | 0.921 | -6.014 | 1.827 | 0.350 | 3.71 | 2.289 | 0.509 |
+| ff | -30 | 14.43 | 3.297 | 0.839 | -2.766 | 0.572 | 0.200 | 1.20 | 2.069 | 0.359 |
+| ff | 22 | 12.62 | 3.772 | 0.859 | -3.240 | 0.808 | 0.234 | 1.67 | 2.051 | 0.375 |
+| ff | 100 | 10.68 | 4.458 | 0.881 | -3.927 | 1.202 | 0.292 | 2.46 | 2.018 | 0.405 |
 
 | budget | limit | figure | verdict |
 |---|---|---|---|
-| supply current at the worst point | 4.5 mA | 3.72 mA | met |
+| supply current at the worst point | 4.5 mA | 3.71 mA | met |
 | Ct at every corner and temperature, peak centred | 0.3 pF or more | 0.477 pF | met |
 | rising branch, a at every point | 0.5 or less | 0.350 | met |
 
@@ -135,11 +135,11 @@ The same spiral and pairs with one input changed, before the peak is centred:
 
 | change | worst supply (mA) | Ct room (pF) | verdict |
 |---|---|---|---|
-| as sized | 3.72 | 0.359 | meets every budget |
-| trim target -1.5 dB | 3.57 | 0.356 | meets every budget |
-| trim target -2.0 dB | 3.42 | 0.354 | meets every budget |
-| 6 decaps per spiral | 3.40 | 0.231 | tank capacitance: Ct = 0.231 pF at ff -30 C is below 0.30 pF |
-| 8 decaps per spiral | 3.23 | 0.171 | tank capacitance: Ct = 0.171 pF at ff -30 C is below 0.30 pF |
+| as sized | 3.71 | 0.359 | meets every budget |
+| trim target -1.5 dB | 3.56 | 0.356 | meets every budget |
+| trim target -2.0 dB | 3.41 | 0.354 | meets every budget |
+| 6 decaps per spiral | 3.39 | 0.231 | tank capacitance: Ct = 0.231 pF at ff -30 C is below 0.30 pF |
+| 8 decaps per spiral | 3.22 | 0.171 | tank capacitance: Ct = 0.171 pF at ff -30 C is below 0.30 pF |
 
 Every candidate of the scan:
 
@@ -147,61 +147,61 @@ Every candidate of the scan:
 |---|---|---|---|---|---|---|
 | 1.5 | 1 |  |  |  |  | rising branch: Gneg -8.509 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.937 mS at 2.79 mA per generator |
 | 1.6 | 1 |  |  |  |  | rising branch: Gneg -7.280 mS is needed at tt 100 C, and the most with a <= 0.5 is -6.937 mS at 2.79 mA per generator |
-| 1.7 | 1 | 2 x 23 um, outer 296 um | 9.70 | 5.72 | 1.009 | supply current: 5.72 mA at ss 100 C is above the budget of 4.50 mA |
-| 1.8 | 1 | 2 x 24 um, outer 311 um | 10.15 | 4.50 | 0.757 | meets every budget |
-| 1.9 | 1 | 2 x 25 um, outer 325 um | 10.52 | 3.81 | 0.539 | meets every budget |
-| 2.0 | 1 | 2 x 23 um, outer 326 um | 10.17 | 3.72 | 0.347 | meets every budget |
-| 2.1 | 1 | 2 x 21 um, outer 325 um | 9.74 | 3.68 | 0.176 | tank capacitance: Ct = 0.176 pF at ff -30 C is below 0.30 pF |
-| 2.2 | 1 | 2 x 19 um, outer 324 um | 9.25 | 3.72 | 0.024 | tank capacitance: Ct = 0.024 pF at ff -30 C is below 0.30 pF |
-| 2.3 | 1 | 2 x 17.5 um, outer 326 um | 8.84 | 3.72 | -0.113 | tank capacitance: Ct = -0.113 pF at ff -30 C is below 0.30 pF |
-| 2.4 | 1 | 2 x 15.5 um, outer 324 um | 8.21 | 3.91 | -0.236 | tank capacitance: Ct = -0.236 pF at ff -30 C is below 0.30 pF |
-| 2.5 | 1 | 2 x 14 um, outer 324 um | 7.75 | 4.04 | -0.348 | tank capacitance: Ct = -0.348 pF at ff -30 C is below 0.30 pF |
-| 2.6 | 1 | 2 x 12.5 um, outer 324 um | 7.16 | 4.31 | -0.448 | tank capacitance: Ct = -0.448 pF at ff -30 C is below 0.30 pF |
-| 2.7 | 1 | 2 x 11 um, outer 324 um | 6.51 | 4.82 | -0.539 | supply current: 4.82 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.539 pF at ff -30 C is below 0.30 pF |
-| 2.8 | 1 | 3 x 9.5 um, outer 211 um | 6.22 | 4.76 | -0.625 | supply current: 4.76 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.625 pF at ff -30 C is below 0.30 pF |
-| 2.9 | 1 | 3 x 10 um, outer 219 um | 6.71 | 3.95 | -0.712 | tank capacitance: Ct = -0.712 pF at ff -30 C is below 0.30 pF |
-| 3.0 | 1 | 3 x 10 um, outer 224 um | 6.78 | 3.69 | -0.787 | tank capacitance: Ct = -0.787 pF at ff -30 C is below 0.30 pF |
-| 3.1 | 1 | 3 x 10.5 um, outer 232 um | 7.06 | 3.33 | -0.857 | tank capacitance: Ct = -0.857 pF at ff -30 C is below 0.30 pF |
-| 3.2 | 1 | 3 x 11 um, outer 240 um | 7.32 | 2.94 | -0.922 | tank capacitance: Ct = -0.922 pF at ff -30 C is below 0.30 pF |
-| 3.3 | 1 | 3 x 11.5 um, outer 248 um | 7.57 | 2.65 | -0.982 | tank capacitance: Ct = -0.982 pF at ff -30 C is below 0.30 pF |
-| 1.5 | 2 | 2 x 20 um, outer 262 um | 8.47 | 5.79 | -0.657 | supply current: 5.79 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.657 pF at ff -30 C is below 0.30 pF |
-| 1.6 | 2 | 2 x 21.5 um, outer 279 um | 9.13 | 4.69 | -0.988 | supply current: 4.69 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.988 pF at ff -30 C is below 0.30 pF |
-| 1.7 | 2 | 2 x 23 um, outer 296 um | 9.70 | 4.03 | -1.270 | tank capacitance: Ct = -1.270 pF at ff -30 C is below 0.30 pF |
-| 1.8 | 2 | 2 x 24 um, outer 311 um | 10.15 | 3.61 | -1.515 | tank capacitance: Ct = -1.515 pF at ff -30 C is below 0.30 pF |
-| 1.9 | 2 | 2 x 25 um, outer 325 um | 10.52 | 3.26 | -1.730 | tank capacitance: Ct = -1.730 pF at ff -30 C is below 0.30 pF |
-| 2.0 | 2 | 2 x 23 um, outer 326 um | 10.17 | 3.18 | -1.921 | tank capacitance: Ct = -1.921 pF at ff -30 C is below 0.30 pF |
-| 2.1 | 2 | 2 x 21 um, outer 325 um | 9.74 | 3.16 | -2.091 | tank capacitance: Ct = -2.091 pF at ff -30 C is below 0.30 pF |
-| 2.2 | 2 | 2 x 19 um, outer 324 um | 9.25 | 3.18 | -2.243 | tank capacitance: Ct = -2.243 pF at ff -30 C is below 0.30 pF |
-| 2.3 | 2 | 2 x 17.5 um, outer 326 um | 8.84 | 3.19 | -2.381 | tank capacitance: Ct = -2.381 pF at ff -30 C is below 0.30 pF |
-| 2.4 | 2 | 2 x 15.5 um, outer 324 um | 8.21 | 3.33 | -2.505 | tank capacitance: Ct = -2.505 pF at ff -30 C is below 0.30 pF |
-| 2.5 | 2 | 2 x 14 um, outer 324 um | 7.75 | 3.42 | -2.617 | tank capacitance: Ct = -2.617 pF at ff -30 C is below 0.30 pF |
-| 2.6 | 2 | 2 x 12.5 um, outer 324 um | 7.16 | 3.54 | -2.720 | tank capacitance: Ct = -2.720 pF at ff -30 C is below 0.30 pF |
-| 2.7 | 2 | 2 x 11 um, outer 324 um | 6.51 | 3.73 | -2.814 | tank capacitance: Ct = -2.814 pF at ff -30 C is below 0.30 pF |
-| 2.8 | 2 | 3 x 9.5 um, outer 211 um | 6.22 | 3.71 | -2.902 | tank capacitance: Ct = -2.902 pF at ff -30 C is below 0.30 pF |
-| 2.9 | 2 | 3 x 10 um, outer 219 um | 6.71 | 3.36 | -2.982 | tank capacitance: Ct = -2.982 pF at ff -30 C is below 0.30 pF |
-| 3.0 | 2 | 3 x 10 um, outer 224 um | 6.78 | 3.16 | -3.055 | tank capacitance: Ct = -3.055 pF at ff -30 C is below 0.30 pF |
-| 3.1 | 2 | 3 x 10.5 um, outer 232 um | 7.06 | 2.88 | -3.122 | tank capacitance: Ct = -3.122 pF at ff -30 C is below 0.30 pF |
-| 3.2 | 2 | 3 x 11 um, outer 240 um | 7.32 | 2.66 | -3.185 | tank capacitance: Ct = -3.185 pF at ff -30 C is below 0.30 pF |
-| 3.3 | 2 | 3 x 11.5 um, outer 248 um | 7.57 | 2.48 | -3.243 | tank capacitance: Ct = -3.243 pF at ff -30 C is below 0.30 pF |
-| 1.5 | 3 | 2 x 20 um, outer 262 um | 8.47 | 5.41 | -2.924 | supply current: 5.41 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -2.924 pF at ff -30 C is below 0.30 pF |
-| 1.6 | 3 | 2 x 21.5 um, outer 279 um | 9.13 | 4.58 | -3.249 | supply current: 4.58 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -3.249 pF at ff -30 C is below 0.30 pF |
-| 1.7 | 3 | 2 x 23 um, outer 296 um | 9.70 | 3.94 | -3.529 | tank capacitance: Ct = -3.529 pF at ff -30 C is below 0.30 pF |
-| 1.8 | 3 | 2 x 24 um, outer 311 um | 10.15 | 3.54 | -3.771 | tank capacitance: Ct = -3.771 pF at ff -30 C is below 0.30 pF |
-| 1.9 | 3 | 2 x 25 um, outer 325 um | 10.52 | 3.24 | -3.984 | tank capacitance: Ct = -3.984 pF at ff -30 C is below 0.30 pF |
-| 2.0 | 3 | 2 x 23 um, outer 326 um | 10.17 | 3.20 | -4.175 | tank capacitance: Ct = -4.175 pF at ff -30 C is below 0.30 pF |
-| 2.1 | 3 | 2 x 21 um, outer 325 um | 9.74 | 3.18 | -4.345 | tank capacitance: Ct = -4.345 pF at ff -30 C is below 0.30 pF |
-| 2.2 | 3 | 2 x 19 um, outer 324 um | 9.25 | 3.20 | -4.498 | tank capacitance: Ct = -4.498 pF at ff -30 C is below 0.30 pF |
-| 2.3 | 3 | 2 x 17.5 um, outer 326 um | 8.84 | 3.20 | -4.635 | tank capacitance: Ct = -4.635 pF at ff -30 C is below 0.30 pF |
-| 2.4 | 3 | 2 x 15.5 um, outer 324 um | 8.21 | 3.29 | -4.760 | tank capacitance: Ct = -4.760 pF at ff -30 C is below 0.30 pF |
-| 2.5 | 3 | 2 x 14 um, outer 324 um | 7.75 | 3.35 | -4.873 | tank capacitance: Ct = -4.873 pF at ff -30 C is below 0.30 pF |
-| 2.6 | 3 | 2 x 12.5 um, outer 324 um | 7.16 | 3.46 | -4.976 | tank capacitance: Ct = -4.976 pF at ff -30 C is below 0.30 pF |
-| 2.7 | 3 | 2 x 11 um, outer 324 um | 6.51 | 3.65 | -5.071 | tank capacitance: Ct = -5.071 pF at ff -30 C is below 0.30 pF |
-| 2.8 | 3 | 3 x 9.5 um, outer 211 um | 6.22 | 3.63 | -5.160 | tank capacitance: Ct = -5.160 pF at ff -30 C is below 0.30 pF |
-| 2.9 | 3 | 3 x 10 um, outer 219 um | 6.71 | 3.31 | -5.237 | tank capacitance: Ct = -5.237 pF at ff -30 C is below 0.30 pF |
-| 3.0 | 3 | 3 x 10 um, outer 224 um | 6.78 | 3.19 | -5.309 | tank capacitance: Ct = -5.309 pF at ff -30 C is below 0.30 pF |
-| 3.1 | 3 | 3 x 10.5 um, outer 232 um | 7.06 | 3.01 | -5.376 | tank capacitance: Ct = -5.376 pF at ff -30 C is below 0.30 pF |
-| 3.2 | 3 | 3 x 11 um, outer 240 um | 7.32 | 2.86 | -5.438 | tank capacitance: Ct = -5.438 pF at ff -30 C is below 0.30 pF |
-| 3.3 | 3 | 3 x 11.5 um, outer 248 um | 7.57 | 2.73 | -5.495 | tank capacitance: Ct = -5.495 pF at ff -30 C is below 0.30 pF |
+| 1.7 | 1 | 2 x 23 um, outer 296 um | 9.70 | 5.70 | 1.009 | supply current: 5.70 mA at ss 100 C is above the budget of 4.50 mA |
+| 1.8 | 1 | 2 x 24 um, outer 311 um | 10.15 | 4.48 | 0.757 | meets every budget |
+| 1.9 | 1 | 2 x 25 um, outer 325 um | 10.52 | 3.80 | 0.539 | meets every budget |
+| 2.0 | 1 | 2 x 23 um, outer 326 um | 10.17 | 3.70 | 0.347 | meets every budget |
+| 2.1 | 1 | 2 x 21 um, outer 325 um | 9.74 | 3.67 | 0.176 | tank capacitance: Ct = 0.176 pF at ff -30 C is below 0.30 pF |
+| 2.2 | 1 | 2 x 19 um, outer 324 um | 9.25 | 3.70 | 0.024 | tank capacitance: Ct = 0.024 pF at ff -30 C is below 0.30 pF |
+| 2.3 | 1 | 2 x 17.5 um, outer 326 um | 8.84 | 3.71 | -0.113 | tank capacitance: Ct = -0.113 pF at ff -30 C is below 0.30 pF |
+| 2.4 | 1 | 2 x 15.5 um, outer 324 um | 8.21 | 3.89 | -0.236 | tank capacitance: Ct = -0.236 pF at ff -30 C is below 0.30 pF |
+| 2.5 | 1 | 2 x 14 um, outer 324 um | 7.75 | 4.02 | -0.348 | tank capacitance: Ct = -0.348 pF at ff -30 C is below 0.30 pF |
+| 2.6 | 1 | 2 x 12.5 um, outer 324 um | 7.16 | 4.30 | -0.448 | tank capacitance: Ct = -0.448 pF at ff -30 C is below 0.30 pF |
+| 2.7 | 1 | 2 x 11 um, outer 324 um | 6.51 | 4.80 | -0.539 | supply current: 4.80 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.539 pF at ff -30 C is below 0.30 pF |
+| 2.8 | 1 | 3 x 9.5 um, outer 211 um | 6.22 | 4.74 | -0.625 | supply current: 4.74 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.625 pF at ff -30 C is below 0.30 pF |
+| 2.9 | 1 | 3 x 10 um, outer 219 um | 6.71 | 3.94 | -0.712 | tank capacitance: Ct = -0.712 pF at ff -30 C is below 0.30 pF |
+| 3.0 | 1 | 3 x 10 um, outer 224 um | 6.78 | 3.68 | -0.787 | tank capacitance: Ct = -0.787 pF at ff -30 C is below 0.30 pF |
+| 3.1 | 1 | 3 x 10.5 um, outer 232 um | 7.06 | 3.32 | -0.857 | tank capacitance: Ct = -0.857 pF at ff -30 C is below 0.30 pF |
+| 3.2 | 1 | 3 x 11 um, outer 240 um | 7.32 | 2.93 | -0.922 | tank capacitance: Ct = -0.922 pF at ff -30 C is below 0.30 pF |
+| 3.3 | 1 | 3 x 11.5 um, outer 248 um | 7.57 | 2.63 | -0.982 | tank capacitance: Ct = -0.982 pF at ff -30 C is below 0.30 pF |
+| 1.5 | 2 | 2 x 20 um, outer 262 um | 8.47 | 5.76 | -0.657 | supply current: 5.76 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.657 pF at ff -30 C is below 0.30 pF |
+| 1.6 | 2 | 2 x 21.5 um, outer 279 um | 9.13 | 4.66 | -0.988 | supply current: 4.66 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -0.988 pF at ff -30 C is below 0.30 pF |
+| 1.7 | 2 | 2 x 23 um, outer 296 um | 9.70 | 4.00 | -1.270 | tank capacitance: Ct = -1.270 pF at ff -30 C is below 0.30 pF |
+| 1.8 | 2 | 2 x 24 um, outer 311 um | 10.15 | 3.58 | -1.515 | tank capacitance: Ct = -1.515 pF at ff -30 C is below 0.30 pF |
+| 1.9 | 2 | 2 x 25 um, outer 325 um | 10.52 | 3.23 | -1.730 | tank capacitance: Ct = -1.730 pF at ff -30 C is below 0.30 pF |
+| 2.0 | 2 | 2 x 23 um, outer 326 um | 10.17 | 3.15 | -1.921 | tank capacitance: Ct = -1.921 pF at ff -30 C is below 0.30 pF |
+| 2.1 | 2 | 2 x 21 um, outer 325 um | 9.74 | 3.13 | -2.091 | tank capacitance: Ct = -2.091 pF at ff -30 C is below 0.30 pF |
+| 2.2 | 2 | 2 x 19 um, outer 324 um | 9.25 | 3.15 | -2.243 | tank capacitance: Ct = -2.243 pF at ff -30 C is below 0.30 pF |
+| 2.3 | 2 | 2 x 17.5 um, outer 326 um | 8.84 | 3.16 | -2.381 | tank capacitance: Ct = -2.381 pF at ff -30 C is below 0.30 pF |
+| 2.4 | 2 | 2 x 15.5 um, outer 324 um | 8.21 | 3.30 | -2.505 | tank capacitance: Ct = -2.505 pF at ff -30 C is below 0.30 pF |
+| 2.5 | 2 | 2 x 14 um, outer 324 um | 7.75 | 3.39 | -2.617 | tank capacitance: Ct = -2.617 pF at ff -30 C is below 0.30 pF |
+| 2.6 | 2 | 2 x 12.5 um, outer 324 um | 7.16 | 3.51 | -2.720 | tank capacitance: Ct = -2.720 pF at ff -30 C is below 0.30 pF |
+| 2.7 | 2 | 2 x 11 um, outer 324 um | 6.51 | 3.70 | -2.814 | tank capacitance: Ct = -2.814 pF at ff -30 C is below 0.30 pF |
+| 2.8 | 2 | 3 x 9.5 um, outer 211 um | 6.22 | 3.68 | -2.902 | tank capacitance: Ct = -2.902 pF at ff -30 C is below 0.30 pF |
+| 2.9 | 2 | 3 x 10 um, outer 219 um | 6.71 | 3.33 | -2.982 | tank capacitance: Ct = -2.982 pF at ff -30 C is below 0.30 pF |
+| 3.0 | 2 | 3 x 10 um, outer 224 um | 6.78 | 3.13 | -3.055 | tank capacitance: Ct = -3.055 pF at ff -30 C is below 0.30 pF |
+| 3.1 | 2 | 3 x 10.5 um, outer 232 um | 7.06 | 2.85 | -3.122 | tank capacitance: Ct = -3.122 pF at ff -30 C is below 0.30 pF |
+| 3.2 | 2 | 3 x 11 um, outer 240 um | 7.32 | 2.63 | -3.185 | tank capacitance: Ct = -3.185 pF at ff -30 C is below 0.30 pF |
+| 3.3 | 2 | 3 x 11.5 um, outer 248 um | 7.57 | 2.45 | -3.243 | tank capacitance: Ct = -3.243 pF at ff -30 C is below 0.30 pF |
+| 1.5 | 3 | 2 x 20 um, outer 262 um | 8.47 | 5.37 | -2.924 | supply current: 5.37 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -2.924 pF at ff -30 C is below 0.30 pF |
+| 1.6 | 3 | 2 x 21.5 um, outer 279 um | 9.13 | 4.54 | -3.249 | supply current: 4.54 mA at ss 100 C is above the budget of 4.50 mA; tank capacitance: Ct = -3.249 pF at ff -30 C is below 0.30 pF |
+| 1.7 | 3 | 2 x 23 um, outer 296 um | 9.70 | 3.90 | -3.529 | tank capacitance: Ct = -3.529 pF at ff -30 C is below 0.30 pF |
+| 1.8 | 3 | 2 x 24 um, outer 311 um | 10.15 | 3.49 | -3.771 | tank capacitance: Ct = -3.771 pF at ff -30 C is below 0.30 pF |
+| 1.9 | 3 | 2 x 25 um, outer 325 um | 10.52 | 3.20 | -3.984 | tank capacitance: Ct = -3.984 pF at ff -30 C is below 0.30 pF |
+| 2.0 | 3 | 2 x 23 um, outer 326 um | 10.17 | 3.15 | -4.175 | tank capacitance: Ct = -4.175 pF at ff -30 C is below 0.30 pF |
+| 2.1 | 3 | 2 x 21 um, outer 325 um | 9.74 | 3.14 | -4.345 | tank capacitance: Ct = -4.345 pF at ff -30 C is below 0.30 pF |
+| 2.2 | 3 | 2 x 19 um, outer 324 um | 9.25 | 3.15 | -4.498 | tank capacitance: Ct = -4.498 pF at ff -30 C is below 0.30 pF |
+| 2.3 | 3 | 2 x 17.5 um, outer 326 um | 8.84 | 3.16 | -4.635 | tank capacitance: Ct = -4.635 pF at ff -30 C is below 0.30 pF |
+| 2.4 | 3 | 2 x 15.5 um, outer 324 um | 8.21 | 3.24 | -4.760 | tank capacitance: Ct = -4.760 pF at ff -30 C is below 0.30 pF |
+| 2.5 | 3 | 2 x 14 um, outer 324 um | 7.75 | 3.30 | -4.873 | tank capacitance: Ct = -4.873 pF at ff -30 C is below 0.30 pF |
+| 2.6 | 3 | 2 x 12.5 um, outer 324 um | 7.16 | 3.42 | -4.976 | tank capacitance: Ct = -4.976 pF at ff -30 C is below 0.30 pF |
+| 2.7 | 3 | 2 x 11 um, outer 324 um | 6.51 | 3.61 | -5.071 | tank capacitance: Ct = -5.071 pF at ff -30 C is below 0.30 pF |
+| 2.8 | 3 | 3 x 9.5 um, outer 211 um | 6.22 | 3.59 | -5.160 | tank capacitance: Ct = -5.160 pF at ff -30 C is below 0.30 pF |
+| 2.9 | 3 | 3 x 10 um, outer 219 um | 6.71 | 3.26 | -5.237 | tank capacitance: Ct = -5.237 pF at ff -30 C is below 0.30 pF |
+| 3.0 | 3 | 3 x 10 um, outer 224 um | 6.78 | 3.14 | -5.309 | tank capacitance: Ct = -5.309 pF at ff -30 C is below 0.30 pF |
+| 3.1 | 3 | 3 x 10.5 um, outer 232 um | 7.06 | 2.96 | -5.376 | tank capacitance: Ct = -5.376 pF at ff -30 C is below 0.30 pF |
+| 3.2 | 3 | 3 x 11 um, outer 240 um | 7.32 | 2.81 | -5.438 | tank capacitance: Ct = -5.438 pF at ff -30 C is below 0.30 pF |
+| 3.3 | 3 | 3 x 11.5 um, outer 248 um | 7.57 | 2.69 | -5.495 | tank capacitance: Ct = -5.495 pF at ff -30 C is below 0.30 pF |
 
 ## f_peak budget
 
@@ -209,32 +209,32 @@ The row holds f_peak within 1.75 to 2.05 GHz. The budget is the cap corners (eve
 
 | corner | T (C) | trimmed, after layout (GHz) | trimmed, schematic (GHz) | present fixed bias, schematic (GHz) | x trimmed | x at fixed bias |
 |---|---|---|---|---|---|---|
-| tt | -30 | 1.8922 | 1.9194 | 1.9463 | 0.869 | 1.132 |
-| tt | 22 | 1.9000 | 1.9278 | 1.9285 | 0.886 | 0.893 |
-| tt | 100 | 1.9139 | 1.9428 | 1.9161 | 0.905 | 0.630 |
-| ss | -30 | 1.8117 | 1.8357 | 1.8530 | 0.888 | 1.071 |
-| ss | 22 | 1.8190 | 1.8436 | 1.8379 | 0.904 | 0.839 |
-| ss | 100 | 1.8329 | 1.8584 | 1.8321 | 0.921 | 0.587 |
-| ff | -30 | 1.9824 | 2.0133 | 2.0571 | 0.839 | 1.304 |
-| ff | 22 | 1.9901 | 2.0216 | 2.0425 | 0.859 | 1.038 |
-| ff | 100 | 2.0029 | 2.0353 | 2.0182 | 0.881 | 0.739 |
+| tt | -30 | 1.8922 | 1.9194 | 1.9206 | 0.869 | 0.883 |
+| tt | 22 | 1.9000 | 1.9278 | 1.9291 | 0.886 | 0.898 |
+| tt | 100 | 1.9139 | 1.9428 | 1.9322 | 0.905 | 0.829 |
+| ss | -30 | 1.8117 | 1.8357 | 1.8227 | 0.888 | 0.425 |
+| ss | 22 | 1.8190 | 1.8436 | 1.8261 | 0.904 | 0.521 |
+| ss | 100 | 1.8329 | 1.8584 | 1.8312 | 0.921 | 0.548 |
+| ff | -30 | 1.9824 | 2.0133 | 2.0764 | 0.839 | 1.545 |
+| ff | 22 | 1.9901 | 2.0216 | 2.0824 | 0.859 | 1.401 |
+| ff | 100 | 2.0029 | 2.0353 | 2.0861 | 0.881 | 1.212 |
 
 Trimmed and after layout the peak spans 1.8117 to 2.0029 GHz, which leaves 3.5 % below and 2.3 % above for the spiral model's error.
 
 ## The schematic at the present fixed bias
 
 <!-- schematic table: begin -->
-Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 2 --schematic for BENCH sp, op and rneg, on 2026-12-23, at code 23.
+Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 2 --schematic for BENCH sp and op, and rneg with --at sweep=1, on 2026-12-23, at code 38.
 
 | corner | T (C) | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rejection 1.5 GHz (dB) | rejection 2.5 GHz (dB) | return loss f0 (dB) | Idd (mA) | Gloss (mS) | x |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | 1.9220 | 85.1 | 4.97 | 38.0 | 36.0 | 4.7 | 2.00 | 3.996 | 1.237 |
-| tt | 22 | 1.9110 | 128.0 | 0.19 | 33.3 | 31.1 | 10.7 | 2.01 | 4.621 | 0.969 |
-| tt | 100 | 1.8980 | 159.5 | -4.89 | 28.3 | 26.0 | 16.7 | 2.02 | 5.530 | 0.673 |
-| ss | -30 | 1.8400 | 130.1 | -0.27 | 28.5 | 32.1 | 0.5 | 1.70 | 4.643 | 1.020 |
-| ss | 22 | 1.8300 | 152.4 | -4.04 | 24.8 | 28.3 | 2.8 | 1.72 | 5.412 | 0.787 |
-| ss | 100 | 1.8250 | 185.6 | -8.53 | 20.7 | 23.7 | 4.4 | 1.73 | 6.533 | 0.538 |
-| ff | -30 | 2.0100 | 3.5 | 31.52 | 68.9 | 60.7 | -1.5 | 2.36 | 3.297 | 1.638 |
-| ff | 22 | 2.0070 | 46.7 | 9.27 | 46.7 | 38.4 | 2.3 | 2.36 | 3.772 | 1.306 |
-| ff | 100 | 1.9910 | 124.7 | 0.75 | 38.2 | 29.9 | 6.4 | 2.35 | 4.458 | 0.926 |
+| tt | -30 | 1.9030 | 135.6 | -0.37 | 32.5 | 30.6 | 10.8 | 1.45 | 3.996 | 0.946 |
+| tt | 22 | 1.9100 | 125.7 | 0.40 | 33.4 | 31.4 | 9.9 | 2.02 | 4.621 | 0.981 |
+| tt | 100 | 1.9130 | 124.8 | -0.45 | 32.8 | 30.8 | 11.2 | 2.83 | 5.530 | 0.923 |
+| ss | -30 | 1.8170 | 183.0 | -7.77 | 21.2 | 24.1 | 4.5 | 0.66 | 4.643 | 0.397 |
+| ss | 22 | 1.8200 | 178.3 | -7.44 | 21.5 | 24.6 | 4.2 | 1.12 | 5.412 | 0.525 |
+| ss | 100 | 1.8240 | 179.4 | -7.94 | 21.2 | 24.4 | 4.1 | 1.86 | 6.533 | 0.583 |
+| ff | -30 | 2.0100 | 14.1 | 19.49 | 56.9 | 48.8 | -3.2 | 2.54 | 3.297 | 1.746 |
+| ff | 22 | 2.0140 | 21.1 | 16.26 | 53.8 | 45.4 | -2.8 | 3.16 | 3.772 | 1.639 |
+| ff | 100 | 2.0170 | 7.5 | 24.87 | 62.5 | 54.2 | -0.7 | 3.98 | 4.458 | 1.421 |
 <!-- schematic table: end -->

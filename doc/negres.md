@@ -2,7 +2,7 @@
 
 Cell `negres` holds the two negative-conductance generators of the filter (one per resonator node, N1 and
 N2), their tail DAC and the shared bias. The user trims the filter once at 22 C by the static code on
-QT0..QT5, and the code then stays. Schematic: build/negres/negres.spice, written by `tatra netlist negres
+QT0..QT6, and the code then stays. Schematic: build/negres/negres.spice, written by `tatra netlist negres
 designs/negres.yaml`; layout: build/negres/negres.gds, written by `python -m tatra.layout.negres
 designs/negres.yaml`; sizing: `make negres-design` (`tatra negres --filter designs/bpf.yaml`).
 
@@ -10,7 +10,7 @@ designs/negres.yaml`; sizing: `make negres-design` (`tatra negres --filter desig
 |---|---|
 | N1, N2 | the resonator nodes; each sits at VDD in DC through its spiral |
 | VDD, VSS | 1.2 V supply; VSS is also the substrate |
-| QT0 .. QT5 | the trim code, QT0 the least bit; tie each to VDD (1) or VSS (0) |
+| QT0 .. QT6 | the trim code, QT0 the least bit; tie each to VDD (1) or VSS (0) |
 
 ## Circuit
 
@@ -18,8 +18,9 @@ Each generator is the modified common-source capacitive-feedback stage: NMOS M1 
 from the resonator node to the source S, C2 from S to VSS and the tail current into S. The gate is fed
 from the node through a small rppd (RGA, RGB) that rolls Gneg off above the passband (see Band limit).
 
-The tail of each generator is a DAC mirrored from one reference diode (XM3, fed from VDD through rppd
-XRREF). A base of always-on mirror fingers (XM2A, XM2B) carries the least current, and bit n adds 2^n
+The tail of each generator is a DAC mirrored from one reference diode XM3. Its current comes from VDD
+through rppd XRREF and two diode-connected weak-inversion NMOS stacked on XM3 (XMS0, XMS1), so that it
+rises with temperature as the spiral's loss does (see Tracking bias). A base of always-on mirror fingers (XM2A, XM2B) carries the least current, and bit n adds 2^n
 unit fingers (XM2A<n>) through a series switch (XSWA<n>) whose gate is the code pin QT<n>. The current
 per generator is Iunit x (base + code), so Gneg rises with the code at every corner as long as the
 generator stays on the rising branch (DR-5). The switch sits between S and its bit's mirror drain, so an
@@ -53,11 +54,64 @@ Check against ngspice (tests/test_derive.py): one generator of W = 200 um, L = 1
 1.3 mA ideal tail, tt 27 C, .ac at 1.9 GHz. The derivation gives Gneg = -3.185 mS and Cadd = 0.953 pF
 from the device's own operating point; ngspice gives -3.213 mS and 0.964 pF (0.9 % and 1.1 %).
 
+## Tracking bias
+
+The trim sets the code once at 22 C, so the generators' Gneg has to follow the spiral's loss from -30 to
+100 C at that code. The loss rises about 1.4 times over that span, and at a fixed current gm/I falls with
+temperature, so the tail current has to rise about 1.5 to 1.7 times from 22 to 100 C and fall to about
+0.72 at -30 C (studies/tracking/results.md, first table: the current that keeps the compensated Q at each
+corner, and the range that keeps x between the hand model's IL floor and decay ceiling). The first cell's
+rppd mirror holds its current flat, so x fell from 1.14 at -30 C to 0.56 at 100 C.
+
+We use the two kinds of device the specification gives us for a bias, sg13_lv_nmos and rppd. The
+reference current is
+
+    Iref = (VDD - V_NB - Vgs_S0 - Vgs_S1) / R
+
+where V_NB is the mirror diode at the DAC's density (about 8 uA/um at L = 1 um, which happens to be close
+to that device's zero-temperature-coefficient point) and the two stacked diodes run in weak inversion
+(0.1 uA/um at L = 300 nm), where each Vgs falls by about 0.9 mV/K (the sizer's table). Only about 0.2 V is left across R at
+22 C, so the falling stack voltage raises the current strongly: the sizer's equation gives 1.40 at 100 C
+and 0.72 at -30 C at tt, and ngspice gives 1.42 and 0.71 for the drawn branch (tests/test_reference.py,
+which holds the equation's slopes within 4 % of ngspice at tt, ss and ff). A resistor-fed stack has a
+single operating point, so it needs no start-up circuit; bench startup shows it coming up from VDD = 0.
+
+The price is that the slope depends on the MOS corner and on the supply. The stack's Vgs moves with the
+threshold, and with only 0.2 V across R, the ss corner (higher threshold) has a steeper slope and about
+half the current of tt, ff a shallower one and 1.5 times the current. The DAC therefore covers a wider
+span than the flat mirror needed, which takes a seventh bit (QT6). The current moves about 3.5 % per 1 %
+of supply at 22 C (0.68 at 1.08 V and 1.36 at 1.32 V at tt), which the trim absorbs when it is run at the
+part's own supply, but a supply that drifts after the trim moves x with it.
+
+We tried the obvious alternatives first (studies/tracking/run_tracking.py, all on the same mirror diode):
+
+| reference | I(100 C)/I(22 C) at tt, ss, ff | I(-30 C)/I(22 C) | I at 1.08 / 1.32 V | verdict |
+|---|---|---|---|---|
+| rppd mirror of the first cell | 0.97, 0.97, 0.96 | 1.02 | 0.85 / 1.15 | flat: x falls 30 % |
+| peaking source, dVgs / R (PTAT) | 1.17, 1.16, 1.17 | 0.89 | 0.94 / 1.06 | too shallow for ss 100 C (needs 1.34), and its current leaves through a drain |
+| peaking source turned to feed the mirror diode | 1.14, 1.15, 1.14 | 0.90 | 0.88 / 1.11 | too shallow, and the diode on top costs headroom |
+| two diodes at the mirror's density against the mirror and one weak-inversion diode | 1.11, 1.15, 1.09 | 0.91 | 0.81 / 1.19 | too shallow |
+| one weak-inversion diode on the mirror (L 130 nm) | 1.12, 1.16, 1.09 | 0.91 | 0.77 / 1.24 | too shallow |
+| two weak-inversion diodes on the mirror, L 300 nm (the design's length, at 0.2 uA/um) | 1.40, 1.65, 1.27 | 0.60 to 0.81 | 0.68 / 1.36 | inside every main corner's range |
+| the same, L 130 nm | 1.66, 2.24, 1.41 | 0.41 to 0.73 | 0.59 / 1.53 | ss too steep both ways |
+
+Every balanced arrangement (as many junctions up as down, so that the threshold cancels) comes out at
+about the absolute temperature's own slope, 1.14 to 1.17 here, because a difference of two Vgs at two
+densities is close to n kT/q ln(J1/J2). The plan's suggestion, a PTAT current squared in a weak-inversion
+translinear loop against a flat rppd reference, would give about 1.17^2 = 1.36 at 100 C with these
+devices, just at the edge of what ss needs, and it needs more than NMOS and rppd can give at 1.08 V: a
+translinear loop that sources its output into the mirror diode stacks two or three Vgs above V_NB (about
+1.0 to 1.2 V), and turning a sink current round into the diode without PMOS takes an amplifier whose
+resistor-loaded gain is only 4 to 5 at this supply. A slope steeper than absolute temperature's needs an
+absolute voltage in the loop, and with these devices that is either VDD or an unbalanced count of
+thresholds, so its price is supply or corner sensitivity. We took the stack, which pays in both, and
+hold it to the filter's window with the tracking rows below.
+
 ## Sizing for the filter
 
 `tatra negres --filter designs/bpf.yaml` sizes the pair for the filter that `tatra size` wrote. From the
 filter's spiral, decaps and trim target (the compensated Q at which peak S21 is -1 dB), the spiral model
-gives Gloss at every corner and temperature and the Gneg each one needs, x = 1 - Qu/Qu,trim. Three things
+gives Gloss at every corner and temperature and the Gneg each one needs, x = 1 - Qu/Qu,trim. Four things
 are sized from those needs, each with a margin of 11.5 % on the need (10 % for the spiral model, which no
 field solver has checked, and 1.5 % for 3 sigma of mismatch: 30 samples of the first cell at tt 22 C gave
 0.30 % and 0.46 % sigma on Gneg at N1 and N2, 0.59 % on the supply).
@@ -68,13 +122,18 @@ field solver has checked, and 1.5 % for 3 sigma of mismatch: 30 samples of the f
    is what DR-17 asks of the worst point.
 2. The gate rppd: the resistance at which |Gneg| at 3.5 GHz is 0.7 of |Gneg| at 1.9 GHz at tt 22 C at the
    tt trim current, with the core re-sized for its cost.
-3. The DAC, from the needs at 22 C, which is where the trim runs. The spread it must cover comes from the
-   metal (Gloss), the MOS corner (Gneg per ampere), the res corner (the reference current through rppd,
-   +-10 %) and the cap corner (C1 and C2), at the three locked corners and at the two crossings with the
-   passives against the transistors. Each need, less and more the margin, is a current; divided by the
-   point's mirror current relative to tt, the least and the greatest of them set the range. Gneg moves as
-   I^e (e from 0.5 to 1 here), so one unit at n units of current moves Gneg by about e/n: the base is the
-   least n that keeps that step within 3 % at the lowest need, and the bits then reach the greatest need.
+3. The tracking reference (see Tracking bias): the stack's density, from a short list, whose tracking
+   error at -30 and 100 C over the 22 C points lies closest to 1 at its worst, and the rppd that sets
+   the reference current at tt 22 C.
+4. The DAC, from the needs at 22 C, which is where the trim runs. The spread it must cover comes from the
+   metal (Gloss), the MOS corner (Gneg per ampere, and the reference's current, which the stack makes
+   about half of tt's at ss and 1.5 times at ff), the res corner and the cap corner (C1 and C2), at the
+   three locked corners and at the two crossings with the passives against the transistors. Each need,
+   less and more the margin, is a current; divided by the point's mirror current relative to tt, the
+   least and the greatest of them set the range. Gneg moves as I^e (e from 0.5 to 1 here), so one unit
+   at n units of current moves Gneg by about e/n: the base is the least n that keeps that step within 3 %
+   over the codes each need spans, and the bits then reach the greatest need. The stack's spread takes
+   seven bits.
 
 The filter and the pair are sized in turn (`make bpf-design`, then `make negres-design`), since the filter's
 tank budget takes the pair's added capacitance and the pair's needs take the filter's spiral; two rounds
@@ -90,35 +149,62 @@ The core is sized at the filter's worst need, -6.014 mS at ss 100 C, raised by t
 | generators M1A, M1B | W = 820 um (164 x 5 um), L = 130 nm |
 | C1, C2 | cap_cmim 47.415 and 48.945 um square (3.380 and 3.601 pF) |
 | gate rppd RGA, RGB | w 20 um, l 0.69 um (12.5 ohm) |
-| DAC unit | one finger of 2.275 um, L = 1000 nm |
-| DAC | base 31 units, 6 bits (codes 0 to 63), switches 1 um per unit at L = 130 nm |
-| reference | 4 units, Iref 69.2 uA, rppd w 1 um, l 41.77 um |
+| DAC unit | one finger of 1.79 um, L = 1000 nm |
+| DAC | base 31 units, 7 bits (codes 0 to 127), switches 1 um per unit at L = 130 nm |
+| reference | 4 units, Iref 54.5 uA, rppd w 1 um, l 10.16 um |
+| tracking stack MS0, MS1 | 2 diodes, each W = 545 um (109 x 5 um), L = 300 nm, 0.1 uA/um at tt 22 C |
 
 The gate rppd is chosen so that |Gneg| at 3.5 GHz is 0.7 of |Gneg| at 1.9 GHz at tt 22 C at the tt trim current.
 
-The DAC covers the 22 C needs, each moved by the margin both ways. The base sets the step: over the codes that the needs span, the largest step between adjacent codes is 2.90% of Gneg (ss MOS, passives bcs, code 0 to 1), for a limit of 3%; over every code at these points it is 3.55% (ss, code 0 to 1). The highest code keeps a = gm/(w (C1' + C2')) at 0.504 or less, and |Gneg| rises with the current at every code.
+The DAC covers the 22 C needs, each moved by the margin both ways. The base sets the step: over the codes that the needs span, the largest step between adjacent codes is 2.98% of Gneg (ff, code 6 to 7), for a limit of 3%; over every code at these points it is 4.55% (ss, code 0 to 1). At the highest code a = gm/(w (C1' + C2')) reaches 0.745 (those codes lie past every need), and |Gneg| rises with the current at every code.
 
 | point (22 C) | Gloss (mS) | Gneg needed (mS) | current needed (mA), less margin to more | mirror current vs tt | code the trim picks | x there |
 |---|---|---|---|---|---|---|
-| tt | 4.621 | -4.097 | 0.857 to 1.113 | 1.000 | 23 | 0.893 |
-| ss | 5.412 | -4.893 | 0.929 to 1.264 | 0.868 | 38 | 0.910 |
-| ff | 3.772 | -3.240 | 0.688 to 0.900 | 1.170 | 8 | 0.879 |
-| ss MOS, passives bcs | 3.772 | -3.240 | 0.574 to 0.769 | 1.018 | 5 | 0.862 |
-| ff MOS, passives wcs | 5.412 | -4.893 | 1.072 to 1.492 | 0.984 | 40 | 0.910 |
+| tt | 4.621 | -4.097 | 0.857 to 1.113 | 1.000 | 38 | 0.898 |
+| ss | 5.412 | -4.893 | 0.929 to 1.264 | 0.585 | 103 | 0.906 |
+| ff | 3.772 | -3.240 | 0.688 to 0.900 | 1.521 | 6 | 0.868 |
+| ss MOS, passives bcs | 3.772 | -3.240 | 0.574 to 0.769 | 0.630 | 46 | 0.863 |
+| ff MOS, passives wcs | 5.412 | -4.893 | 1.072 to 1.492 | 1.390 | 31 | 0.906 |
 
-Predicted at the lowest, middle and highest code, with the reference as drawn (no tracking):
+The reference's current is (VDD - V_NB - the stack's Vgs) / R: the stacked weak-inversion diodes' Vgs falls with temperature, so the mirror's current rises, and the stack's density is the one whose tracking error, x(T)/x(22 C) at each 22 C point's needed current, lies closest to 1 at its worst:
+
+| stack density (uA/um) | worst abs(ln(x(T)/x(22 C))) |
+|---|---|
+| 0.05 | 0.200 |
+| 0.1 | 0.195 |
+| 0.2 | 0.239 |
+| 0.4 | 0.305 |
+
+Tracking at each 22 C point's own code (the code held, the spiral model's loss at -30 and 100 C):
+
+| point | code | T (C) | current vs 22 C | x at 22 C | x at T | x(T)/x(22 C) |
+|---|---|---|---|---|---|---|
+| tt | 38 | -30 | 0.728 | 0.898 | 0.883 | 0.983 |
+| tt | 38 | 100 | 1.402 | 0.898 | 0.829 | 0.924 |
+| ss | 103 | -30 | 0.609 | 0.906 | 0.794 | 0.876 |
+| ss | 103 | 100 | 1.640 | 0.906 | 0.902 | 0.996 |
+| ff | 6 | -30 | 0.822 | 0.868 | 0.965 | 1.111 |
+| ff | 6 | 100 | 1.260 | 0.868 | 0.776 | 0.894 |
+| ss MOS, passives bcs | 46 | -30 | 0.601 | 0.863 | 0.687 | 0.796 |
+| ss MOS, passives bcs | 46 | 100 | 1.638 | 0.863 | 0.922 | 1.067 |
+| ff MOS, passives wcs | 31 | -30 | 0.809 | 0.906 | 0.983 | 1.084 |
+| ff MOS, passives wcs | 31 | 100 | 1.253 | 0.906 | 0.749 | 0.827 |
+
+At the worst point, ss 100 C at the ss code 103, the pair and its reference draw 3.61 mA (budget 4.5 mA).
+
+Predicted at the lowest, middle and highest code, with the reference as drawn:
 
 | corner | T (C) | I low (mA) | Gneg low (mS) | I middle (mA) | Gneg middle (mS) | a middle | I high (mA) | Gneg high (mS) | a high |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | 0.562 | -2.880 | 1.142 | -5.047 | 0.314 | 1.704 | -6.321 | 0.408 |
-| tt | 22 | 0.564 | -2.535 | 1.146 | -4.665 | 0.294 | 1.709 | -5.962 | 0.387 |
-| tt | 100 | 0.566 | -2.049 | 1.150 | -4.004 | 0.260 | 1.716 | -5.266 | 0.347 |
-| ss | -30 | 0.486 | -2.814 | 0.987 | -4.992 | 0.273 | 1.473 | -6.381 | 0.356 |
-| ss | 22 | 0.489 | -2.461 | 0.994 | -4.586 | 0.254 | 1.484 | -5.990 | 0.337 |
-| ss | 100 | 0.494 | -1.982 | 1.004 | -3.916 | 0.223 | 1.499 | -5.262 | 0.301 |
-| ff | -30 | 0.659 | -3.125 | 1.340 | -5.282 | 0.381 | 2.000 | -6.538 | 0.504 |
-| ff | 22 | 0.659 | -2.766 | 1.340 | -4.908 | 0.357 | 1.999 | -6.188 | 0.479 |
-| ff | 100 | 0.659 | -2.243 | 1.339 | -4.241 | 0.316 | 1.998 | -5.524 | 0.431 |
+| tt | -30 | 0.323 | -1.617 | 0.990 | -4.552 | 0.282 | 1.646 | -6.177 | 0.397 |
+| tt | 22 | 0.444 | -1.921 | 1.361 | -5.227 | 0.332 | 2.263 | -6.990 | 0.479 |
+| tt | 100 | 0.623 | -2.260 | 1.908 | -5.692 | 0.381 | 3.174 | -7.260 | 0.540 |
+| ss | -30 | 0.153 | below the table | 0.468 | -2.706 | 0.154 | 0.778 | -4.138 | 0.226 |
+| ss | 22 | 0.251 | -1.159 | 0.768 | -3.672 | 0.204 | 1.278 | -5.491 | 0.306 |
+| ss | 100 | 0.411 | -1.536 | 1.260 | -4.700 | 0.267 | 2.096 | -6.570 | 0.389 |
+| ff | -30 | 0.565 | -2.731 | 1.731 | -6.040 | 0.450 | 2.878 | -7.464 | 0.638 |
+| ff | 22 | 0.687 | -2.864 | 2.106 | -6.353 | 0.498 | 3.503 | -7.533 | 0.692 |
+| ff | 100 | 0.866 | -2.880 | 2.655 | -6.353 | 0.530 | 4.415 | -7.389 | 0.745 |
 <!-- negres sizing: end -->
 
 ## Band limit
@@ -131,7 +217,8 @@ for a roll-off of 0.7 at tt 22 C (12.5 ohm, rppd 20 x 0.69 um), and it costs abo
 at the trim point.
 
 The study (`PYTHONPATH=src .venv/bin/python studies/bandlimit/run_bandlimit.py`, results in
-studies/bandlimit/results.md) runs bpf's schematic at tt 22 C with the spiral's pi-model. Each variant is
+studies/bandlimit/results.md) runs bpf's schematic at tt 22 C with the spiral's pi-model. It ran on the
+cell before the tracking bias and the seventh bit, so its codes are that cell's; it was not re-run. Each variant is
 trimmed at its own code (the lowest whose peak S21 reaches -1 dB), and then N1 is kicked with RF_OUT in
 50 ohm and RF_IN on a lossless load with |Gamma| = 1 at eight phases at f0. The figure is the ring's decay
 rate between 5 and 30 ns at N1 and N2 (the slower one), which must be at least 0.05 per ns.
@@ -164,8 +251,9 @@ What still grows is written down here and stays on signoff/pending (`brief:desig
   |S11| is just above 1 at 2.5 and 3.5 GHz. RF_IN thus shows a negative resistance there even with both
   ports in 50 ohm.
 - The roll-off row negres_rolloff (at most 0.8 of f0's negative conductance left at 3.5 GHz, at the
-  middle code) reads 0.73 to 0.92 on the schematic over temperature at tt: the middle code carries more
-  current than the trim code, and the 1 nH supply lead adds to Gneg (see below). It stays on pending.
+  middle code) reads 0.41 to 1.16 on the schematic of this cell over the nine points (`make bpf-study`):
+  the middle code carries more current than the trim code, and the 1 nH supply lead adds to Gneg (see
+  below). After extraction Gneg at 3.5 GHz is a loss at all nine points, so the row is met there.
 
 A second attempt sized the pair for a roll-off of 0.5 (`--rolloff 0.5`). The filter then re-sized to
 1.90 nH with a 1140 um generator and an 11.4 ohm rppd, Gneg at 3.5 GHz turned into a loss, and the
@@ -174,8 +262,8 @@ port must meet. With 45, 90 and 135 deg still growing, that design was dropped a
 The levers left are the port coupling (a larger Cp pulls resonator 1 less with a reactive load) and a
 lower trim target, both sizing choices of `tatra size`.
 
-The supply lead matters to Gneg itself. In the benches the drains see VDD through 1 nH, and that raises
-|Gneg| at the trim point by 13 % over an ideal supply (-4.14 against -3.66 mS at code 19, tt 22 C,
+The supply lead matters to Gneg itself. In the benches the drains see VDD through 1 nH, and on the cell
+before the tracking bias that raised |Gneg| at the trim point by 13 % over an ideal supply (-4.14 against -3.66 mS at code 19, tt 22 C,
 schematic). A 10 pF decap at the drains turns it into a loss of 20 % (-2.91 mS), 34 pF leaves 3 %
 (-3.55 mS). So the sizer, which takes the drains as AC ground, reads the schematic's Gneg about 9 %
 low (-3.85 against -4.19 mS at code 19), and the trim code at tt 22 C is 19 rather than the predicted 23.
@@ -189,19 +277,27 @@ with the project's reusable generators: tatra.layout.row (common-centroid rows b
 its exact mirror, each piece naming its mirror twin, with gate straps, risers and strip drops),
 tatra.layout.ring (the closed ptap1 guard ring and its ties), tatra.layout.stack (via stacks fitted to
 a box, via rows around keep-outs) and tatra.layout.track (track stacks, slit straps). The cell file keeps
-only the floor plan and the nets of negres. The cell is 236.0 x 140.1 um (negres.area_um2 = 33075).
+only the floor plan and the nets of negres. The cell is 254.4 x 152.0 um (negres.area_um2 = 38675, from
+`signoff run signoff/bpf.toml`; it was 33075 before the stack and the seventh bit).
 
               C1A (N1 on its top plate)  |VSS|  C1B (N2)
     +-- ptap1 guard ring (VSS) ------------------------------------------+
-    | RGA   gate tracks VSS | G1 | VSS | G2 | VSS                     RGB |   XRREF (VDD to NB)
+    | RGA   gate tracks VSS | G1 | VSS | G2 | VSS                     RGB |   XRREF (VDD to ST0)
     |       D A|B B|A ... B|A A|B D        generators, in quarters        |
     |       tracks VDD | VSS | T1 (S2) | VSS | T2 (S1)                    |
     |       switches over their current sources, C2A | C2B above them     |
     |       D3  DAC row 1: base and bits split in halves, XM3 centre  D4  |
     |       D3  DAC row 2, mirrored in y                               D4  |
+    |         D5  XMS0 | XMS1  D6   tracking stack, L 300 nm             |
+    |         tracks ST1 | NB, then ST0, out to the right-hand risers    |
     |       VSS band                                                      |
     +---------------------------------------------------------------------+
-    QT0 .. QT5 on Metal2 at the left edge
+    QT0 .. QT6 on Metal2 at the left edge
+
+The stack has its own row under the DAC, each diode whole (109 fingers of 5 um at L = 300 nm), with
+dummies at its ends. Each diode takes its gate through its drain strips in the gate strap, and the
+strips drop to three tracks under the row (ST1, NB, ST0). XRREF's foot reaches ST0 on a Metal2 riser
+beside the ring, and a second riser joins the stack's NB to the DAC rows' NB line.
 
 The generator row keeps the first layout's scheme: each generator in four quarters, the right half the
 left mirrored with A and B swapped, fences of VSS between facing A and B quarters, and each source node
@@ -215,12 +311,14 @@ its gate track, because their 20 um width can't pass over the gate risers. tests
 holds every device's centroid (or its twin's mirror) within 5 nm and every port and code pin labelled.
 
 After extraction the cell gives less |Gneg| than its schematic, most at the low codes (tt 22 C, ngspice
-on Magic's rc extraction, N1): 32 % less at code 0 (-1.82 against -2.67 mS), 16 % at code 23 (-3.77
-against -4.48 mS), 5.5 % at code 63 (-6.42 against -6.79 mS). Setting each net's wiring resistance
-near zero in turn at code 23 gives back 0.25 mS on the gate path (part of it Magic's contact
-resistance at the rppd's ends, which the kit's rppd model already holds in its end term), 0.08 mS on S,
-0.03 to 0.07 mS on each of N, VDD and VSS, and 0.22 mS for the wiring capacitance. The trim takes the
-loss back with a higher code, but the step at the lowest codes grows past the 4 % row (see below).
+on Magic's rc extraction against the schematic, N1, from the runs of `make negres-study` and `make
+bpf-study`): 44 % less at code 0 (-1.15 against -2.07 mS), 17 % at code 38 (-3.78 against -4.54 mS),
+2.2 % at code 127 (-7.97 against -8.15 mS). On the first cell (six bits, no stack) setting each net's
+wiring resistance near zero in turn gave back most on the gate path (part of it Magic's contact
+resistance at the rppd's ends, which the kit's rppd model already holds in its end term), then the
+wiring capacitance, then S, N, VDD and VSS; that breakdown was not repeated on this layout. The trim
+takes the loss back with a higher code, but the step at the lowest codes grows past the 4 % row (see
+below).
 
 ## Over corners and temperature, after extraction
 
@@ -231,63 +329,118 @@ width at the same tail (DR-6; `make nr2x`, then `-D build=build/nr2x`). Table wr
 negres-study` (tatra.negres.study).
 
 <!-- negres table: begin -->
-Runs: signoff sim signoff/bpf.toml rneg --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 3 (extracted negres), then the same with -D build=build/nr2x, on 2026-12-23. Gloss and the need from the spiral model of designs/bpf.yaml.
+Runs: signoff sim signoff/bpf.toml rneg --corner tt,ss,ff --at temp=-30,22,100 --at sweep=1 --samples 0 -j 6 (extracted negres), then the same with -D build=build/nr2x, on 2026-12-23. Gloss and the need from the spiral model of designs/bpf.yaml.
 
-| corner | T (C) | Gneg N1 at 0 / 32 / 63 (mS) | Idd at 0 / 32 / 63 (mA) | Cadd N1 at 32 (pF) | Gloss (mS) | need (mS) | code (22 C trim) | Gneg N1 there (mS) | x | code, 2 x W | x, 2 x W |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | -2.237 / -4.950 / -6.907 | 1.208 / 2.301 / 3.359 | 2.721 | 3.996 | -3.472 | 28 | -4.655 | 1.165 | none | - |
-| tt | 22 | -1.819 / -4.443 / -6.417 | 1.212 / 2.314 / 3.381 | 2.721 | 4.621 | -4.097 | 28 | -4.150 | 0.898 | none | - |
-| tt | 100 | -1.236 / -3.573 / -5.440 | 1.212 / 2.321 / 3.394 | 2.724 | 5.530 | -5.005 | 28 | -3.304 | 0.598 | none | - |
-| ss | -30 | -2.005 / -4.610 / -6.544 | 1.028 / 1.955 / 2.852 | 2.907 | 4.643 | -4.125 | 44 | -5.414 | 1.166 | none | - |
-| ss | 22 | -1.586 / -4.093 / -6.030 | 1.036 / 1.975 / 2.884 | 2.903 | 5.412 | -4.893 | 44 | -4.893 | 0.904 | none | - |
-| ss | 100 | -1.024 / -3.242 / -5.054 | 1.044 / 1.995 / 2.916 | 2.901 | 6.533 | -6.014 | 44 | -3.981 | 0.609 | none | - |
-| ff | -30 | -2.734 / -5.604 / -7.567 | 1.420 / 2.714 / 3.965 | 2.521 | 3.297 | -2.766 | 10 | -3.751 | 1.138 | 60 | 1.376 |
-| ff | 22 | -2.278 / -5.077 / -7.066 | 1.418 / 2.715 / 3.970 | 2.526 | 3.772 | -3.240 | 10 | -3.249 | 0.861 | 60 | 0.870 |
-| ff | 100 | -1.624 / -4.148 / -6.066 | 1.407 / 2.702 / 3.955 | 2.537 | 4.458 | -3.927 | 10 | -2.477 | 0.556 | 60 | 0.290 |
+| corner | T (C) | Gneg N1 at 0 / 64 / 127 (mS) | Idd at 0 / 64 / 127 (mA) | Cadd N1 at 64 (pF) | Gloss (mS) | need (mS) | code (22 C trim) | Gneg N1 there (mS) | x | x(T)/x(22 C) | code, 2 x W | x, 2 x W |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -30 | -0.715 / -4.217 / -6.643 | 0.687 / 1.931 / 3.148 | 2.750 | 3.996 | -3.472 | 44 | -3.256 | 0.815 | 0.909 | 118 | 0.509 |
+| tt | 22 | -1.154 / -5.250 / -7.972 | 0.954 / 2.690 / 4.387 | 2.731 | 4.621 | -4.097 | 44 | -4.141 | 0.896 | 1.000 | 118 | 0.892 |
+| tt | 100 | -1.505 / -6.044 / -8.946 | 1.333 / 3.774 / 6.158 | 2.711 | 5.530 | -5.005 | 44 | -4.832 | 0.874 | 0.975 | 118 | 1.025 |
+| ss | -30 | 0.431 / -1.668 / -3.381 | 0.315 / 0.881 / 1.437 | 2.918 | 4.643 | -4.125 | 117 | -3.129 | 0.674 | 0.741 | none | - |
+| ss | 22 | -0.100 / -2.997 / -5.244 | 0.535 / 1.504 / 2.454 | 2.924 | 5.412 | -4.893 | 117 | -4.919 | 0.909 | 1.000 | none | - |
+| ss | 100 | -0.638 / -4.293 / -6.972 | 0.882 / 2.491 / 4.067 | 2.920 | 6.533 | -6.014 | 117 | -6.594 | 1.009 | 1.110 | none | - |
+| ff | -30 | -2.165 / -6.788 / -9.429 | 1.197 / 3.374 / 5.499 | 2.509 | 3.297 | -2.766 | 8 | -2.913 | 0.883 | 1.024 | 56 | 0.723 |
+| ff | 22 | -2.441 / -7.420 / -10.100 | 1.482 / 4.191 / 6.834 | 2.475 | 3.772 | -3.240 | 8 | -3.253 | 0.863 | 1.000 | 56 | 0.867 |
+| ff | 100 | -2.550 / -7.707 / -10.388 | 1.869 / 5.297 / 8.643 | 2.453 | 4.458 | -3.927 | 8 | -3.393 | 0.761 | 0.882 | 56 | 0.792 |
 <!-- negres table: end -->
 
 What the table says:
-- The trim lands at codes 28 (tt), 44 (ss) and 10 (ff) after extraction, against 23, 38 and 8 predicted
-  by the sizer: the extracted cell gives less |Gneg| per code, and the DAC's range takes it with room at
-  both ends. x at 22 C is then 0.86 to 0.90, just above each need.
-- At a fixed code the rppd-referenced mirror holds the current flat over temperature (Idd within 1.5 %),
-  and |Gneg| falls about 30 % from -30 to 100 C at tt while the spiral's loss rises 1.38 times. x runs
-  from 1.14 to 1.17 at -30 C, where the filter would ring or oscillate, to 0.56 to 0.61 at 100 C, where
-  its loss is far over 3 dB. The tracking bias is the next part of the design (`brief:design:bias`).
-- Supply of the pair at the trim codes at 22 C: 2.18 mA at tt, 2.33 mA at ss, 1.82 mA at ff (1.03 to
-  3.97 mA over every code and corner). The solver's worst point, 3.72 mA at ss 100 C, assumes the
-  tracking.
-- The generator at twice its width gives less |Gneg| than the drawn one, not more: the wide core already
-  runs in moderate to weak inversion, where more width adds little gm but adds Cgs and Cgd and, after
-  extraction, wiring. At tt and ss no code reaches the need; at ff the trim takes code 60. A doubled
-  device therefore shows as too little compensation (insertion loss), not as an oscillation, and the
-  faults nr_width_doubled and nr_width_doubled_mc, which are to fail the stability rows, will need
-  that analysis when bench kick exists.
-- The added capacitance is 2.52 to 2.91 pF per node after extraction, about 0.45 pF above the
-  schematic's (2.27 pF at tt 22 C): the tank budget of bpf's layout must carry it.
+- The trim lands at codes 44 (tt), 117 (ss) and 8 (ff) after extraction, against 38, 103 and 6 predicted
+  by the sizer: the extracted cell gives less |Gneg| per code, most at the low currents. x at 22 C is
+  then 0.86 to 0.91. At ss the trim uses 117 of the 127 codes, which leaves little for the model's error.
+- Held at that code, x follows the spiral's loss. At tt it is 0.815 at -30 C and 0.874 at 100 C
+  (x(T)/x(22 C) 0.909 and 0.975), at ff 0.883 and 0.761 (1.024 and 0.882), inside the hand model's
+  window at every temperature. The first cell's flat mirror gave 1.14 to 1.17 at -30 C and 0.56 to 0.61
+  at 100 C at the same three corners.
+- At ss the slope is steeper (see Tracking bias): x is 1.009 at 100 C (1.110), just under that corner's
+  decay ceiling of 1.05, and 0.674 at -30 C (0.741), under its IL floor of 0.72, so the filter would
+  lose more than 3 dB at ss -30 C. That point misses the tracking row (band 0.87 to 1.13) and is on
+  signoff/pending.
+- The two generators differ by 0.7 to 4.0 % over the nine points (ss -30 C the largest), A the stronger.
+- The table gives the pair's supply at codes 0, 64 and 127 (rneg takes its operating point there
+  only). The filter's worst point, ss 100 C at the ss code, is held by the op bench (see Sign-off).
+- The added capacitance is 2.45 to 2.92 pF per node after extraction, about 0.45 pF above the
+  schematic's (2.26 pF at tt 22 C): the tank budget of bpf's layout must carry it.
+- The doubled generator (last two columns, DR-6) is discussed below the crossings.
+
+## Crossings
+
+The corners of the specification move the MOS, res, cap and metal together. Architecture section 7 adds
+crossings, run once outside CI from studies/crossings/negres.toml (`make crossings`): ss at -30 C, ff at
+1.08 V, and the passives against the transistors (ss MOS with res, cap and metal at their best case, ff
+MOS with them at their worst). Each is trimmed at its own 22 C code and that code held. The band is the
+one of the tracking rows.
+
+<!-- negres crossings: begin -->
+Runs: signoff sim studies/crossings/negres.toml rneg --corner ss,ff_low,ss_bcs,ff_wcs --at temp=-30,22,100 --samples 0 -j 1 (extracted negres) on 2026-12-23.
+
+| crossing | T (C) | trim code at 22 C | x(T)/x(22 C), N1 and N2 | inside 0.87 to 1.13 |
+|---|---|---|---|---|
+| ss MOS and passives, -30 C | -30 | 116.2 | 0.738 to 0.740 | no |
+| ff MOS and passives at 1.08 V | -30 | 23.3 | 0.908 to 0.912 | yes |
+| ff MOS and passives at 1.08 V | 100 | 23.3 | 0.972 to 0.974 | yes |
+| ss MOS, passives and metal bcs | -30 | 58.6 | 0.662 to 0.667 | no |
+| ss MOS, passives and metal bcs | 100 | 58.6 | 1.183 to 1.187 | no |
+| ff MOS, passives and metal wcs | -30 | 34.5 | 1.041 to 1.043 | yes |
+| ff MOS, passives and metal wcs | 100 | 34.5 | 0.869 to 0.870 | no |
+<!-- negres crossings: end -->
+
+ff at 1.08 V tracks well: its lower supply leaves less across the rppd, which steepens ff's otherwise
+shallow slope. The crossing of ss MOS with the least lossy passives has the ss slope where the spiral's
+loss rises least, so x falls to about 0.57 at -30 C (its IL floor is about 0.61) and rises to about 1.02
+at 100 C (its decay ceiling is about 1.13); ff MOS with the lossiest passives sits at 0.869 at 100 C, x
+about 0.79, on its IL floor. These crossings are listed under `brief:design:tracking_crossings`; ss at
+-30 C is a corner of the specification and its row stands on pending.
+
+## The doubled generator (DR-6)
+
+The last two columns of the corner table are the generator drawn and netlisted at twice its width at the
+same tail (`make nr2x`, then `-D build=build/nr2x`), trimmed as in production: the lowest code whose
+|Gneg| at 22 C reaches the need. The wide core already runs in moderate to weak inversion, where more
+width adds little gm but adds Cgs, Cgd and, after extraction, wiring, so at the low codes the doubled
+pair is a loss (+4.87 mS at code 0 at tt 22 C) and it reaches the need only near the top of the code.
+At tt the trim takes code 118 and x then runs from 0.51 at -30 C to 1.03 at 100 C, because the current
+that the stack raises with temperature now moves the doubled pair along a much steeper part of its
+curve. At ff the trim takes code 56 and x is 0.72, 0.87 and 0.79 at -30, 22 and 100 C. At ss no code
+reaches the need (-4.89 mS; the most is +0.14 mS at code 127). A doubled generator
+therefore shows as too little compensation at 22 C and too much at 100 C, not as an oscillation at 22
+C, and the faults nr_width_doubled and nr_width_doubled_mc, which are to fail the stability rows, will
+need that analysis when bench kick exists.
 
 ## Sign-off of the cell
 
-`signoff run signoff/bpf.toml -j 4`, 2026-12-23, on this layout: drc, lvs and pex of negres pass
-(Magic's extraction with parasitics "rc", 65 s; the kit's full KLayout deck; density and antenna rules
-are not run), and fault guard_ring_gap is caught. Bench rneg runs on the extracted cell: every code at
-the three corners and temperatures, and the 13 codes at the binary carries in 30 mismatch samples at tt.
+`signoff run signoff/bpf.toml -j 2`, 2026-12-23, on this layout (41 min, while the corner study took
+six other cores): drc, lvs and pex of negres pass (Magic's extraction with parasitics "rc"; the kit's
+full KLayout deck; density and antenna rules are not run), and fault guard_ring_gap is caught. The
+extracted cell has about 12,000 parasitic elements, and each code costs about 2.7 s of ac plus 3 s per
+operating point, so sign-off's corner runs of bench rneg sweep the binary carries and every fourth
+code (41 codes) with a 22 C pass of the same codes away from 22 C, and take the supply at codes 0, 64
+and 127 only; the 30 mismatch samples at tt sweep the 15 carry codes. `make negres-study` sweeps every
+code.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| negres_gneg_n1 | -5.365 to -3.965 mS (15 % about the sizer's -4.665 mS, middle code) | -4.443 mS | tt 22 C |
-| negres_gneg_n2 | the same | -4.373 mS | tt 22 C |
-| negres_match | at most 5 % | 2.23 % | ss 100 C |
-| negres_match_mc | at most 5 % | 4.16 % | tt 22 C, sample 28 of 30 |
-| negres_rising | least step at least 0 | 0.725 % | ff -30 C |
-| negres_rising_mc | least carry step at least 0 | 0.868 % | tt 22 C, sample 6 |
-| negres_step | at most 4 % | 7.89 %, missed | ss 100 C, code 0 to 1 |
+| negres_gneg_n1 | -6.323 to -4.673 mS (15 % about the sizer's -5.498 mS, code 64) | -5.250 mS | tt 22 C |
+| negres_gneg_n2 | the same | -5.183 mS | tt 22 C |
+| negres_match | at most 5 % | 4.01 % | ss -30 C |
+| negres_match_mc | at most 5 % | 3.75 % | tt 22 C, sample 13 of 30 |
+| negres_rising | least step at least 0 | 0.304 % | ff 100 C |
+| negres_rising_mc | least carry step at least 0 | 0.433 % | tt 22 C, sample 13 |
+| negres_step | at most 4 % | 207.8 %, missed | ss 22 C, code 0 to 1 |
 | negres_rolloff | at most 0.8 | 0 (Gneg is a loss at 3.5 GHz) | all nine points |
+| negres_tracking_low | x(T)/x(22 C) at least 0.87 | 0.738, missed | ss -30 C |
+| negres_tracking_high | x(T)/x(22 C) at most 1.13 | 1.112 | ss 100 C |
+| negres_startup | within 1 % of the operating point 0.9 us after a 100 ns ramp | 0.019 % | ff -30 C |
+| negres_supply_low | current at 1.08 V at least 0.6 of that at 1.2 V | 0.588, missed | ss 22 C |
+| negres_supply_high | current at 1.32 V at most 1.5 of that at 1.2 V | 1.518, missed | ss 22 C |
+| supply_worst (bpf, schematic) | at most 4.5 mA at ss 100 C at the ss code 103 | 3.52 mA | ss 100 C |
 
-negres_step stands on signoff/pending with its figure. On the schematic the same rows give a greatest
-step of 3.57 % (tt 100 C) and a roll-off of 0.73 to 0.92 over temperature at tt; after extraction the
-wiring's loss takes the negative conductance at 3.5 GHz away and enlarges the step at the lowest codes.
+The misses stand on signoff/pending with their figures. At ss the lowest codes barely generate after
+extraction (code 0 is a loss of +0.43 mS at -30 C), which is what the step row reads; the trim at ss
+lands at code 117, where one step is about 1 %. The supply rows say how far the stack's current moves
+with the supply at ss (see Tracking bias).
 
-The rneg deck sets the code pins with `alter` in one ngspice session with KLU: with alterparam and a reset
-for every code one run took 1204 s on the extracted cell, against about 116 s now. That is why the
-mismatch rows sweep only the carry codes, where a step can fall because units are swapped.
+The startup bench reads the reference through a replica of the mirror diode held at NB, because the
+extracted netlist renumbers XM3's fingers; on the schematic the replica reads XM3's own current within
+0.01 % (tests/test_measure_startup.py).
+
