@@ -392,6 +392,11 @@ at 100 C (its decay ceiling is about 1.13); ff MOS with the lossiest passives si
 about 0.79, on its IL floor. These crossings are listed under `brief:design:tracking_crossings`; ss at
 -30 C is a corner of the specification and its row stands on pending.
 
+Bench startup ran at the same crossings on the extracted cell (`make crossings`): the reference ends
+within 0.062 % of its operating point at every one (ss -30 C the slowest). Its current at 1.08 V is
+0.44 to 0.80 of that at 1.2 V and at 1.32 V 1.21 to 1.84 times, the ends at ss MOS with bcs passives,
+-30 C.
+
 ## The doubled generator (DR-6)
 
 The last two columns of the corner table are the generator drawn and netlisted at twice its width at the
