@@ -23,7 +23,7 @@ from tatra.synth.generator import Generator
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RUNS = ROOT / "build" / "study" / "tracking"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CORNERS = {"tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs")}
 TEMPS = (-30, 22, 100)
 MIRROR = "XNB nb nb 0 0 sg13_lv_nmos w=4.55u l=1u ng=2\n"
@@ -109,6 +109,9 @@ def windows() -> dict[str, dict]:
 
 
 def main() -> int:
+    if not os.environ.get("PDK_ROOT") or not MODELS.is_dir():
+        print("tracking study: PDK_ROOT does not hold the ihp-sg13g2 kit", file=sys.stderr)
+        return 2
     RUNS.mkdir(parents=True, exist_ok=True)
     tasks = [(i, body, current, corner, temp, vdd) for i, (_, body, current) in enumerate(CANDIDATES)
              for corner in CORNERS for temp in TEMPS for vdd in (1.2,) + ((1.08, 1.32) if temp == 22 else ())]
