@@ -330,7 +330,7 @@ yet" stays open under the signoff/pending row named with it.
    * - tracking 2
      - The same reference moves about 3.5 % per 1 % of supply (0.68 at 1.08 V and 1.37 at 1.32 V at tt,
        22 C), and its current at ss is about half of tt's, so the DAC needs a seventh bit, and at ss
-       1.08 V the trim runs out of codes (ss needs code 116 of 127 at 1.2 V after extraction).
+       1.08 V the trim runs out of codes (ss needs code 117 of 127 at 1.2 V after extraction).
      - medium
      - The trim at test takes the part's own supply; a supply that drifts after the trim moves x.
        Rows negres_supply_low and _high (0.6 to 1.5) hold the DAC's reach; the ss misses are listed.
@@ -352,7 +352,8 @@ yet" stays open under the signoff/pending row named with it.
      - low
      - The supply's operating point is taken at codes 0, 64 and 127 only, sign-off's corner runs sweep
        the carries and every fourth code (41 codes; every step at a carry, where a step can fall), and
-       ``make negres-study`` sweeps every code outside CI.
+       ``make negres-study`` sweeps every code outside CI. A sign-off run still takes 41 min on 2 cores
+       (spec 2249 s in CI), above the plan's 25 min: ``brief:budget:signoff_time``.
      - benches/rneg.sp, tests/test_measure_rneg.py (the three code sets).
    * - study 1
      - ``make negres-study`` read its runs from folders named ``CORNER_temp_-30.0``, while signoff names them

@@ -80,7 +80,7 @@ The price is that the slope depends on the MOS corner and on the supply. The sta
 threshold, and with only 0.2 V across R, the ss corner (higher threshold) has a steeper slope and about
 half the current of tt, ff a shallower one and 1.5 times the current. The DAC therefore covers a wider
 span than the flat mirror needed, which takes a seventh bit (QT6). The current moves about 3.5 % per 1 %
-of supply at 22 C (0.68 at 1.08 V and 1.36 at 1.32 V at tt), which the trim absorbs when it is run at the
+of supply at 22 C (0.68 at 1.08 V and 1.37 at 1.32 V at tt), which the trim absorbs when it is run at the
 part's own supply, but a supply that drifts after the trim moves x with it.
 
 We tried the obvious alternatives first (studies/tracking/run_tracking.py, all on the same mirror diode):
