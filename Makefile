@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 DESIGN := designs/negres.yaml
 LAYOUT_SOURCES := $(wildcard src/tatra/layout/*.py) src/tatra/design.py
 
-.PHONY: all demo test pytest bpf bpf-design negres-design bpf-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
+.PHONY: all demo test pytest bpf bpf-design negres-design bpf-study bpf-trim-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
 
 all: bpf
 
@@ -40,9 +40,11 @@ bpf: negres build/bpf/bpf.spice
 
 # Sizing of bpf and of negres for it, remade only on demand
 # Each sizer reads the other's design file; two rounds of the pair leave both files unchanged.
+# The reference design misses the worst-point supply budget (signoff/pending), so it is kept with
+# --keep-best, whose status 3 says that a miss is written into the design file and the report.
 bpf-design: $(VENV)/installed
 	$(RUN) -m tatra.cli size --f0 1.9e9 --bw 200e6 --order 2 --topology top-c --z0 50 \
-	    -o $(BPF) --report doc/bpf_sizing.md --force
+	    -o $(BPF) --report doc/bpf_sizing.md --force --keep-best; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 3 ]
 
 negres-design: $(VENV)/installed
 	$(RUN) -m tatra.cli negres --filter $(BPF) -o $(DESIGN) --doc doc/negres.md --force
@@ -59,6 +61,13 @@ bpf-study: bpf
 	$(RUN) -m tatra.synth.study $(BPF) build/study/bpf/sp/spec/sp build/study/bpf/op/spec/op build/study/bpf/rneg/spec/rneg \
 	    --doc doc/bpf_sizing.md \
 	    --runs "signoff sim signoff/bpf.toml BENCH $(POINTS) --schematic for BENCH sp and op, and rneg with --at sweep=1, on $$(date -u +%Y-%m-%d)"
+
+# The schematic over the trim code: every code at tt, ss and ff 22 C, each corner at its trim code over
+# temperature, and the bond wire at 1 pH (doc/bpf_sizing.md)
+bpf-trim-study: bpf
+	rm -rf build/study/trim
+	$(RUN) -m tatra.synth.trim_study $(BPF) --out build/study/trim --doc doc/bpf_sizing.md -j $(JOBS) \
+	    --runs "signoff sim signoff/bpf.toml sp --schematic over every code at tt, ss and ff 22 C, then sp and op at each corner's trim code at -30, 22 and 100 C and sp with --at lbond=1e-12 at tt 22 C (tatra.synth.trim_study), on $$(date -u +%Y-%m-%d)"
 
 # negres at twice its width, for -D build=build/nr2x
 build/nr2x/negres.yaml: $(DESIGN) $(VENV)/installed

@@ -1,10 +1,12 @@
 * op: supply current of bpf, ports in 50 ohm
 VSUP vsup 0 {vdd}
-LBOND vsup vdd 1n
+* bond wire to the supply
+.param lbond = 1n
+LBOND vsup vdd {lbond}
 RIN rf_in 0 50
 ROUT rf_out 0 50
 * code pins at the sizer's tt 22 C trim code (designs/negres.yaml) until the trim search is built
-.param qt_code = 38
+.param qt_code = 36
 VQT0 qt0 0 {vdd * (qt_code - 2 * floor(qt_code / 2))}
 VQT1 qt1 0 {vdd * (floor(qt_code / 2) - 2 * floor(qt_code / 4))}
 VQT2 qt2 0 {vdd * (floor(qt_code / 4) - 2 * floor(qt_code / 8))}

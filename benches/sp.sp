@@ -1,10 +1,12 @@
 * sp: S-parameters of bpf between 50 ohm ports, 0.5 to 4 GHz, and in 1 MHz steps over the passband
 VSUP vsup 0 {vdd}
-LBOND vsup vdd 1n
+* bond wire to the supply
+.param lbond = 1n
+LBOND vsup vdd {lbond}
 VP1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 VP2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 * code pins at the sizer's tt 22 C trim code (designs/negres.yaml) until the trim search is built
-.param qt_code = 38
+.param qt_code = 36
 VQT0 qt0 0 {vdd * (qt_code - 2 * floor(qt_code / 2))}
 VQT1 qt1 0 {vdd * (floor(qt_code / 2) - 2 * floor(qt_code / 4))}
 VQT2 qt2 0 {vdd * (floor(qt_code / 4) - 2 * floor(qt_code / 8))}

@@ -5,7 +5,7 @@ VSUP vsup 0 dc {vdd} pwl(0 0 100n {vdd})
 LBOND vsup vdd 1n
 
 * code pins at the sizer's tt 22 C code, following the supply as a register on it would
-.param qt_code = 38
+.param qt_code = 36
 EQT0 qt0 0 vsup 0 {qt_code - 2 * floor(qt_code / 2)}
 EQT1 qt1 0 vsup 0 {floor(qt_code / 2) - 2 * floor(qt_code / 4)}
 EQT2 qt2 0 vsup 0 {floor(qt_code / 4) - 2 * floor(qt_code / 8)}
@@ -19,7 +19,7 @@ XDUT vsup vsup vdd 0 qt0 qt1 qt2 qt3 qt4 qt5 qt6 negres
 * netlist renumbers its devices, so @n.xdut.xm3...[ids] exists on the schematic only, while net nb keeps its name.
 * Keep the replica XM3's size; tests/test_measure_startup.py holds it to designs/negres.yaml.
 EREPLICA nb_copy 0 xdut.nb 0 1
-XMREPLICA nb_copy nb_copy 0 0 sg13_lv_nmos w=7.16u l=1u ng=4 m=1
+XMREPLICA nb_copy nb_copy 0 0 sg13_lv_nmos w=9.74u l=1u ng=4 m=1
 
 * KLU: on the extracted netlist a 5 us transient took 5 min, where Sparse had not finished it after 15 min.
 .option klu

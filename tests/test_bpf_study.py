@@ -65,10 +65,10 @@ def test_gloss_at_tt_22_by_hand(values):
     """Gloss at tt 22 C is 1/(Q w0 L) of the spiral returned through four 75 um cmim decaps."""
     omega = 2 * math.pi * 1.9e9
     decap_f = 4 * (1.5e-15 * 75 * 75 + 40e-18 * 4 * 75)
-    geometry = spiral.Geometry(23, 2.1, 229.34, 2)
+    geometry = spiral.Geometry(25, 2.1, 221.26, 2)
     l_h, q = spiral.l_and_q(geometry, 1.9e9, "tt", 22.0, z_return=1 / (1j * omega * decap_f))
     assert study.gloss_ms(values, "tt", 22.0) == pytest.approx(1e3 / (q * omega * l_h), rel=1e-6)
-    assert study.gloss_ms(values, "tt", 22.0) == pytest.approx(4.62, abs=0.01)
+    assert study.gloss_ms(values, "tt", 22.0) == pytest.approx(4.73, abs=0.01)
 
 
 @pytest.mark.parametrize("copies", [None, 2])
@@ -109,15 +109,14 @@ def test_codes_file_short_of_a_code_fails(tmp_path, values):
 
 @pytest.mark.parametrize("kept", ["grid", "carries"])
 def test_codes_file_of_a_partial_sweep_fails(tmp_path, values, kept):
-    """A file of one of rneg's partial sweeps lacks the fixed code: the table stops naming it."""
+    """A file of one of rneg's partial sweeps, without the fixed code: the table stops naming it."""
     folders = runs(tmp_path)
     path = folders[2] / "ff_temp_22" / "rneg_codes.data"
-    codes = rneg.GRID if kept == "grid" else rneg.CARRIES
     code = design.load_negres(NEGRES)["trim"]["code_tt22"]
-    assert code not in codes
+    codes = set(rneg.GRID if kept == "grid" else rneg.CARRIES) - {code}
     lines = path.read_text().splitlines()
     path.write_text("\n".join([lines[0]] + [line for line in lines[1:] if int(line.split()[0]) in codes]) + "\n")
-    with pytest.raises(StudyError, match=f"code {code}"):
+    with pytest.raises(StudyError, match=rf"code {code}|missing \({code}\)"):
         study.table(values, *folders, "made-up runs")
 
 

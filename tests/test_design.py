@@ -115,9 +115,14 @@ def test_schematic_header_devices_and_ports(tmp_path):
     stack = values["reference"]["stack"]
     assert stack["count"] == 2
     expected = {"XM3": ["NB", "NB", "VSS", "VSS"], "XMS0": ["ST0", "ST0", "ST1", "VSS"],
-                "XMS1": ["ST1", "ST1", "NB", "VSS"], "XRREF": ["VDD", "ST0", "VSS"]}
+                "XMS1": ["ST1", "ST1", "NB", "VSS"], "XRREF": ["VNR", "ST0", "VSS"]}
+    supply = values["supply"]
+    for k in range(1, supply["rppd_count"] + 1):
+        expected[f"XRS{k}"] = ["VDD", "VNR", "VSS"]
+    for k in range(1, supply["decap_count"] + 1):
+        expected[f"XCS{k}"] = ["VNR", "VSS"]
     for side, node, source, gate in (("A", "N1", "S1", "G1"), ("B", "N2", "S2", "G2")):
-        expected[f"XM1{side}"] = ["VDD", gate, source, "VSS"]
+        expected[f"XM1{side}"] = ["VNR", gate, source, "VSS"]
         expected[f"XRG{side}"] = [node, gate, "VSS"]
         expected[f"XC1{side}"] = [node, source]
         expected[f"XC2{side}"] = [source, "VSS"]
@@ -131,7 +136,10 @@ def test_schematic_header_devices_and_ports(tmp_path):
     assert found["XM2A"][2]["ng"] == str(values["dac"]["base_ng"])
     for bit in range(bits):
         assert found[f"XM2A{bit}"][2]["ng"] == found[f"XSWB{bit}"][2]["ng"] == str(2 ** bit)
-    assert found["XRGA"][1] == "rppd" and found["XRGA"][2]["w"] == "20u" and found["XRGA"][2]["l"] == "0.69u"
+    gate = values["gate"]
+    assert found["XRGA"][1] == "rppd" and found["XRGA"][2]["w"] == netlist.um(gate["rppd_w_m"]) + "u"
+    assert found["XRGA"][2]["l"] == netlist.um(gate["rppd_l_m"]) + "u"
+    assert found["XRS1"][1] == "rppd" and found["XCS1"][1] == "cap_cmim" and found["XCS1"][2]["w"] == "75u"
     for name in ("XMS0", "XMS1"):
         assert found[name][2]["ng"] == str(stack["ng"]) and found[name][2]["l"] == "0.3u", name
 
@@ -143,4 +151,4 @@ def test_schematic_without_gate_entry_drives_the_gates_from_the_nodes(tmp_path):
     assert netlist.main(["negres", str(write(tmp_path, lambda v: v.pop("gate"))), "-o", str(out)]) == 0
     found = devices(out.read_text())
     assert "XRGA" not in found and "XRGB" not in found
-    assert found["XM1A"][0] == ["VDD", "N1", "S1", "VSS"] and found["XM1B"][0] == ["VDD", "N2", "S2", "VSS"]
+    assert found["XM1A"][0] == ["VNR", "N1", "S1", "VSS"] and found["XM1B"][0] == ["VNR", "N2", "S2", "VSS"]

@@ -1,4 +1,4 @@
-"""Layout of negres (tatra.layout.negres): it builds, its rows are common centroids, its ports and code pins are labelled."""
+"""Layout of negres (tatra.layout.negres): it builds, its rows are common centroids, its ports and code pins are labelled, its supply node VNR joins the drains, XRS bars and decaps."""
 from pathlib import Path
 
 import klayout.db as kdb
@@ -6,7 +6,7 @@ import pytest
 import yaml
 
 from tatra import design
-from tatra.layout import negres, pcells, row
+from tatra.layout import negres, pcells, ring, row
 
 DESIGN = Path(__file__).resolve().parents[1] / "designs" / "negres.yaml"
 GRID_UM = 0.005
@@ -54,6 +54,14 @@ def variant():
 
 
 @pytest.fixture(scope="module")
+def two_decaps():
+    """Two decaps, one a side, fed through three XRS bars."""
+    values = design.load_negres(DESIGN)
+    values["supply"].update(decap_count=2, rppd_count=3)
+    return build(values)
+
+
+@pytest.fixture(scope="module")
 def plain():
     """The plain reference: no stack, the rppd straight onto NB."""
     values = design.load_negres(DESIGN)
@@ -66,6 +74,22 @@ def three_high():
     """A stack of three small diodes: the middle one at the row's centre."""
     values = design.load_negres(DESIGN)
     values["reference"]["stack"].update(count=3, ng=20)
+    return build(values)
+
+
+@pytest.fixture(scope="module")
+def folded():
+    """The stack at twice the design's fingers."""
+    values = design.load_negres(DESIGN)
+    values["reference"]["stack"]["ng"] *= 2
+    return build(values)
+
+
+@pytest.fixture(scope="module")
+def wide_generator():
+    """The generators at twice the design's fingers, their row wider than the DAC's."""
+    values = design.load_negres(DESIGN)
+    values["generator"]["ng"] *= 2
     return build(values)
 
 
@@ -129,6 +153,8 @@ def test_builds_and_refuses_to_overwrite(gds, capsys):
     ("generator", "ng", 42),                    # the row takes quarters
     ("dac", "switch_finger_w_m", 2e-7),         # below the PCell's contacted finger
     ("gate", "rppd_b", 1),                      # both ends on one side
+    ("supply", "rppd_b", 1),                    # an XRS bar's ends on one side
+    ("supply", "rppd_count", 0),                # the VDD port left open
 ])
 def test_bad_design_file_ends_with_one_line(tmp_path, capsys, part, key, value):
     out = tmp_path / "odd.gds"
@@ -139,6 +165,23 @@ def test_bad_design_file_ends_with_one_line(tmp_path, capsys, part, key, value):
     assert negres.main([str(bad), "-o", str(out)]) == 2
     lines = capsys.readouterr().err.strip().splitlines()
     assert len(lines) == 1 and f"{part}.{key}" in lines[0], lines
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("garble", [
+    lambda values: values.update(supply="rppd 2 x 20 um"),
+    lambda values: values["supply"].update(decap_count="four"),
+    lambda values: values["supply"].pop("decap"),
+])
+def test_garbled_supply_table_ends_with_one_line(tmp_path, capsys, garble):
+    values = yaml.safe_load(DESIGN.read_text())
+    garble(values)
+    bad = tmp_path / "garbled.yaml"
+    bad.write_text(yaml.safe_dump(values))
+    out = tmp_path / "garbled.gds"
+    assert negres.main([str(bad), "-o", str(out)]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and "supply" in lines[0], lines
     assert not out.exists()
 
 
@@ -169,30 +212,64 @@ def test_common_centroid_holds_without_a_stack_and_with_three(plain, three_high)
 
 
 def stack_of(values, drawing):
+    """The stack's rows, top first: each the dummies at its ends and every diode in order, the
+    diodes' fingers shared evenly between the rows."""
     stack = values["reference"]["stack"]
     diodes = [f"XMS{index}" for index in range(stack["count"])]
-    slots = drawing.rows["stack"]
-    assert [slot.device for slot in slots] == ["XMD5"] + diodes + ["XMD6"]
-    for slot in slots[1:-1]:
-        gates = [finger & slot.activ for finger in slot.fingers()]
-        assert len(gates) == stack["ng"], slot.device
-        assert all(abs(gate.width() - stack["l_m"] * 1e6) <= GRID_UM for gate in gates), slot.device
-        assert abs(slot.activ.height() - stack["finger_w_m"] * 1e6) <= GRID_UM, slot.device
-    return slots
+    rows = {}
+    for slot in drawing.rows["stack"]:
+        rows.setdefault(round(slot.activ.bottom, 3), []).append(slot)
+    rows = [sorted(rows[y], key=lambda slot: slot.activ.left) for y in sorted(rows, reverse=True)]
+    gates = {diode: [] for diode in diodes}
+    for slots in rows:
+        assert [slot.device for slot in slots] == ["XMD5"] + diodes + ["XMD6"]
+        for slot in slots[1:-1]:
+            fingers = [finger & slot.activ for finger in slot.fingers()]
+            gates[slot.device].append(len(fingers))
+            assert all(abs(gate.width() - stack["l_m"] * 1e6) <= GRID_UM for gate in fingers), slot.device
+            assert abs(slot.activ.height() - stack["finger_w_m"] * 1e6) <= GRID_UM, slot.device
+    for diode, counts in gates.items():
+        assert sum(counts) == stack["ng"] and max(counts) - min(counts) <= 1, (diode, counts)
+    return rows
 
 
 def test_stack_row_takes_its_diodes_from_the_design(drawn, three_high):
     for values, drawing in (drawn, three_high):
         stack_of(values, drawing)
+    assert len(stack_of(*three_high)) == 1, "a stack that fits in one row stays in one"
 
 
-def test_stack_row_lies_under_the_dac_inside_the_ring(drawn):
-    values, drawing = drawn
-    slots = stack_of(values, drawing)
+def check_stack_under_the_dac(values, drawing):
+    rows = stack_of(values, drawing)
+    slots = [slot for slots in rows for slot in slots]
     dac = [slot.activ for name, row_slots in drawing.rows.items() if name != "stack" for slot in row_slots]
     assert max(slot.activ.top for slot in slots) < min(activ.bottom for activ in dac)
     widest = max(max(abs(a.left), abs(a.right)) for a in dac)
     assert all(abs(slot.activ.left) <= widest and abs(slot.activ.right) <= widest for slot in slots)
+    return rows
+
+
+def test_stack_row_lies_under_the_dac_inside_the_ring(drawn):
+    """The stack lies under the DAC, no wider than the rows above it, so it leaves the ring's width
+    to them: a stack wider than that is folded into rows."""
+    check_stack_under_the_dac(*drawn)
+
+
+def test_folded_stack_keeps_its_nodes_and_centroids(folded, drawn):
+    """Twice the design's fingers take more rows, still within the span; each node's strips are
+    one net in every row, and the diodes' centroids hold."""
+    values, drawing = folded
+    rows = check_stack_under_the_dac(values, drawing)
+    assert len(rows) > len(stack_of(*drawn))
+    check_centroids(values, drawing)
+    net = connectivity(drawing)
+    nodes = {}
+    for slot in drawing.rows["stack"]:
+        if slot.device.startswith("XMS"):
+            for number, strip in slot.strips():
+                nodes.setdefault(slot.net_of(number), set()).add(net("Metal1", strip.center() + drawing.shift))
+    assert all(len(found) == 1 for found in nodes.values()), nodes
+    assert len(set.union(*nodes.values())) == len(nodes), "the stack's nodes are apart"
 
 
 def test_plain_reference_draws_no_stack(plain, drawn):
@@ -264,3 +341,91 @@ def test_code_pins_follow_the_bit_count(variant):
     values, drawing = variant
     found = labels(drawing.cell)
     assert {name for name in found if name.startswith("QT")} == {f"QT{bit}" for bit in range(5)}
+
+
+def decap_count(values, drawing):
+    """MIM plates of the decaps' size in the drawn cell (C1 and C2 are smaller)."""
+    layout, cell = drawing.layout, drawing.cell
+    size = (round(values["supply"]["decap"]["w_m"] * 1e6, 3), round(values["supply"]["decap"]["l_m"] * 1e6, 3))
+    mim = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*pcells.LAYERS["MIM"]))).merged()
+    return sum(1 for plate in mim.each() if (round(plate.bbox().width() * layout.dbu, 3),
+                                             round(plate.bbox().height() * layout.dbu, 3)) == size)
+
+
+def test_decap_count_follows_the_design(drawn, two_decaps):
+    for values, drawing in (drawn, two_decaps):
+        assert decap_count(values, drawing) == len(drawing.decaps) == values["supply"]["decap_count"]
+    assert decap_count(*two_decaps) == 2
+
+
+def test_decaps_lie_beside_the_ring_at_the_vnr_track(drawn, two_decaps):
+    """Outside the ring, half on either side, each reaching to within 5 um of the track's height."""
+    for values, drawing in (drawn, two_decaps):
+        activ = kdb.Region(drawing.cell.begin_shapes_rec(drawing.layout.find_layer(*pcells.LAYERS["Activ"])))
+        ring = activ.merged().bbox().to_dtype(drawing.layout.dbu).moved(-drawing.shift)
+        track = drawing.vnr.center().y
+        left = [mim for mim in drawing.decaps if mim.right < ring.left]
+        right = [mim for mim in drawing.decaps if mim.left > ring.right]
+        count = values["supply"]["decap_count"]
+        assert (len(left), len(right)) == (count // 2, count - count // 2)
+        for mim in drawing.decaps:
+            assert mim.bottom - 5.0 < track < mim.top + 5.0, f"decap at {mim}, track at y {track}"
+
+
+METAL_STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+               "TopMetal1")
+
+
+def connectivity(drawing):
+    """Nets of the drawn cell through its metals and vias (no poly, so a resistor's ends stay apart):
+    a function from (metal, point in the cell's um) to a net id."""
+    layout, cell = drawing.layout, drawing.cell
+    extractor = kdb.LayoutToNetlist(cell.name, layout.dbu)
+    regions = {}
+    for name in METAL_STACK:
+        regions[name] = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*pcells.LAYERS[name])))
+        extractor.register(regions[name], name)
+        extractor.connect(regions[name])
+    for lower, upper in zip(METAL_STACK, METAL_STACK[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    extractor.extract_netlist()
+
+    def net(metal, point):
+        found = extractor.probe_net(regions[metal], point)
+        assert found is not None, f"nothing on {metal} at {point}"
+        return found.cluster_id
+    return net
+
+
+def check_supply(values, drawing):
+    net = connectivity(drawing)
+    at = lambda shape: shape.center() + drawing.shift
+    found = labels(drawing.cell)
+    vnr, vdd, vss = net("Metal2", at(drawing.vnr)), net("TopMetal1", found["VDD"]), net("Metal5", found["VSS"])
+    assert len({vnr, vdd, vss}) == 3, "VNR, VDD and VSS are three nets"
+    for slot in drawing.rows["generator"]:
+        for number, strip in slot.strips():
+            if slot.net_of(number) == "VNR":
+                assert net("Metal1", at(strip)) == vnr, f"a drain of {slot.device} is off the VNR track"
+    assert len(drawing.feeds) == values["supply"]["rppd_count"]
+    for near, far in drawing.feeds:
+        assert (net("Metal1", at(near)), net("Metal1", at(far))) == (vnr, vdd), "an XRS bar not from VDD to VNR"
+    for mim in drawing.decaps:
+        assert (net("TopMetal1", at(mim)), net("Metal5", at(mim))) == (vnr, vss), "a decap not from VNR to VSS"
+
+
+def test_xrs_bars_join_the_vdd_port_to_the_vnr_track_and_the_decaps_close_it(drawn, two_decaps):
+    check_supply(*drawn)
+    check_supply(*two_decaps)
+
+
+def test_vnr_risers_have_room_between_the_generator_row_and_the_ring(drawn, wide_generator):
+    """The track's risers at the row's ends carry each half of the drain current up to the decaps'
+    straps: the ring leaves them their width however wide the row is."""
+    for _, drawing in (drawn, wide_generator):
+        activ = kdb.Region(drawing.cell.begin_shapes_rec(drawing.layout.find_layer(*pcells.LAYERS["Activ"])))
+        inner = activ.merged().bbox().to_dtype(drawing.layout.dbu).moved(-drawing.shift).enlarged(-ring.WIDTH, 0)
+        slots = drawing.rows["generator"]
+        room = negres.ROW_TO_TRACK + negres.VNR_RISER + negres.RISER_SPACE - GRID_UM
+        assert min(slot.activ.left for slot in slots) - inner.left >= room
+        assert inner.right - max(slot.activ.right for slot in slots) >= room

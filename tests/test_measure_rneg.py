@@ -11,8 +11,8 @@ from pathlib import Path
 import pytest
 
 from broken import damage
+from tatra import need
 from tatra.measure import rneg
-from tatra.negres import dac
 from tatra.passives import spiral
 
 ROOT = Path(__file__).parent.parent
@@ -281,7 +281,7 @@ def test_bench_rneg_through_ngspice(tmp_path, capsys, temp):
         assert codes22[code][1] == pytest.approx(hand_gneg_ms(code, 1.9e9, 2), rel=1e-4), code
     # Gneg is linear in the code, so the crossing of N1 is 16 (|need| pole - 1); each side's error is its
     # Gneg's rise with T times the loss at 22 C over the loss at T
-    filt = dac.Filter(BPF)
+    filt = need.Filter(BPF)
     need22, hot = filt.need("tt", "typ", 22.0), filt.need("tt", "typ", temp)
     pole = 1 + (1.9e9 / 3e9) ** 2
     assert values["trim_code22"] == pytest.approx(16 * (-need22["gneg_s"] * 1e3 * pole - 1), rel=1e-4)
@@ -486,7 +486,7 @@ def test_post_away_from_22c_prints_the_tracking(tmp_path, capsys):
     status, values, err = post(tmp_path, capsys)
     assert status == 0 and err == ""
     assert sorted(values) == sorted([*rneg.FIGURES, "tracking_min", "tracking_max", "trim_code22"])
-    filt = dac.Filter(BPF)
+    filt = need.Filter(BPF)
     need22, hot = filt.need("ss", "wcs", 22.0), filt.need("ss", "wcs", 100.0)
     loss = need22["gloss_s"] / hot["gloss_s"]
     assert values["tracking_max"] == pytest.approx(1.05 * loss, rel=1e-5)
@@ -495,14 +495,14 @@ def test_post_away_from_22c_prints_the_tracking(tmp_path, capsys):
 
 
 def test_filter_loss_at_tt_22_by_hand():
-    """Gloss at tt 22 C from designs/bpf.yaml against 1/(Q w0 L) of the spiral (w 23, s 2.1, d 229.34 um, two
-    turns) returned through four 75 um cmim decaps, and the need from the trim Q of 89.5562."""
+    """Gloss at tt 22 C from designs/bpf.yaml against 1/(Q w0 L) of the spiral (w 25, s 2.1, d 221.26 um, two
+    turns) returned through four 75 um cmim decaps, and the need from the typical trim Q of 122.1."""
     omega = 2 * math.pi * 1.9e9
     decap_f = 4 * (1.5e-15 * 75 * 75 + 40e-18 * 2 * (75 + 75))
-    geometry = spiral.Geometry(23, 2.1, 229.34, 2)
+    geometry = spiral.Geometry(25, 2.1, 221.26, 2)
     l_h, q = spiral.l_and_q(geometry, 1.9e9, "tt", 22.0, z_return=1 / (1j * omega * decap_f))
     point = {"temp_c": 22.0, "cap": "typ", "metal": {"rsh_tm2": 0.011, "rsh_tm1": 0.018}}
     need22, gloss22, gloss = rneg.filter_loss(point)
     assert gloss22 == pytest.approx(1e3 / (q * omega * l_h), rel=1e-3)
     assert gloss == pytest.approx(gloss22, rel=1e-12)
-    assert need22 == pytest.approx(-(1e3 / (q * omega * l_h) - 1e3 / (89.5562 * omega * l_h)), rel=1e-3)
+    assert need22 == pytest.approx(-(1e3 / (q * omega * l_h) - 1e3 / (122.1 * omega * l_h)), rel=1e-3)

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from tatra import need
 from tatra.design import DesignError
 from tatra.negres import dac, size
 from tatra.synth.generator import Generator
@@ -65,8 +66,8 @@ def test_resistor_for_reaches_the_rolloff(generator):
     assert dac.rolloff(Generator(generator.values, TABLE, rg_ohm=rg), id_a) == pytest.approx(0.7, abs=1e-6)
     assert dac.rolloff(Generator(generator.values, TABLE, rg_ohm=rg * 0.99), id_a) > 0.7
     # the design's rppd, which the sizer takes at the tt need's current (a little below the trim code's)
-    need = dac.Filter(BPF).need("tt", "typ", 22.0)
-    at_need = generator.current_for(need["gneg_s"], "tt", 22.0)["id_a"]
+    tt = need.Filter(BPF).need("tt", "typ", 22.0)
+    at_need = generator.current_for(tt["gneg_s"], "tt", 22.0)["id_a"]
     gate = generator.values["gate"]
     assert dac.resistor_for(generator, at_need, 0.7) == pytest.approx(
         size.rppd_ohms(gate["rppd_w_m"] * 1e6, gate["rppd_l_m"] * 1e6), rel=0.01)

@@ -15,12 +15,13 @@ CASES = Path(__file__).parent / "cases"
 
 
 def branch(folder: Path) -> None:
-    """The reference's devices from negres's netlist, out of the subcircuit, VDD and VSS as nodes."""
+    """The reference's devices from negres's netlist, out of the subcircuit, VSS and the rppd's top (on the
+    cell's own supply node VNR) as nodes; the branch is fed straight from the source."""
     assert netlist.main(["negres", str(DESIGN), "-o", str(folder / "negres.spice")]) == 0
     lines = [line for line in (folder / "negres.spice").read_text().splitlines()
              if re.match(r"X(RREF|MS\d|M3) ", line)]
     assert len(lines) == 4, lines
-    text = "\n".join(re.sub(r"\bVSS\b", "0", re.sub(r"\bVDD\b", "vdd", line)) for line in lines)
+    text = "\n".join(re.sub(r"\bVSS\b", "0", re.sub(r"\bVNR\b", "vdd", line)) for line in lines)
     (folder / "reference.spice").write_text(text + "\n")
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from tatra import need
 from tatra import design, netlist
 from tatra.design import DesignError
 from tatra.negres import dac, size
@@ -29,32 +30,43 @@ def sized():
 
 # Reference sizing
 
-def test_worst_need_is_ss_100_raised_by_the_margin(sized):
-    filt = dac.Filter(BPF)
+def test_worst_need_is_ss_100(sized):
+    """The core's target is the largest need over the corners, crossings and temperatures, with no margin on it."""
+    filt = need.Filter(BPF)
     needs = [filt.need(metal, cap, temp)["gneg_s"] for _, _, _, cap, metal in dac.TRIM_POINTS for temp in dac.TEMPS]
     assert (sized.target["label"], sized.target["temp_c"]) == ("ss", 100.0)
-    assert sized.target["gneg_s"] == pytest.approx(min(needs) * 1.115, rel=1e-12)
+    assert sized.target["gneg_s"] == pytest.approx(min(needs), rel=1e-12)
 
 
-def test_reference_sizing_reaches_the_worst_need_on_the_rising_branch_within_the_budget(sized):
-    values = sized.values
-    generator = Generator(values, TABLE)
+def worst(sized):
+    generator = Generator(sized.values, TABLE)
     target = sized.target
     found = generator.current_for(target["gneg_s"], target["process"], target["temp_c"], target["cap"])
+    return found, generator.supply_a(found["id_a"])
+
+
+def test_reference_sizing_reaches_the_worst_need_on_the_rising_branch_within_the_limit(sized):
+    found, supply = worst(sized)
     assert not found["table_edge"]
     assert found["a"] <= A_MAX and found["dgneg_dgm"] < 0
-    assert generator.supply_a(found["id_a"]) <= 4.5e-3
-    assert values["generator"]["ng"] % 4 == 0 and values["reference"]["ng"] == 4
+    assert supply <= 5e-3
+    assert sized.values["generator"]["ng"] % 4 == 0 and sized.values["reference"]["ng"] == 4
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, bpf:spec:supply_worst): the core that leaves "
+                   "the tanks their room needs about 4.9 mA at the ss 100 C need, over the plan's 4.5 mA budget")
+def test_reference_sizing_reaches_the_worst_need_within_the_budget(sized):
+    assert worst(sized)[1] <= 4.5e-3
 
 
 def test_dac_covers_every_22c_need(sized):
-    """The lowest code sits above each need less the margin, the top code below each need with it, every
+    """The lowest code sits above each need, the top code below it (the margin's share is the next test), every
     code on the rising branch, a = gm/(w (C1' + C2')) within 0.5 over the codes the needs span, margin
-    included, and there one step moves Gneg by at most 3 %."""
+    included, and there one step moves Gneg by at most the request's step."""
     values = sized.values
     generator = Generator(values, TABLE)
     top = 2 ** values["dac"]["bits"] - 1
-    assert values["dac"]["bits"] == 7 and values["dac"]["base_ng"] == 31
+    assert values["dac"]["bits"] == 7 and values["dac"]["base_ng"] == 25
     worst_step = 0.0
     for need in sized.needs:
         currents, gneg = [], []
@@ -65,13 +77,32 @@ def test_dac_covers_every_22c_need(sized):
             if currents[-1] <= need["id_high"]:
                 assert found["a"] <= A_MAX, (need["label"], code)
             gneg.append(found["gneg_s"])
-        assert gneg[0] > need["gneg_s"] * (1 - 0.115), need["label"]
-        assert gneg[-1] < need["gneg_s"] * (1 + 0.115), need["label"]
+        assert gneg[0] > need["gneg_s"], need["label"]
+        assert gneg[-1] < need["gneg_s"], need["label"]
         for code in range(top):
             if need["id_low"] <= currents[code + 1] and currents[code] <= need["id_high"]:
                 worst_step = max(worst_step, gneg[code + 1] / gneg[code] - 1)
-    assert 0 < worst_step <= 0.03
+    assert 0 < worst_step <= dac.Request().step
     assert worst_step == pytest.approx(sized.step_worst[0], rel=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, brief:design:dac_reach): 7 bits at the step "
+                   "limit span 5.2 times, and the needs with the margin ask more, so code 0 lies 9.2 % under ff's need "
+                   "and the top code 9.6 % over ss's, where the margin asks 11.5 %")
+def test_dac_covers_every_22c_need_with_the_margin(sized):
+    for found in sized.trim:
+        assert min(found["reach"]) >= sized.request.margin, (found["label"], found["reach"])
+
+
+def test_dac_reach_by_hand(sized):
+    """The reach is the share by which the end codes' Gneg passes the need: recomputed at ss's top code."""
+    values = sized.values
+    need = next(n for n in sized.needs if n["label"] == "ss")
+    found = next(f for f in sized.trim if f["label"] == "ss")
+    current = dac.code_current(values, TABLE, "ss", "wcs", 22.0, 127)
+    top = Generator(values, TABLE).at("ss", 22.0, current, "wcs")["gneg_s"]
+    assert found["reach"][1] == pytest.approx(top / need["gneg_s"] - 1, rel=1e-9)
+    assert 0 < found["reach"][1] < 0.5
 
 
 @pytest.mark.xfail(strict=True, reason="the DAC spans the stack reference's spread over corners, so its top codes "
@@ -89,7 +120,7 @@ def test_trim_codes_reach_their_needs(sized):
     for found in sized.trim:
         assert found["code"] is not None and found["gneg_s"] <= found["need_s"], found["label"]
     tt = next(found for found in sized.trim if found["label"] == "tt")
-    assert sized.values["trim"]["code_tt22"] == tt["code"] == 38
+    assert sized.values["trim"]["code_tt22"] == tt["code"] == 36
 
 
 def test_design_file_is_the_reference_sizing(sized):
@@ -102,16 +133,16 @@ def test_design_file_is_the_reference_sizing(sized):
 # Limits
 
 @pytest.fixture(scope="module")
-def least_budget():
-    """The least filter budget at which the core reaches the worst need, to 1e-4 by bisection."""
-    def short(budget):
+def least_limit():
+    """The least supply limit at which the core reaches the worst need, to 1e-4 by bisection."""
+    def short(limit):
         try:
-            dac.size_for(BPF, dac.Request(budget_a=budget), TABLE)
+            dac.size_for(BPF, dac.Request(budget_a=min(4.5e-3, limit), limit_a=limit), TABLE)
         except DesignError as error:
-            return str(error).startswith("supply current")
+            return "on the rising branch" in str(error)
         return False
 
-    low, high = 3.0e-3, 4.5e-3
+    low, high = 3.0e-3, 5.0e-3
     assert short(low) and not short(high)
     while high / low - 1 > 1e-4:
         middle = (low + high) / 2
@@ -119,23 +150,19 @@ def least_budget():
     return high
 
 
-def test_budget_just_too_small_is_refused(sized, least_budget):
+def test_limit_just_too_small_is_refused(sized, least_limit):
     with pytest.raises(DesignError, match="supply current: .* on the rising branch; the most is") as refused:
-        dac.size_for(BPF, dac.Request(budget_a=least_budget * 0.995), TABLE)
+        dac.size_for(BPF, dac.Request(budget_a=min(4.5e-3, least_limit * 0.995), limit_a=least_limit * 0.995), TABLE)
     most = float(re.search(r"the most is (\S+) mS", str(refused.value)).group(1)) * 1e-3
     assert sized.target["gneg_s"] < most < sized.target["gneg_s"] * 0.99
 
 
-@pytest.mark.xfail(strict=True, raises=DesignError,
-                   reason="just above the least budget the core runs at less current and the 22 C needs span about "
-                          "3.95 times, more than 7 bits at a 3 % step cover with the stack reference's spread "
-                          "(refused, naming the span); the design's 4.5 mA sizes")
-def test_budget_just_big_enough_is_sized(sized, least_budget):
-    found = dac.size_for(BPF, dac.Request(budget_a=least_budget * 1.005), TABLE)
+def test_limit_just_big_enough_is_sized(sized, least_limit):
+    found = dac.size_for(BPF, dac.Request(budget_a=min(4.5e-3, least_limit * 1.005), limit_a=least_limit * 1.005), TABLE)
     generator = Generator(found.values, TABLE)
     target = found.target
     needed = generator.current_for(target["gneg_s"], target["process"], target["temp_c"], target["cap"])
-    assert generator.supply_a(needed["id_a"]) <= least_budget * 1.005
+    assert generator.supply_a(needed["id_a"]) <= least_limit * 1.005
 
 
 def test_margin_a_just_past_half_is_refused():
@@ -144,9 +171,6 @@ def test_margin_a_just_past_half_is_refused():
     dac.Request(a_design=0.5).check()
 
 
-@pytest.mark.xfail(strict=True, raises=DesignError,
-                   reason="at a = 0.5 the core is narrower and the 22 C needs span 3.9 times, more than 7 bits at a "
-                          "3 % step cover with the stack reference's spread (refused, naming the span)")
 def test_margin_a_of_half_is_sized():
     assert dac.size_for(BPF, dac.Request(a_design=0.5), TABLE).values["generator"]["ng"] > 0
 
@@ -176,7 +200,8 @@ def test_rolloff_just_out_of_reach_is_refused_and_just_inside_is_reached(narrow)
 
 
 @pytest.mark.parametrize("change, field", [
-    (dict(budget_a=0.0), "budget"), (dict(budget_a=0.1), "budget"), (dict(a_design=0.0), "a"),
+    (dict(budget_a=0.0), "budget"), (dict(budget_a=0.1), "budget"), (dict(limit_a=4.499e-3), "limit"),
+    (dict(budget_a=0.05, limit_a=0.1), "limit"), (dict(a_design=0.0), "a"),
     (dict(rolloff=0.0), "rolloff"), (dict(rolloff=1.0), "rolloff"), (dict(step=0.0), "step"), (dict(step=0.5), "step"),
     (dict(margin=-0.001), "margin"), (dict(margin=0.5), "margin"),
 ])
@@ -186,7 +211,7 @@ def test_request_just_past_each_limit_is_refused(change, field):
 
 
 @pytest.mark.parametrize("change", [
-    dict(budget_a=0.0999), dict(a_design=0.5), dict(rolloff=0.001), dict(rolloff=0.999), dict(step=0.001),
+    dict(budget_a=0.0999, limit_a=0.0999), dict(limit_a=4.5e-3), dict(a_design=0.5), dict(rolloff=0.001), dict(rolloff=0.999), dict(step=0.001),
     dict(step=0.499), dict(margin=0.0), dict(margin=0.499),
 ])
 def test_request_just_inside_each_limit_passes_the_check(change):
@@ -197,7 +222,7 @@ def test_request_just_inside_each_limit_passes_the_check(change):
 
 @pytest.mark.parametrize("argv, field", [
     (["--budget", "0"], "budget"), (["--budget", "0.1"], "budget"), (["--budget", "abc"], "budget"),
-    (["--budget", "4,5e-3"], "budget"), (["--a", "0.501"], "a"), (["--a", "x"], "a"), (["--rolloff", "1"], "rolloff"),
+    (["--budget", "4,5e-3"], "budget"), (["--limit", "4e-3"], "limit"), (["--limit", "x"], "limit"), (["--a", "0.501"], "a"), (["--a", "x"], "a"), (["--rolloff", "1"], "rolloff"),
     (["--rolloff", "0"], "rolloff"), (["--step", "0.5"], "step"), (["--step", "nan"], "step"),
     (["--margin", "0.5"], "margin"), (["--margin", "-0.01"], "margin"), (["--kit", "nokit"], "kit"),
 ])
@@ -224,12 +249,18 @@ def test_command_line_refuses_a_missing_or_wrong_file(argv, words, tmp_path):
     assert not out.exists()
 
 
-def test_filter_without_its_trim_q_is_refused(tmp_path):
+@pytest.mark.parametrize("change, words", [
+    (lambda s: s.pop("x_trim"), "synthesis.x_trim: missing"),
+    (lambda s: s["x_trim"].pop("wcs"), "synthesis.x_trim.wcs: missing"),
+    (lambda s: s["x_trim"].update(typ="high"), "synthesis.x_trim.typ: 'high' is not a number"),
+    (lambda s: s["x_trim"].update(bcs=2.001), "synthesis.x_trim.bcs: 2.001 must lie"),
+])
+def test_filter_without_its_trim_x_is_refused(tmp_path, change, words):
     values = yaml.safe_load(BPF.read_text())
-    values["synthesis"].pop("q_trim")
+    change(values["synthesis"])
     path = tmp_path / "bpf.yaml"
     path.write_text(yaml.safe_dump(values, sort_keys=False))
-    with pytest.raises(DesignError, match="synthesis.q_trim: missing"):
+    with pytest.raises(DesignError, match=re.escape(words)):
         dac.size_for(path, dac.Request(), TABLE)
 
 

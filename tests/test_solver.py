@@ -24,7 +24,7 @@ NEGRES = ROOT / "designs" / "negres.yaml"
 F0, BW = 1.9e9, 200e6
 
 
-CHOSEN = (2.0e-9, 1, 1.0)      # L, pairs and Qp of designs/bpf.yaml
+CHOSEN = (1.9e-9, 1, 1.0)      # L, pairs and Qp of designs/bpf.yaml
 
 
 @pytest.fixture(scope="module")
@@ -60,19 +60,20 @@ def test_synthesis_numbers_of_the_reference_request():
 # Generator model
 
 def test_supply_current_by_hand(generator):
-    """Two generators at id and the reference's Iref of 54.50 uA; two copies carry two references."""
-    assert generator.values["reference"]["i_ref_a"] == 5.44989e-05
-    assert generator.supply_a(1.3e-3) == pytest.approx(2 * 1.3e-3 + 54.4989e-6, rel=1e-12)
+    """Two generators at id and the reference's Iref of 74.18 uA; two copies carry two references."""
+    assert generator.values["reference"]["i_ref_a"] == 7.41781e-05
+    assert generator.supply_a(1.3e-3) == pytest.approx(2 * 1.3e-3 + 74.1781e-6, rel=1e-12)
     two = Generator(generator.values, generator.table, scale=2)
-    assert two.supply_a(2.6e-3) == pytest.approx(2 * 2.6e-3 + 2 * 54.4989e-6, rel=1e-12)
+    assert two.supply_a(2.6e-3) == pytest.approx(2 * 2.6e-3 + 2 * 74.1781e-6, rel=1e-12)
 
 
 def test_two_copies_at_twice_the_current_give_twice_gneg_and_cadd(generator):
-    """scale 2 at 2.6 mA is exactly scale 1 at 1.3 mA doubled."""
+    """scale 2 at 2.6 mA is scale 1 at 1.3 mA doubled: exactly in a, and within 1 % in Gneg and Cadd, since
+    the copies, each with its own supply node, share the bond wire."""
     one = generator.at("tt", 22.0, 1.3e-3)
     two = Generator(generator.values, generator.table, scale=2).at("tt", 22.0, 2.6e-3)
-    assert two["gneg_s"] == pytest.approx(2 * one["gneg_s"], rel=1e-9)
-    assert two["cadd_f"] == pytest.approx(2 * one["cadd_f"], rel=1e-9)
+    assert two["gneg_s"] == pytest.approx(2 * one["gneg_s"], rel=0.01)
+    assert two["cadd_f"] == pytest.approx(2 * one["cadd_f"], rel=0.01)
     assert two["a"] == pytest.approx(one["a"], rel=1e-9)
 
 
@@ -103,7 +104,7 @@ def test_wrong_sign_gneg_fails(generator, gneg_s):
 # Budgets on the reference candidate
 
 def test_reference_candidate_is_sized(reference, bpf):
-    """L 2.0 nH with 1 pair, the chosen design's candidate, is sized at all 9 points."""
+    """L 1.9 nH with 1 pair, the chosen design's candidate, is sized at all 9 points."""
     assert not reference.refused
     assert len(reference.points) == 9
     assert reference.copies == bpf["generator"]["copies"] and CHOSEN[2] == bpf["synthesis"]["qp"]
@@ -242,34 +243,42 @@ def test_lossless_network_against_the_solver(bpf, tmp_path, source):
 
 # Transistor-level schematic
 
+POINTS = ("tt22", "tt22_code0")
+
+
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
+def schematic(tmp_path_factory, bpf):
+    """ngspice's S21 and supply of bpf's schematic at tt 22 C at the solver's trim code and at code 0."""
     folder = tmp_path_factory.mktemp("bpf_schematic")
     for cell, source in (("negres", NEGRES), ("bpf", BPF)):
         done = subprocess.run([sys.executable, "-m", "tatra.netlist", cell, str(source), "-o", str(folder / f"{cell}.spice")],
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stderr
-
-    # the tt 22 C trim code, whose current is the solver's fixed one (generator id_a)
-    code = yaml.safe_load(NEGRES.read_text())["trim"]["code_tt22"]
-    assert code == 38
-    (folder / "code.inc").write_text(f".param qt_code = {code}\n")
     shutil.copy(ROOT / "models" / "inductor.spice", folder / "inductor.spice")
-    seen = run_ngspice(CASES / "bpf_schematic_sp.sp", folder, "tt")
-    sweep = np.loadtxt(folder / "s21.data", skiprows=1)
-    assert sweep.shape == (int(seen["points"]), 3)
-    return {"idd_a": seen["idd"], **hand.figures(sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2])}
+    found = {}
+    for name in POINTS:
+        code = bpf["predicted"]["schematic"][name]["code"]
+        (folder / "code.inc").write_text(f".param qt_code = {code}\n")
+        seen = run_ngspice(CASES / "bpf_schematic_sp.sp", folder, "tt")
+        sweep = np.loadtxt(folder / "s21.data", skiprows=1)
+        assert sweep.shape == (int(seen["points"]), 3)
+        found[name] = {"idd_a": seen["idd"], **hand.figures(sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2])}
+    return found
 
 
-def test_schematic_peak_against_the_solver(schematic, bpf):
-    """f_peak of the schematic at tt 22 C within 2 % of the solver's fixed-bias prediction."""
-    predicted = bpf["predicted"]["fixed_tt22_f_peak_hz"]
-    deviation = schematic["f_peak_hz"] / predicted - 1
-    assert abs(deviation) <= 0.02, f"f_peak {schematic['f_peak_hz'] / 1e9:.4f} GHz, {deviation * 100:+.2f} %"
+@pytest.mark.parametrize("point", POINTS)
+def test_schematic_against_the_solver(schematic, bpf, point):
+    """The solver's network at tt 22 C against ngspice on the schematic: f_peak within 1 %, bandwidth within
+    5 %, peak S21 within 0.5 dB and the supply within 3 %, at the solver's trim code and at code 0."""
+    predicted, seen = bpf["predicted"]["schematic"][point], schematic[point]
+    assert seen["f_peak_hz"] == pytest.approx(predicted["f_peak_hz"], rel=0.01)
+    assert seen["bw_hz"] == pytest.approx(predicted["bw_hz"], rel=0.05)
+    assert seen["s21_peak_db"] == pytest.approx(predicted["s21_peak_db"], abs=0.5)
+    assert seen["idd_a"] == pytest.approx(predicted["supply_a"], rel=0.03)
 
 
-def test_schematic_supply_current_against_the_solver(schematic, bpf):
-    """Supply current of the schematic at tt 22 C within 3 % of the solver's."""
-    predicted = bpf["predicted"]["fixed_tt22_supply_a"]
-    deviation = schematic["idd_a"] / predicted - 1
-    assert abs(deviation) <= 0.03, f"supply {schematic['idd_a'] * 1e3:.3f} mA, {deviation * 100:+.2f} %"
+def test_solver_trims_where_the_network_does(bpf):
+    """The predicted tt code is the network's lowest that reaches the trim target, and code 0 lies under it."""
+    schematic = bpf["predicted"]["schematic"]
+    assert schematic["tt22"]["s21_peak_db"] >= schematic["trim_db"] > schematic["tt22_code0"]["s21_peak_db"]
+    assert schematic["codes22"]["tt"] == schematic["tt22"]["code"]

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from tatra import need
 from tatra.measure import rneg
-from tatra.negres import dac, study
+from tatra.negres import study
 
 FILTER = Path(__file__).resolve().parents[1] / "designs" / "bpf.yaml"
 LOG = ("idd_ma = 2.79\nidd_low_ma = 1.21\nidd_high_ma = 4.40\ngneg1_ms = -3.26\ngneg2_ms = -3.25\ncadd1_pf = 0.97\n"
@@ -40,22 +41,22 @@ def test_trim_code_is_the_lowest_that_reaches():
 
 def test_x_at_the_trim_code_by_hand(tmp_path):
     # tt 22 C: need from the spiral model; Gneg(code) = -2 - 0.05 code reaches it at code ceil((|need| - 2) / 0.05)
-    need = dac.Filter(FILTER).need("tt", "typ", 22.0)
-    code = -int(-(abs(need["gneg_s"]) * 1e3 - 2.0) // 0.05)
+    tt = need.Filter(FILTER).need("tt", "typ", 22.0)
+    code = -int(-(abs(tt["gneg_s"]) * 1e3 - 2.0) // 0.05)
     text = study.table(runs(tmp_path / "a"), runs(tmp_path / "b"), FILTER, "test")
     row = next(line for line in text.splitlines() if line.startswith("| tt | 22 |"))
     cells = [cell.strip() for cell in row.split("|")[1:-1]]
     assert cells[7] == str(code)
-    x = (2.0 + 0.05 * code) / (need["gloss_s"] * 1e3)
+    x = (2.0 + 0.05 * code) / (tt["gloss_s"] * 1e3)
     assert float(cells[9]) == pytest.approx(x, abs=0.001)
     assert float(cells[10]) == pytest.approx(1.0, abs=0.001)
     assert text.count("\n| ") == 9 + 1
     # tt 100 C: the same Gneg at the 22 C code, so x(T)/x(22 C) is the loss at 22 C over the loss at 100 C
-    hot = dac.Filter(FILTER).need("tt", "typ", 100.0)
+    hot = need.Filter(FILTER).need("tt", "typ", 100.0)
     row = next(line for line in text.splitlines() if line.startswith("| tt | 100 |"))
     cells = [cell.strip() for cell in row.split("|")[1:-1]]
     assert cells[7] == str(code)
-    assert float(cells[10]) == pytest.approx(need["gloss_s"] / hot["gloss_s"], abs=0.001)
+    assert float(cells[10]) == pytest.approx(tt["gloss_s"] / hot["gloss_s"], abs=0.001)
 
 
 def test_no_code_reaches(tmp_path):

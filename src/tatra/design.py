@@ -123,6 +123,18 @@ def load_negres(path: str | Path) -> dict:
         for key in ("rppd_w_m", "rppd_l_m"):
             number(gate, key, "gate.", 0.5e-6 - 1e-12, 1e-3)
         number(gate, "rppd_b", "gate.", -1, 20, integer=True)
+    supply = values.get("supply")
+    if not isinstance(supply, dict):
+        raise DesignError("supply: missing; a table with decap, decap_count, rppd_w_m, rppd_l_m, rppd_b and rppd_count is needed")
+    if not isinstance(supply.get("decap"), dict):
+        raise DesignError("supply.decap: missing; a table with w_m and l_m is needed")
+    for key in ("w_m", "l_m"):
+        number(supply["decap"], key, "supply.decap.", 1.14e-6 - 1e-12, 75e-6)
+    number(supply, "decap_count", "supply.", 0, 64, integer=True)
+    for key in ("rppd_w_m", "rppd_l_m"):
+        number(supply, key, "supply.", 0.5e-6 - 1e-12, 1e-3)
+    number(supply, "rppd_b", "supply.", -1, 20, integer=True)
+    number(supply, "rppd_count", "supply.", 0, 16, integer=True)
     for part in ("c1", "c2"):
         table = values.get(part)
         if not isinstance(table, dict):

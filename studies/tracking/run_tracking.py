@@ -16,6 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tatra import need
 from tatra.negres import dac
 from tatra.synth import hand
 from tatra.synth.generator import Generator
@@ -87,7 +88,7 @@ def simulate(task) -> float:
 def windows() -> dict[str, dict]:
     """The current ratios I(T)/I(22 C) that keep x inside its window at each corner, the need's own ratio
     and the x window itself, for the design's generator at each corner's 22 C need."""
-    filt = dac.Filter(ROOT / "designs" / "bpf.yaml")
+    filt = need.Filter(ROOT / "designs" / "bpf.yaml")
     generator = Generator.load(ROOT / "designs" / "negres.yaml")
     found = {}
     for label, process, _, cap, metal in dac.TRIM_POINTS:

@@ -1,28 +1,31 @@
-"""Layout of cell negres: the two capacitive-feedback generators, their tail DACs and bias (um).
+"""Layout of cell negres: the two capacitive-feedback generators, their tail DACs, bias and supply node (um).
 
 Floor plan (architecture section 5):
 
-                  C1A (N1 over S1)  |VSS|  C1B (N2 over S2)        cap_cmim: TopMetal1 plate first
-         N1 strap   S1 landing            S2 landing   N2 strap
-    +-- ptap1 guard ring (VSS) ------------------------------------------+
-    | RGA  gate tracks: VSS | G1 | VSS | G2 | VSS                   RGB   |
-    |      D A|B B|A|B A|A B D          (generator row, L 130 nm)        |  rppd XRREF
-    |      tracks: VDD | VSS | T1 (S2) | VSS | T2 (S1)                   |  (VDD -> ST0)
-    |  - - ptap1 tie - - - - - - - - - - - - - - - - - - - - - - - - -   |  beside the ring
-    |  QT lines of the upper DAC row's bits          +-------+-------+   |     |
-    |  switches over their current sources (L 130nm) |       |       |   |     |
-    |  S1 | VSS | S2 | VSS | DA.. | VSS | DB.. | VSS |  C2A  |  C2B  |   |     |
-    |  D3  current sources, base, R at the centre D4 |  S1   |  S2   |   |     |
-    |  - - ptap1 tie under the NB line - - - - - - - | over  | over  | - - +   |
-    |  D3  the lower DAC row, mirrored in y       D4 |  VSS  |  VSS  |   | |   |
-    |  ... S lines, switches, QT lines               +-------+-------+   | |   |
-    |        D5  XMS0 | XMS1  D6        (tracking stack, L 300 nm)       | |   |
-    |        tracks: ST1 | NB  - - - - - - - - - - - - - - - - - - - - - - +   |
-    |                      ST0 - - - - - - - - - - - - - - - - - - - - - - - - +
-    |  VSS band over the ring's bottom side                              |
-    +--------------------------------------------------------------------+
+    +---------+                     C1A (N1 over S1)  |VSS|  C1B (N2 over S2)                    +---------+
+    |         |            N1 strap   S1 landing            S2 landing   N2 strap                |         |
+    |   XCS   |   +-- ptap1 guard ring (VSS) ------------------------------------------+         |   XCS   |
+    |         |   | RGA  gate tracks: VSS | G1 | VSS | G2 | VSS                  RGB   |         |         |
+    |         |   |      D A|B B|A|B A|A B D          (generator row, L 130 nm)        |  XRREF  |         |  XRS
+    +=========+====riser tracks: VNR | VSS | T1 (S2) | VSS | T2 (S1)              riser==========+=========+==||== VDD
+    |         |   |  - - ptap1 tie - - - - - - - - - - - - - - - - - - - - - - - - -   | VNR->   |         |
+    |   XCS   |   |  QT lines of the upper DAC row's bits          +-------+-------+   | ST0 |   |   XCS   |
+    |         |   |  switches over their current sources (L 130nm) |       |       |   |     |   |         |
+    |         |   |  S1 | VSS | S2 | VSS | DA.. | VSS | DB.. | VSS |  C2A  |  C2B  |   |     |   |         |
+    |         |   |  D3  current sources, base, R at the centre D4 |  S1   |  S2   |   |     |   |         |
+    |         |   |  - - ptap1 tie under the NB line - - - - - - - | over  | over  | - -+    |   |         |
+    |         |   |  D3  the lower DAC row, mirrored in y       D4 |  VSS  |  VSS  |   ||    |   |         |
+    |         |   |  ... S lines, switches, QT lines               +-------+-------+   ||    |   |         |
+    |         |   |        D5  XMS0 | XMS1  D6   (tracking stack, L 300 nm)            ||    |   |         |
+    |         |   |        tracks: ST1 | NB  - - - - - - - - - - - - - - - - - - - - - -+    |   |         |
+    |         |   |                      ST0 - - - - - - - - - - - - - - - - - - - - - ------+   |         |
+    |         |   |  - - ptap1 tie - - - - - - - - - - - - - - - - - - - - - - - - -   |         |         |
+    |         |   |        D5  XMS0 | XMS1  D6   (the stack's second row)              |         |         |
+    |         |   |        tracks: ST1 | NB | ST0, on Metal3 up to the first row's     |         |         |
+    |         |   |  VSS band over the ring's bottom side                              |         |         |
+    +---------+   +--------------------------------------------------------------------+         +---------+
     QT0.. at the left edge; over the rows' left and right halves the S1 and S2 straps (TopMetal1),
-    a Metal4 VSS shield under each
+    a Metal4 VSS shield under each; = the VNR straps (TopMetal1); cap_cmim: TopMetal1 plate first
 
 The generator row holds XM1A (A) and XM1B (B) in quarters, its right half the left one mirrored with
 A and B swapped: each generator has one outer, one inner and two middle quarters, and every wire of
@@ -31,8 +34,12 @@ XM2x<n>) in halves mirrored about the centre, A's beside B's, so each device's g
 the centre; a device of odd finger count keeps one finger over, placed next to the centre, A's on
 the left and B's on the right (so is a one-finger LSB). Each bit's switch XSWx<n> is split the same
 way and sits over its current source. The reference XM3 and the dummies are shared between rows.
-The tracking stack (XMS0 on the rppd's foot ST0 down to the last on NB) has its own row under the
-DAC, its diodes whole; without reference.stack the row is left out and XRREF's foot is NB itself.
+The tracking stack (XMS0 on the rppd's foot ST0 down to the last on NB) lies under the DAC in as
+many rows as keep it within the rows above, so it never widens the ring; each diode's fingers are
+shared evenly between the rows, and in each row the diodes are mirrored as in a single one. Every
+row has its own tracks, and under them a substrate tie that takes its dummies (under the last row,
+the VSS band); each node's tracks are joined on a Metal3 line. Without reference.stack the rows are
+left out and XRREF's foot is NB.
 
 Seen at its port a generator is a series negative resistance, and any series resistance in its
 loop (N -> C1 -> S -> C2 -> VSS, and S -> source fingers) adds against it. So each generator's S
@@ -47,6 +54,17 @@ bottom plates (VSS) are joined between the caps, where the VSS port is. The gate
 the end of its gate track under the N strap, so only gate current flows in it. The two resonators'
 nodes are kept apart by VSS: the Metal4 shield under each strap, fences (|) between the A and B
 quarters, lines between the tracks and between the capacitors.
+
+The drains and XRREF's top sit on their own supply node VNR, the track under the generator row. The
+whole drain current runs along it to its ends, so it is 6 um wide on Metal2 and Metal3, with Metal1
+under it between the drains: about 0.25 ohm from the drains to the decaps, a tenth of theirs at
+1.9 GHz. At each end, between the row and the ring (which leaves 6 um there), the track rises
+through a full via stack to a TopMetal1 strap that runs out over the ring into the gap between a
+column's two decaps XCS, so every decap's top plate lies on a strap about 9 um wide; the bottom
+plates return to the Metal4 shields on a Metal4 wing under the first column. The right side takes
+the odd decap, and more than two a side go into further columns outwards. The XRS bars stand upright
+beyond the right column, the VDD port on their far ends: they carry the whole drain current, which
+reaches the left half along the track.
 
     PYTHONPATH=src python -m tatra.layout.negres designs/negres.yaml -o build/negres/negres.gds [--force]
 """
@@ -73,7 +91,7 @@ SIDES = (("A", "N1", "G1", "S1"), ("B", "N2", "G2", "S2"))
 SLOT_GAP = 0.8            # Activ to Activ between row slots
 FENCE_GAP = 1.6           # ... between an A and a B generator quarter, with a VSS fence in it
 CENTRE_GAP = 6.0          # ... at the generator row's centre: the two S straps and the VSS line between
-VDD_TRACK = 3.0           # the generators' drain current meets at the VDD port in its middle
+VNR_TRACK = 6.0           # the generators' drains, on their own supply node VNR
 GATE_TRACK = 3.0          # the gate tracks run the row's length in series with the gate rppd
 RF_TRACK = 1.6            # width of the T1 and T2 tracks
 DC_TRACK = 1.0            # width of the NB track (gates only)
@@ -102,6 +120,8 @@ CAP_GAP = 3.0             # Metal5 plate to Metal5 plate of the A and B capacito
 VSS_LINE = 2.0            # TopMetal1 VSS line between the A and B capacitors' top plates
 TM1_SPACE = 1.64          # TM1.b
 TM1_WIDEST = 28.0         # a TopMetal1 strap column at most this wide (Slt.c: 30 um without slits)
+RISE_WIDEST = 24.0        # a near quarter's stacks into its S strap in columns at most this wide ...
+RISE_GAP = 3.0            # ... this far apart, room for a slit in the strap and in the shield under it
 N_STRAP = 5.0             # TopMetal1 from C1's top plate down to the gate rppd, outside the S strap
 N_REACH = 20.0            # the N strap's part beside C1, up its side (Slt.c: under 30 um)
 N_STACK = 2.4             # the stack that takes the N strap down to the gate rppd
@@ -117,6 +137,16 @@ MIDDLE_BAR = 0.4          # Metal1 joining a DAC column's strips on its middle t
 M4_WIDEST = 28.0          # a Metal4 shield column at most this wide (Slt.c)
 STRIP_VIA_MARGIN = 0.1    # a generator's Via1 column ends this far inside the finger
 MIN_FINGER_UM = 0.3       # below this the kit's nmos PCell offsets its diffusion from the contacts
+STACK_DROP = 1.0          # Metal3 joining a stack node's tracks in every row
+RISER_SPACE = 0.6         # the ring's inner edge to a VNR riser
+VNR_RISER = 6.0           # the narrowest VNR riser (at 0.3 um, beside a row as wide as the DAC's, it held a
+                          # third of VNR's drop)
+DECAP_SPACE = 2.0         # the ring (right: the reference rppd) to the first decap column's Metal5
+DECAP_TIE = 8.0           # the Metal4 wing's reach under the first decap column
+FEED_SPACE = 0.6          # the last decap column's Metal5 to the XRS bars' VNR stack (Mn.f)
+FEED_STACK = 3.0          # width of the stacks at the XRS bars' two ends
+HEAD_SPACE = 0.5          # an XRS end to the stack beside it; the two stacks' TopMetal1 then clear TM1.b
+FEED_GAP = 1.0            # between two XRS bars
 
 
 def nets(values: dict) -> dict[str, tuple[str, str, str]]:
@@ -126,7 +156,7 @@ def nets(values: dict) -> dict[str, tuple[str, str, str]]:
     dac = values["dac"]
     table = {}
     for side, node, gate, source in SIDES:
-        table[f"XM1{side}"] = (gate if gated else node, "VDD", source)
+        table[f"XM1{side}"] = (gate if gated else node, "VNR", source)
         if dac["base_ng"] > 0:
             table[f"XM2{side}"] = ("NB", source, "VSS")
         for bit in range(dac["bits"]):
@@ -176,6 +206,10 @@ def check(values: dict) -> None:
     if gate is not None and gate["rppd_b"] % 2:
         raise design.DesignError(f"gate.rppd_b: {gate['rppd_b']} puts both ends of the gate rppd on one side; "
                                  "the layout takes an even number of bends")
+    supply = values["supply"]
+    if supply["rppd_b"] % 2:
+        raise design.DesignError(f"supply.rppd_b: {supply['rppd_b']} puts both ends of an XRS bar on one side; "
+                                 "the layout takes an even number of bends")
 
 
 @dataclass
@@ -185,6 +219,9 @@ class Drawing:
     slots: list[Slot]                       # every MOS piece, as placed before the origin moved
     rows: dict[str, list[Slot]]             # "generator", "dac upper", "dac lower", "switch upper", ...
     shift: kdb.DVector                      # where the origin moved: the cell's lower-left corner
+    vnr: kdb.DBox                           # the drains' track, out to its risers
+    decaps: list[kdb.DBox]                  # each decap's MIM
+    feeds: list[tuple[kdb.DBox, kdb.DBox]]  # each XRS bar's ends (Metal1): VNR, VDD
 
 
 @dataclass
@@ -232,7 +269,7 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
                         ("VSS_B", SHIELD)):
         above.add(name, width)
     below = Tracks(-ROW_TO_TRACK, -1, TRACK_SPACE)
-    for name, width in (("VDD", VDD_TRACK), ("VSS_V", SHIELD), ("T1", RF_TRACK), ("VSS_S", SHIELD), ("T2", RF_TRACK)):
+    for name, width in (("VNR", VNR_TRACK), ("VSS_V", SHIELD), ("T1", RF_TRACK), ("VSS_S", SHIELD), ("T2", RF_TRACK)):
         below.add(name, width)
     s_track = {"S1": "T2", "S2": "T1"}
 
@@ -271,21 +308,31 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
         pair.gate_tracks.add(f"QT{bit}", DA_LINE)
     floor = pair.gate_tracks.edge
 
-    # tracking stack: its own row under the lower QT lines, gate straps up, strips down to its
-    # tracks; ST0 lowest and NB over it, the two that run out past the ring to the risers beside it
-    stack_row = _stack_row(values, mos)
-    stack_slots, stack_tracks = [], None
-    if stack_row is not None:
-        stack_bottom = floor - ROW_TO_TRACK - M1_STRAP[1] - _tier_height(stack_row, 0)
-        stack_slots = stack_row.slots(0, stack_bottom)
-        stack_tracks = Tracks(stack_bottom - ROW_TO_TRACK, -1, DAC_SPACE)
+    # tracking stack: rows under the lower QT lines, each with its gate straps up and its strips down
+    # to its own tracks (ST0 lowest, NB over it), a substrate tie between two rows; the top row's ST0
+    # and NB run out past the ring to the risers beside it
+    limit = max(abs(edge) for plan in (generators, upper[0], lower[0]) for edge in (plan.left_edge, plan.right_edge))
+    stack_rows = _stack_rows(values, mos, limit)
+    stack_slots, stack_groups, stack_ties = [], [], []
+    for number, plan in enumerate(stack_rows):
+        if number:
+            stack_ties.append(snap(floor - TIE_SPACE - TIE))
+            stack_top = stack_ties[-1] - TIE_SPACE - POLY_STRAP[1]
+        else:
+            stack_top = floor - ROW_TO_TRACK - M1_STRAP[1]
+        stack_bottom = stack_top - _tier_height(plan, 0)
+        slots = plan.slots(0, stack_bottom)
+        tracks = Tracks(stack_bottom - ROW_TO_TRACK, -1, DAC_SPACE)
         inner_nodes = [f"ST{index}" for index in range(values["reference"]["stack"]["count"] - 1, 0, -1)]
         for name in inner_nodes + ["NB", "ST0"]:
-            stack_tracks.add(name, DA_LINE)
-        floor = stack_tracks.edge
-        for slot in stack_slots:
+            tracks.add(name, DA_LINE)
+        floor = tracks.edge
+        for slot in slots:
             slot.nets = dict(zip(("gate", "drain", "source"), net[slot.device]))
-        row.place_slots(top, stack_slots)
+        row.place_slots(top, slots)
+        stack_slots += slots
+        stack_groups.append((slots, tracks))
+    ties += stack_ties
     vss_band = (snap(floor - TRACK_SPACE - VSS_BAND), snap(floor - TRACK_SPACE))
     vss_mid = snap(sum(vss_band) / 2)
     for pair in pairs:
@@ -301,7 +348,8 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
     middles: dict[tuple[str, str], list[float]] = {}    # (track group, DAC middle node) -> strip x
 
     def wire(slot: Slot, group: str, strip_mid: dict[str, float], gate_mid: float | None,
-             wide: tuple[str, ...] = (), skip: tuple[str, ...] = (), stub_metal: str = "Metal1") -> None:
+             wide: tuple[str, ...] = (), skip: tuple[str, ...] = (), stub_metal: str = "Metal1",
+             bare: tuple[str, ...] = ()) -> None:
         gate = slot.nets["gate"]
         strips = slot.strips()
         joined = [number for number, _ in strips if slot.net_of(number) == gate]
@@ -317,12 +365,13 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
                 continue
             widen = VSS_STRIP if strip_net in wide and pitch - (VSS_STRIP + strip.width()) / 2 >= 0.18 else 0.0
             middle = strip_net.startswith("D")
-            x = row.drop(top, slot, strip, strip_mid[strip_net], pad_1x2, widen, DRAIN_CLEAR, padded=not middle)
+            padded = not middle and strip_net not in bare
+            x = row.drop(top, slot, strip, strip_mid[strip_net], pad_1x2, widen, DRAIN_CLEAR, padded=padded)
             spans.setdefault((group if strip_net != "VSS" else "", strip_net), []).append(x)
             if middle:
                 middles.setdefault((group, strip_net), []).append(x)
 
-    gen_strips = {"VDD": below.mid("VDD"), "VSS": below.mid("VSS_V")}
+    gen_strips = {"VNR": below.mid("VNR"), "VSS": below.mid("VSS_V")}
     for slot in gen_slots:
         gate = slot.nets["gate"]
         wire(slot, "gen", gen_strips, above.mid(gate) if gate in above else None, skip=("S1", "S2"))
@@ -355,12 +404,14 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
                 place(top, stack.fitted(layout, "Metal1", "Metal2", bar.width(), MIDDLE_BAR),
                       snap(bar.center().x), mid)
     # the stack's diodes take their gates from their drain strips, so no gate track; the dummies'
-    # strips go on down past the tracks' ends to the VSS band
-    if stack_tracks is not None:
-        strip_mid = {name: stack_tracks.mid(name) for name, _ in stack_tracks.items()}
-        strip_mid["VSS"] = vss_mid
-        for slot in stack_slots:
-            wire(slot, "stack", strip_mid, None)
+    # strips go on down past their row's tracks, on Metal1 into the tie under them, the last row's to
+    # the VSS band
+    for number, (slots, tracks) in enumerate(stack_groups):
+        strip_mid = {name: tracks.mid(name) for name, _ in tracks.items()}
+        tied = number < len(stack_ties)
+        strip_mid["VSS"] = snap(stack_ties[number] + TIE / 2) if tied else vss_mid
+        for slot in slots:
+            wire(slot, f"stack{number}", strip_mid, None, bare=("VSS",) if tied else ())
 
     # --- VSS fences between an A and a B generator quarter, Metal2 to Metal4 --------------------
     activ = next(slot.activ for slot in gen_slots if slot.device.startswith("XM1"))
@@ -378,7 +429,7 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
     strap_pads = {"A": [], "B": []}     # TopMetal1 pads under each S strap
     rising = {"A": [], "B": []}         # Metal4 pads of the stacks that rise through each strap's shield
     crossings = []                      # x ranges of the Metal3 links that cross the shield to T2
-    links = []                          # x ranges of all Metal3 links (they cross the VDD track)
+    links = []                          # x ranges of all Metal3 links (they cross the VNR track)
     far_links = {"S1": [], "S2": []}    # x of the far quarters' links
     for slot in gen_slots:
         if not slot.device.startswith("XM1"):
@@ -396,18 +447,24 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
         slot_side = "A" if bar.center().x < generators.centre_x else "B"
         track = s_track[source]
         if _side_of(source) == slot_side:
-            # near quarter: a full stack into its S strap over it, another from its track below
+            # near quarter: full stacks into its S strap over it, others from its track below, in
+            # columns narrow enough for the strap and its shield to be slit between them (Slt.c)
             low, high = below[track]
-            for stack_y, height in ((bar.center().y, bar.height()), (below.mid(track), high - low)):
-                rise = stack.fitted(layout, "Metal2", "TopMetal1", bar.width(), height)
-                at = kdb.DVector(snap(bar.center().x), snap(stack_y))
-                place(top, rise, at.x, at.y)
-                strap_pads[slot_side].append(pcells.layer_bbox(rise, "TopMetal1").moved(at))
-                rising[slot_side].append(pcells.layer_bbox(rise, "Metal4").moved(at))
+            count = -int(-(bar.width() + RISE_GAP) // (RISE_WIDEST + RISE_GAP))
+            width = (bar.width() - (count - 1) * RISE_GAP) / count
+            for index in range(count):
+                left_x = snap(bar.left + index * (width + RISE_GAP))
+                right_x = snap(left_x + width) if index + 1 < count else bar.right
+                for stack_y, height in ((bar.center().y, bar.height()), (below.mid(track), high - low)):
+                    rise = stack.fitted(layout, "Metal2", "TopMetal1", right_x - left_x, height)
+                    at = kdb.DVector(snap((left_x + right_x) / 2), snap(stack_y))
+                    place(top, rise, at.x, at.y)
+                    strap_pads[slot_side].append(pcells.layer_bbox(rise, "TopMetal1").moved(at))
+                    rising[slot_side].append(pcells.layer_bbox(rise, "Metal4").moved(at))
             keepout[track].append((bar.left - 0.3, bar.right + 0.3))
             reach_of[track].append(("feed", bar.left, bar.right))
         else:
-            # far quarter: a Metal3 link from its bar down to its S track, over the VDD track
+            # far quarter: a Metal3 link from its bar down to its S track, over the VNR track
             link = kdb.DBox(bar.left + LINK_INSET, below[track][0], bar.right - LINK_INSET, bar.top)
             join = stack.fitted(layout, "Metal2", "Metal3", link.width(), bar.height())
             place(top, join, snap(bar.center().x), snap(bar.center().y))
@@ -494,6 +551,9 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
     all_slots = gen_slots + dac_slots + stack_slots
     half = max(max(abs(slot.activ.left), abs(slot.activ.right)) for slot in all_slots) + RING_TO_ROW
     half = max([half] + [abs(x) + 1.0 for pair in n_strap_x.values() for x in pair])
+    # room for the VNR risers beside the generator row, even where the DAC rows are as wide
+    half = max(half, max(abs(slot.activ.left) for slot in gen_slots) + ROW_TO_TRACK + VNR_RISER + RISER_SPACE,
+               max(abs(slot.activ.right) for slot in gen_slots) + ROW_TO_TRACK + VNR_RISER + RISER_SPACE)
     if not gate_extent.empty():
         half = max(half, abs(gate_extent.left) + 1.0, abs(gate_extent.right) + 1.0)
     inner_top = max(above.edge + RING_TO_TRACK, gate_extent.top + 0.5 if not gate_extent.empty() else 0.0)
@@ -536,15 +596,16 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
         c1_top = top1.moved(*caps["C1" + side])
         c2_top = top2.moved(*caps["C2" + side])
         landing_top = snap(c1_top.bottom - TM1_SPACE)
-        foot = snap(c2_top.top - 1.0)
+        foot = snap(c2_top.top - TM1_SPACE)      # under the slits a band as wide as TM1.a asks, as TM1.b
         landing = kdb.DBox(left, outer.top + LANDING_FROM_RING, right, c1_plate.bottom + 0.6)
         box(top, "Metal5", *edges(reach(landing, c1_plate)))
-        # a strap wider than Slt.c allows gets slits between the stacks it carries, up to the ring:
-        # over the landing it stays whole, so C1's current enters it along its full width
+        # a strap wider than Slt.c allows gets slits between the stacks it carries, from C2's top plate
+        # (a slit down beside the plate left a notch, TM1.b) up to the ring: over the landing it stays
+        # whole, so C1's current enters it along its full width
         strap = kdb.Region(kdb.DBox(left, foot, right, landing_top).to_itype(layout.dbu))
         parts = columns((left, right), [(p.left, p.right) for p in strap_pads[side]], TM1_WIDEST, TM1_SPACE)
         for (_, gap_left), (gap_right, _) in zip(parts, parts[1:]):
-            strap -= kdb.Region(kdb.DBox(gap_left, foot, gap_right, outer.top).to_itype(layout.dbu))
+            strap -= kdb.Region(kdb.DBox(gap_left, c2_top.top, gap_right, outer.top).to_itype(layout.dbu))
         top.shapes(pcells.layer(layout, "TopMetal1")).insert(strap)
         vias = stack.fitted(layout, "Metal5", "TopMetal1", right - left, landing_top - landing.bottom, top_fits=True)
         place(top, vias, snap((left + right) / 2), snap((landing.bottom + landing_top) / 2))
@@ -623,44 +684,162 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
         tie = stack.fitted(layout, "Metal5", "TopMetal1", line5, upper_part.height() - 2.0, top_fits=True)
         place(top, tie, snap(centre), snap(upper_part.center().y))
 
-    # --- bias resistor beside the ring: VDD at its upper terminal, NB at its lower one ------
+    # --- bias resistor beside the ring: VNR at its upper terminal, NB at its lower one ------
     reference = values["reference"]
     rppd = pcells.variant(layout, "rppd", w=um(reference["rppd_w_m"]), l=um(reference["rppd_l_m"]),
                           b=str(reference["rppd_b"]))
     ends = sorted(pcells.layer_boxes(rppd, "Metal1"), key=lambda b: (-b.top, b.left))
-    vdd_end, nb_end = ends[0], ends[-1]
+    vnr_end, nb_end = ends[0], ends[-1]
     rppd_bbox = rppd.dbbox()
-    ry = snap(below.mid("VDD") - vdd_end.center().y)
+    ry = snap(below.mid("VNR") - vnr_end.center().y)
     beside = outer.right
     if ry + rppd_bbox.top > outer.top or ry + rppd_bbox.bottom < outer.bottom:  # keep it clear of the caps
         beside = max(beside, top.dbbox().right)
     rx = snap(beside + RPPD_TO_RING - rppd_bbox.left)
     place(top, rppd, rx, ry)
-    vdd_end, nb_end = vdd_end.moved(rx, ry), nb_end.moved(rx, ry)
+    vnr_end, nb_end = vnr_end.moved(rx, ry), nb_end.moved(rx, ry)
     end_via = via_stack(layout, "Metal1", "Metal2", 2, 1)
-    place(top, end_via, snap(vdd_end.center().x), snap(vdd_end.center().y))
+    place(top, end_via, snap(vnr_end.center().x), snap(vnr_end.center().y))
     place(top, end_via, snap(nb_end.center().x), snap(nb_end.center().y))
     # tracks end flush with the resistor's terminals (an odd b puts both ends side by side)
-    spans.setdefault(("gen", "VDD"), []).append(vdd_end.right - 0.6)
+    spans.setdefault(("gen", "VNR"), []).append(vnr_end.right - 0.6)
     nb_reach = nb_end.right - 0.6
-    if stack_tracks is None:
+    if not stack_groups:
         riser = sorted((nb_end.center().y, nb_mid))
         box(top, "Metal2", nb_end.left, riser[0] - 0.5, nb_end.right, riser[1] + 0.5)
     else:
         # the resistor's foot down to ST0 past the ring's side; NB from the stack's foot up to the NB
         # line on a riser nearer the ring, where the line now ends
-        low, high = stack_tracks["ST0"]
+        first = stack_groups[0][1]
+        low, high = first["ST0"]
         box(top, "Metal2", nb_end.left, min(low, nb_end.center().y - 0.5), nb_end.right,
             max(high, nb_end.center().y + 0.5))
         nb_riser = (snap(outer.right + RISER_FROM_RING), snap(outer.right + RISER_FROM_RING + RISER))
-        box(top, "Metal2", nb_riser[0], stack_tracks["NB"][0], nb_riser[1], nb[1])
+        box(top, "Metal2", nb_riser[0], first["NB"][0], nb_riser[1], nb[1])
         nb_reach = nb_riser[1] - 0.6
         reach_right = {"ST0": nb_end.right, "NB": nb_riser[1]}
-        for name, (low, high) in stack_tracks.items():
-            xs = spans[("stack", name)]
-            box(top, "Metal2", min(xs) - 0.6, low, reach_right.get(name, max(xs) + 0.6), high)
-    # the VDD port where the two generators' drain currents meet, at the row centre
-    pcells.label(top, "Metal2", "VDD", kdb.DBox(centre - 0.4, below["VDD"][0], centre + 0.4, below["VDD"][1]))
+        # each node's tracks in the rows below joined to the top row's on a Metal3 line, over its
+        # strips in every row; a node's line at its own fraction of that span keeps the lines apart
+        names = list(first.ranges)
+        drops = {}
+        for index, name in enumerate(names):
+            lows = [min(spans[(f"stack{number}", name)]) for number in range(len(stack_groups))]
+            highs = [max(spans[(f"stack{number}", name)]) for number in range(len(stack_groups))]
+            drops[name] = snap(max(lows) + (min(highs) - max(lows)) * (index + 1) / (len(names) + 1))
+        for number, (_, tracks) in enumerate(stack_groups):
+            for name, (low, high) in tracks.items():
+                xs = spans[(f"stack{number}", name)]
+                right_x = reach_right.get(name, max(xs) + 0.6) if number == 0 else max(xs) + 0.6
+                box(top, "Metal2", min(xs) - 0.6, low, right_x, high)
+                if len(stack_groups) > 1:
+                    place(top, stack.fitted(layout, "Metal2", "Metal3", STACK_DROP, DA_LINE), drops[name],
+                          tracks.mid(name))
+        if len(stack_groups) > 1:
+            last = stack_groups[-1][1]
+            for name, x in drops.items():
+                box(top, "Metal3", x - STACK_DROP / 2, last[name][0], x + STACK_DROP / 2, first[name][1])
+
+    # --- supply node VNR: the track rises at its ends, beside the row, to TopMetal1 straps ----------
+    supply = values["supply"]
+    decaps_of = {"A": supply["decap_count"] // 2, "B": supply["decap_count"] - supply["decap_count"] // 2}
+    row_ends = (min(slot.activ.left for slot in gen_slots), max(slot.activ.right for slot in gen_slots))
+    riser_x = {"A": (ring.inner.left + RISER_SPACE, min(row_ends[0] - ROW_TO_TRACK, strap_x["A"][0] - TM1_SPACE)),
+               "B": (max(row_ends[1] + ROW_TO_TRACK, strap_x["B"][1] + TM1_SPACE), ring.inner.right - RISER_SPACE)}
+    riser_y = (below["VNR"][0], above["VSS_G"][0] - TRACK_SPACE)
+    straps = {}
+    for side in ("A", "B"):
+        if side == "A" and not decaps_of["A"]:
+            continue
+        left_x, right_x = riser_x[side]
+        riser = stack.fitted(layout, "Metal2", "TopMetal1", right_x - left_x, riser_y[1] - riser_y[0], top_fits=True)
+        at = kdb.DVector(snap((left_x + right_x) / 2), snap(sum(riser_y) / 2))
+        place(top, riser, at.x, at.y)
+        straps[side] = pcells.layer_bbox(riser, "TopMetal1").moved(at)
+        spans[("gen", "VNR")].extend([left_x + 0.6, right_x - 0.6])
+        keepout["VNR"].append((left_x - 0.3, right_x + 0.3))
+    strap_mid = snap(straps["B"].center().y)
+
+    # --- decaps beside the ring in columns two high, each pair meeting on the strap -----------------
+    decap = pcells.variant(layout, "cmim", w=um(supply["decap"]["w_m"]), l=um(supply["decap"]["l_m"]))
+    decap_plate = pcells.layer_bbox(decap, "Metal5")
+    plate_width, plate_height = decap_plate.width(), decap_plate.height()
+    start = {"A": outer.left - DECAP_SPACE - plate_width, "B": top.dbbox().right + DECAP_SPACE}
+    plates = {"A": [], "B": []}         # bottom plates (Metal5), column by column out from the ring
+    decap_mims = []
+    for side, sign in (("A", -1), ("B", 1)):
+        for index in range(decaps_of[side]):
+            column, level = divmod(index, 2)
+            if decaps_of[side] - 2 * column >= 2:
+                bottom = strap_mid - plate_height + level * plate_height
+            else:
+                bottom = strap_mid - plate_height / 2
+            x0 = snap(start[side] + sign * column * plate_width - decap_plate.left)
+            y0 = snap(bottom - decap_plate.bottom)
+            place(top, decap, x0, y0)
+            plates[side].append(decap_plate.moved(x0, y0))
+            decap_mims.append(pcells.layer_bbox(decap, "MIM").moved(x0, y0))
+    if plates["A"]:
+        box(top, "TopMetal1", min(plate.left for plate in plates["A"]), straps["A"].bottom, straps["A"].right,
+            straps["A"].top)
+
+    # --- XRS bars beyond the right decaps, turned upright: VNR at their near ends, the VDD port at
+    #     their far ends --------------------------------------------------------------------------
+    feed = pcells.variant(layout, "rppd", w=um(supply["rppd_w_m"]), l=um(supply["rppd_l_m"]), b=str(supply["rppd_b"]))
+    upright = kdb.DTrans.R90
+    outline = feed.dbbox().transformed(upright)
+    ends = sorted((end.transformed(upright) for end in pcells.layer_boxes(feed, "Metal1")), key=lambda end: end.left)
+    near_end, far_end = ends[0], ends[-1]
+    near_left = snap((max(plate.right for plate in plates["B"]) if plates["B"] else top.dbbox().right) + FEED_SPACE)
+    dx = snap(near_left + FEED_STACK + HEAD_SPACE - near_end.left)
+    far_left = snap(far_end.right + dx + HEAD_SPACE)
+    pitch = outline.height() + FEED_GAP
+    first = snap(strap_mid - (supply["rppd_count"] - 1) * pitch / 2 - near_end.center().y)
+    feeds = []
+    for index in range(supply["rppd_count"]):
+        dy = snap(first + index * pitch)
+        top.insert(kdb.DCellInstArray(feed.cell_index(), kdb.DTrans(upright, kdb.DVector(dx, dy))))
+        near, far = near_end.moved(dx, dy), far_end.moved(dx, dy)
+        for end in (near, far):
+            place(top, stack.fitted(layout, "Metal1", "Metal2", end.width(), end.height()), snap(end.center().x),
+                  snap(end.center().y))
+        box(top, "Metal2", near_left, near.bottom, near.right, near.top)
+        box(top, "Metal2", far.left, far.bottom, far_left + FEED_STACK, far.top)
+        feeds.append((near, far))
+    feed_pads = []
+    for end, left_x in ((0, near_left), (1, far_left)):
+        low, high = feeds[0][end].bottom, feeds[-1][end].top
+        end_stack = stack.fitted(layout, "Metal2", "TopMetal1", FEED_STACK, high - low, top_fits=True)
+        at = kdb.DVector(snap(left_x + FEED_STACK / 2), snap((low + high) / 2))
+        place(top, end_stack, at.x, at.y)
+        feed_pads.append(pcells.layer_bbox(end_stack, "TopMetal1").moved(at))
+    near_pad, far_pad = feed_pads
+    box(top, "TopMetal1", straps["B"].left, straps["B"].bottom, near_pad.right, straps["B"].top)
+    if plates["B"]:
+        # the near stack's TopMetal1 on into the last column's top plates, which lie closer than TM1.b
+        inset = decap_plate.right - pcells.layer_bbox(decap, "TopMetal1").right
+        box(top, "TopMetal1", max(plate.right for plate in plates["B"]) - inset - 1.0, near_pad.bottom, near_pad.left,
+            near_pad.top)
+    port = far_pad.center().y
+    pcells.label(top, "TopMetal1", "VDD", kdb.DBox(far_pad.left, port - 1.0, far_pad.right, port + 1.0))
+
+    # --- the decaps' bottom plates: a Metal4 wing from each shield's outer column over the ring and
+    #     under the first column, in strips narrow enough for Slt.c ------------------------------------
+    for side, sign in (("A", -1), ("B", 1)):
+        if not plates[side]:
+            continue
+        nearest = [plate for plate in plates[side] if abs(plate.left - plates[side][0].left) < 1e-6]
+        shield_edge = strap_x[side][0] if sign < 0 else strap_x[side][1]
+        plate_edge = nearest[0].right if sign < 0 else nearest[0].left
+        wing_x = sorted((shield_edge, plate_edge + sign * DECAP_TIE))
+        wing_top = min(pad.bottom for pad in rising[side]) - SHIELD_SPACE
+        for low, high in columns((ring_metal1.bottom, wing_top), [], M4_WIDEST, SHIELD_SPACE):
+            wing = box(top, "Metal4", wing_x[0], low, wing_x[1], high)
+            for plate in nearest:
+                under = wing & plate.enlarged(-0.3, -0.3)
+                if under.empty() or under.width() < 1.0 or under.height() < 1.0:
+                    continue
+                place(top, stack.fitted(layout, "Metal4", "Metal5", under.width(), under.height()),
+                      snap(under.center().x), snap(under.center().y))
 
     # --- the generator's tracks ---------------------------------------------------------------
     shield_via = via_stack(layout, "Metal1", "Metal2", 2, 2)
@@ -705,13 +884,18 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
         for left_x, right_x in pieces:
             box(top, "Metal2", left_x, low, right_x, high)
             doubled = [(left_x, right_x)]
-            if name == "VDD":     # the links cross VDD on Metal3
+            if name == "VNR":     # the links cross VNR on Metal3
                 doubled = split((left_x, right_x), [(a - LINK_SPACE - 0.2, b + LINK_SPACE + 0.2) for a, b in links])
             for d_left, d_right in doubled:
                 if d_right - d_left < 1.0:
                     continue
                 box(top, "Metal3", d_left, low, d_right, high)
                 stack.via_rows(top, d_left + 0.3, d_right - 0.3, mid, keepout.get(name, []) + cut_by(low, high))
+    # Metal1 under the VNR track from the first drain to the last, a third layer for the drain current
+    # on its way to the ends; the drains' own via pads join it to the track
+    drains = [strip for slot in gen_slots for number, strip in slot.strips() if slot.net_of(number) == "VNR"]
+    box(top, "Metal1", min(strip.left for strip in drains), below["VNR"][0], max(strip.right for strip in drains),
+        below["VNR"][1])
 
     # --- the DAC's tracks -----------------------------------------------------------------
     pins = []
@@ -756,7 +940,8 @@ def draw(layout: kdb.Layout, values: dict) -> Drawing:
     top.transform(kdb.DTrans(shift))
     rows = {"generator": gen_slots, "dac upper": pairs[0].sources, "dac lower": pairs[1].sources,
             "switch upper": pairs[0].switches, "switch lower": pairs[1].switches, "stack": stack_slots}
-    return Drawing(layout, top, all_slots, rows, shift)
+    vnr = kdb.DBox(min(spans[("gen", "VNR")]) - 0.6, below["VNR"][0], max(spans[("gen", "VNR")]) + 0.6, below["VNR"][1])
+    return Drawing(layout, top, all_slots, rows, shift, vnr, decap_mims, feeds)
 
 
 def _dac_rows(values: dict, mos) -> tuple[tuple[Row, list[int]], tuple[Row, list[int]]]:
@@ -812,20 +997,30 @@ def _dac_rows(values: dict, mos) -> tuple[tuple[Row, list[int]], tuple[Row, list
     return planned[0], planned[1]
 
 
-def _stack_row(values: dict, mos) -> Row | None:
-    """The tracking stack's row, or None for the plain reference: its diodes whole and in order from
-    the left, an odd count's middle one at the centre, dummies of the stack's own length at the ends."""
+def _stack_rows(values: dict, mos, limit: float) -> list[Row]:
+    """The tracking stack's rows, none for the plain reference: as few as keep every row within
+    `limit` of the centre, each diode's fingers shared evenly between them (the first rows take one
+    over). In each row the diodes lie in order from the left, an odd count's middle one at the
+    centre, dummies of the stack's own length at the ends."""
     stack = values["reference"].get("stack")
     if not stack:
-        return None
+        return []
     count, ng = stack["count"], stack["ng"]
     devices = [f"XMS{index}" for index in range(count)]
-    diode = mos(stack, ng)
     dummy_ng = values["dummy"]["ng"]
-    left = [Piece("XMD5", "XMD6", dummy_ng, (mos(stack, dummy_ng),))]
-    left += [Piece(devices[index], devices[-1 - index], ng, (diode,)) for index in range(count // 2)]
-    centre = Piece(devices[count // 2], devices[count // 2], ng, (diode,)) if count % 2 else None
-    return Row(left, centre, lambda a, b: SLOT_GAP, SLOT_GAP)
+    dummy = mos(stack, dummy_ng)
+    for folds in range(1, ng + 1):
+        rows = []
+        for number in range(folds):
+            fingers = ng // folds + (number < ng % folds)
+            diode = mos(stack, fingers)
+            left = [Piece("XMD5", "XMD6", dummy_ng, (dummy,))]
+            left += [Piece(devices[index], devices[-1 - index], fingers, (diode,)) for index in range(count // 2)]
+            centre = Piece(devices[count // 2], devices[count // 2], fingers, (diode,)) if count % 2 else None
+            rows.append(Row(left, centre, lambda a, b: SLOT_GAP, SLOT_GAP))
+        if max(max(-plan.left_edge, plan.right_edge) for plan in rows) <= limit + 1e-6:
+            break
+    return rows
 
 
 def _strip_tracks(edge: float, bits: list[int], reverse: bool) -> Tracks:

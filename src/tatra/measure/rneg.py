@@ -171,7 +171,7 @@ def run_point(path: Path) -> dict:
 def filter_loss(point: dict, filter_path: Path = FILTER) -> tuple[float, float, float]:
     """The filter's need at 22 C and its spiral loss at 22 C and at the run's temperature, in mS."""
     from tatra.design import DesignError
-    from tatra.negres.dac import Filter
+    from tatra.need import Filter
     try:
         filt = Filter(filter_path)
         need22 = filt.need(point["metal"], point["cap"], 22.0)

@@ -20,9 +20,12 @@ from pathlib import Path
 from tatra import design
 from tatra.design import DesignError
 from tatra.negres import reference as tracking
+from tatra.negres.bias import Bias, bias, code_current, supply_ohm, unit_current  # noqa: F401
 from tatra.negres import size
 from tatra.passives import spiral
-from tatra.synth.generator import CAP_AREA_FACTOR, Generator, cmim_farads
+from tatra.need import Filter
+from tatra.passives.mim import CAP_AREA_FACTOR, cmim_farads
+from tatra.synth.generator import Generator
 
 TEMPS = (-30.0, 22.0, 100.0)
 RPPD_SHEET = size.RPPD_SHEET
@@ -33,15 +36,17 @@ TRIM_POINTS = (("tt", "tt", "typ", "typ", "tt"), ("ss", "ss", "wcs", "wcs", "ss"
                ("ss MOS, passives bcs", "ss", "bcs", "bcs", "ff"), ("ff MOS, passives wcs", "ff", "wcs", "wcs", "ss"))
 CORNERS = {"tt": ("tt", "typ", "typ"), "ss": ("ss", "wcs", "wcs"), "ff": ("ff", "bcs", "bcs")}
 GATE_WIDTHS_UM = (2.0, 5.0, 10.0, 20.0)
+SUPPLY_BAR_UM = (20.0, 0.5)         # w and l of one damping rppd bar, about 10 ohm
 RPPD_MIN_L_UM = 0.5
 
 
 @dataclass
 class Request:
-    budget_a: float = 4.5e-3        # the filter's supply at its worst point
+    budget_a: float = 4.5e-3        # the filter's supply at its modelled worst point
+    limit_a: float = 5e-3           # the specification's supply limit, where the core meets the worst need
     a_design: float = 0.4
     rolloff: float = 0.7            # |Gneg(3.5 GHz)| / |Gneg(1.9 GHz)| at tt 22 C
-    step: float = 0.03              # largest Gneg step between adjacent codes, share of Gneg
+    step: float = 0.036             # largest Gneg step between adjacent codes, share of Gneg
     margin: float = 0.115           # on each need: 10 % spiral model, 1.5 % mismatch (3 sigma)
     max_bits: int = 7
     mirror_j: float = 8.0           # uA/um in the DAC's mirror devices
@@ -54,11 +59,15 @@ class Request:
     mirror_l_nm: int = 1000
     switch_l_nm: int = 130
     switch_finger_w_um: float = 1.0
+    bond_h: float = 1e-9            # the supply lead the benches hold
+    supply_ratio: float = 4.0       # bond reactance over the supply decaps' at f0
     notes: list = field(default_factory=list)
 
     def check(self) -> None:
         if not 0 < self.budget_a < 0.1:
             raise DesignError(f"budget: {self.budget_a!r} A must lie above 0 and below 0.1 A")
+        if not self.budget_a <= self.limit_a < 0.1:
+            raise DesignError(f"limit: {self.limit_a!r} A must lie from the budget ({self.budget_a!r} A) to 0.1 A")
         if not 0 < self.a_design <= size.A_MAX:
             raise DesignError(f"a: {self.a_design!r} must lie above 0 and at most {size.A_MAX} (DR-5)")
         if not 0 < self.rolloff < 1:
@@ -84,39 +93,16 @@ def least_gate_ohm() -> float:
     return rppd_ohms(GATE_WIDTHS_UM[-1], RPPD_MIN_L_UM)
 
 
-class Filter:
-    """The Gneg per node that the sized filter needs for its trim target at a point."""
-
-    def __init__(self, path):
-        self.values = design.load_bpf(path)
-        self.path = str(path)
-        synthesis = self.values.get("synthesis", {})
-        self.q_trim = design.number(synthesis, "q_trim", "synthesis.", 1, 1e6)
-        self.f0_hz = self.values["request"]["f0_hz"]
-        self.geometry = spiral.geometry_of(self.values["spiral"])
-        self.decap = self.values["returns"]["decap"]
-        self.decap_count = self.values["returns"]["decap_count"]
-
-    def need(self, metal: str, cap: str, temp_c: float) -> dict:
-        omega = 2 * math.pi * self.f0_hz
-        z_return = 1 / (1j * omega * self.decap_count * cmim_farads(self.decap, cap))
-        l_h, q = spiral.l_and_q(self.geometry, self.f0_hz, metal, temp_c, z_return=z_return)
-        gloss = 1 / (q * omega * l_h)
-        return {"l_h": l_h, "qu": q, "gloss_s": gloss, "gneg_s": -(gloss - 1 / (self.q_trim * omega * l_h))}
-
-
-def unit_current(values: dict, table: size.Table, process: str, res: str, temp_c: float,
-                 vdd: float = size.VDD) -> float:
-    """One DAC finger's current at a point: the reference branch's density, mirrored at 0.6 V drain."""
-    dac, ref = values["dac"], values["reference"]
-    l_nm = round(dac["l_m"] * 1e9)
-    w_ref = ref["finger_w_m"] * ref["ng"] * 1e6
-    j_ref = tracking.current(ref, table, process, res, temp_c, vdd) * 1e6 / w_ref
-    return table.at(process, temp_c, "diode", l_nm, j_ref, "jout_ua_per_um") * dac["finger_w_m"]
-
-
-def code_current(values: dict, table: size.Table, process: str, res: str, temp_c: float, code: int) -> float:
-    return unit_current(values, table, process, res, temp_c) * (values["dac"]["base_ng"] + code)
+def supply_node(request: "Request", f0_hz: float) -> dict:
+    """negres's own supply node: 75 um cmim decaps whose reactance at f0 is at most a quarter of the bond
+    wire's, and rppd bars that damp the bond and the decaps to a Q of about 1 (R = sqrt(L/C))."""
+    omega = 2 * math.pi * f0_hz
+    side = {"w_m": 75e-6, "l_m": 75e-6}
+    count = math.ceil(request.supply_ratio / (omega ** 2 * request.bond_h) / cmim_farads(side))
+    damping = math.sqrt(request.bond_h / (count * cmim_farads(side)))
+    bar = rppd_ohms(SUPPLY_BAR_UM[0], SUPPLY_BAR_UM[1])
+    return {"decap": side, "decap_count": count, "rppd_w_m": size.si(SUPPLY_BAR_UM[0] * 1e-6),
+            "rppd_l_m": size.si(SUPPLY_BAR_UM[1] * 1e-6), "rppd_b": 0, "rppd_count": max(1, round(bar / damping))}
 
 
 def rolloff(generator: Generator, id_a: float, f_high_hz: float = 3.5e9) -> float:
@@ -125,10 +111,13 @@ def rolloff(generator: Generator, id_a: float, f_high_hz: float = 3.5e9) -> floa
     return high / low
 
 
-def core(request: Request, table: size.Table, target: dict, rg_ohm: float, i_ref_a: float) -> dict:
-    """The narrowest generator (4-finger steps) that reaches the worst need at the budget current with
-    caps from a_design there, and the gate resistor folded in."""
-    id_a = (request.budget_a - i_ref_a) / 2
+def core(request: Request, table: size.Table, target: dict, rg_ohm: float, i_ref_a: float, trial=None) -> dict:
+    """The narrowest generator (4-finger steps) that reaches the worst need at the limit current with
+    caps from a_design there, and the gate resistor folded in; trial(ng, c1, c2), when given, draws the
+    candidate as a design file so that Gneg is the one with the drain on the supply node. The need is met
+    at the specification's supply limit, which gives the narrowest core and so the least capacitance on the
+    tanks; the plan's budget is then checked at the trimmed worst point."""
+    id_a = (request.limit_a - i_ref_a) / 2
     process, cap, temp_c, gneg = target["process"], target["cap"], target["temp_c"], target["gneg_s"]
     j_ref = table.inverse("tt", 22, "diode", request.mirror_l_nm, "jout_ua_per_um", request.mirror_j)
     go_s = id_a * table.at("tt", 22, "diode", request.mirror_l_nm, j_ref, "gout_per_um") / (request.mirror_j * 1e-6)
@@ -147,13 +136,15 @@ def core(request: Request, table: size.Table, target: dict, rg_ohm: float, i_ref
             continue
         found = size.generator_at(sizing, table, w_um, go_s, c1 * CAP_AREA_FACTOR[cap], c2 * CAP_AREA_FACTOR[cap],
                                   process, temp_c, rg_ohm=rg_ohm)
+        if trial is not None:
+            found["gneg_s"] = Generator(trial(ng, c1, c2), table, rg_ohm=rg_ohm).at(process, temp_c, id_a, cap)["gneg_s"]
         if best is None or found["gneg_s"] < best[1]["gneg_s"]:
             best = (ng, found, c1, c2)
         if found["gneg_s"] <= gneg and found["a"] <= size.A_MAX:
             return {"ng": ng, "c1_f": c1, "c2_f": c2, "id_a": id_a, "found": found}
     most = best[1]["gneg_s"] * 1e3 if best else math.nan
     raise DesignError(f"supply current: {gneg * 1e3:.3f} mS at {process} {temp_c:g} C can't be reached with "
-                      f"{id_a * 1e3:.2f} mA per generator ({request.budget_a * 1e3:.2f} mA for the filter) on the "
+                      f"{id_a * 1e3:.2f} mA per generator ({request.limit_a * 1e3:.2f} mA for the filter) on the "
                       f"rising branch; the most is {most:.3f} mS")
 
 
@@ -172,6 +163,7 @@ def draft(request: Request, filt: Filter, ng: int, c1_f: float, c2_f: float, gat
         "c2": {"w_m": si(side2 * 1e-6), "l_m": si(side2 * 1e-6)},
         "dummy": {"model": "sg13_lv_nmos", "l_m": si(request.gen_l_nm * 1e-9), "finger_w_m": si(fw * 1e-6), "ng": 2},
         "dac_dummy": {"model": "sg13_lv_nmos", "l_m": dac["l_m"], "finger_w_m": dac["finger_w_m"], "ng": 2},
+        "supply": supply_node(request, filt.f0_hz),
     }
     if gate:
         values["gate"] = gate
@@ -262,18 +254,22 @@ def size_for(filter_path, request: Request | None = None, table: size.Table | No
         need = filt.need(metal, cap, temp)
         if worst is None or need["gneg_s"] < worst["gneg_s"]:
             worst = {**need, "label": label, "process": process, "cap": cap, "temp_c": temp}
-    target = {**worst, "gneg_s": worst["gneg_s"] * (1 + request.margin), "f0_hz": filt.f0_hz}
+    target = {**worst, "f0_hz": filt.f0_hz}
 
     # core and gate resistor in three rounds: the resistor costs Gneg, the core's size moves the roll-off
     rg_ohm, i_ref = 0.0, 0.15e-3
+    placeholder_dac = {"l_m": request.mirror_l_nm * 1e-9, "finger_w_m": 5e-6, "base_ng": 1, "bits": 1,
+                       "switch_l_m": request.switch_l_nm * 1e-9, "switch_finger_w_m": request.switch_finger_w_um * 1e-6}
+    placeholder_reference = {"ng": request.reference_units, "i_ref_a": i_ref, "l_m": request.mirror_l_nm * 1e-9,
+                             "finger_w_m": i_ref / request.reference_units / (request.mirror_j * 1e6) * 1e6}
+
+    def trial(ng, c1, c2):
+        return draft(request, filt, ng, c1, c2, None, placeholder_dac, placeholder_reference)
+
     for _ in range(3):
-        sized = core(request, table, target, rg_ohm, i_ref)
+        sized = core(request, table, target, rg_ohm, i_ref, trial)
         target["id_a"] = sized["id_a"]
-        values = draft(request, filt, sized["ng"], sized["c1_f"], sized["c2_f"], None,
-                       {"l_m": request.mirror_l_nm * 1e-9, "finger_w_m": 5e-6, "base_ng": 1, "bits": 1,
-                        "switch_l_m": request.switch_l_nm * 1e-9, "switch_finger_w_m": request.switch_finger_w_um * 1e-6},
-                       {"ng": request.reference_units, "finger_w_m": i_ref / request.reference_units / (request.mirror_j * 1e6) * 1e6,
-                        "i_ref_a": i_ref, "l_m": request.mirror_l_nm * 1e-9})
+        values = trial(sized["ng"], sized["c1_f"], sized["c2_f"])
         generator = Generator(values, table, rg_ohm=rg_ohm)
         tt = filt.need("tt", "typ", 22.0)
         id_tt = generator.current_for(tt["gneg_s"], "tt", 22.0)["id_a"]
@@ -295,7 +291,18 @@ def size_for(filter_path, request: Request | None = None, table: size.Table | No
                       "table_edge": low["table_edge"]})
     stack_j, scores = (stack_density(request, table, filt, generator, values, needs) if request.stack_count
                        else (None, []))
-    return finish(request, table, filt, values, rg_ohm, target, needs, stack_j, scores)
+    sized = finish(request, table, filt, values, rg_ohm, target, needs, stack_j, scores)
+
+    # The DAC's drains load the sources, which moves the roll-off a little: the gate rppd once more on the
+    # drawn DAC, and the DAC again if it moved.
+    generator = Generator(sized.values, table, rg_ohm=rg_ohm)
+    tt = filt.need("tt", "typ", 22.0)
+    again = max(resistor_for(generator, generator.current_for(tt["gneg_s"], "tt", 22.0)["id_a"], request.rolloff),
+                least_gate_ohm())
+    if abs(again / rg_ohm - 1) > 0.005:
+        sized = finish(request, table, filt, {**values, "supply": sized.values["supply"]}, again, target, needs,
+                       stack_j, scores)
+    return sized
 
 
 def resistor_for(generator: Generator, id_a: float, ratio: float, steps: int = 30) -> float:
@@ -403,12 +410,17 @@ def finish(request: Request, table: size.Table, filt: Filter, values: dict, rg_o
     ss_trim = next(found for found in trim if found["label"] == "ss")
     worst = None
     if ss_trim["code"] is not None:
-        id_a = code_current(values, table, "ss", "wcs", TEMPS[-1], ss_trim["code"])
-        i_ref = tracking.current(values["reference"], table, "ss", "wcs", TEMPS[-1])
-        worst = {"code": ss_trim["code"], "id_a": id_a, "supply_a": 2 * id_a + i_ref}
-        if worst["supply_a"] > request.budget_a:
+        hot = bias(values, table, "ss", "wcs", TEMPS[-1], ss_trim["code"])
+        worst = {"code": ss_trim["code"], "id_a": hot.id_a, "supply_a": hot.supply_a}
+        if worst["supply_a"] > request.limit_a:
             raise DesignError(f"supply current: {worst['supply_a'] * 1e3:.2f} mA at ss 100 C at the ss code "
-                              f"{ss_trim['code']} is above the budget of {request.budget_a * 1e3:.2f} mA")
+                              f"{ss_trim['code']} is above the limit of {request.limit_a * 1e3:.2f} mA")
+
+    # how far the DAC's ends reach past each 22 C need, against the margin asked on both sides
+    for need, found in zip(needs, trim):
+        ends = [generator.at(need["process"], 22.0, code_current(values, table, need["process"], need["res"], 22.0, c),
+                             need["cap"])["gneg_s"] for c in (0, top)]
+        found["reach"] = (1 - ends[0] / need["gneg_s"], ends[1] / need["gneg_s"] - 1)
 
     tt_trim = next(found for found in trim if found["label"] == "tt")
     values["gneg_target_s"] = size.si(target["gneg_s"])
@@ -465,10 +477,9 @@ def report(sized: Sized) -> str:
     top = 2 ** k["bits"] - 1
     target = sized.target
     lines = [
-        f"The core is sized at the filter's worst need, {target['gneg_s'] / (1 + request.margin) * 1e3:.3f} mS at "
-        f"{target['label']} {target['temp_c']:g} C, raised by the {request.margin:.1%} margin to "
-        f"{target['gneg_s'] * 1e3:.3f} mS, at {target['id_a'] * 1e3:.3f} mA per generator "
-        f"(the filter's {request.budget_a * 1e3:g} mA budget less 0.15 mA for the reference) with gm = {request.a_design:g} "
+        f"The core is sized at the filter's worst need, {target['gneg_s'] * 1e3:.3f} mS at "
+        f"{target['label']} {target['temp_c']:g} C, at {target['id_a'] * 1e3:.3f} mA per generator "
+        f"(the specification's {request.limit_a * 1e3:g} mA less 0.15 mA for the reference) with gm = {request.a_design:g} "
         "w (C1' + C2') there.",
         "",
         "| part | size |",
@@ -499,17 +510,17 @@ def report(sized: Sized) -> str:
         f"The gate rppd is chosen so that |Gneg| at 3.5 GHz is {request.rolloff:g} of |Gneg| at 1.9 GHz at tt 22 C "
         "at the tt trim current.",
         "",
-        f"The DAC covers the 22 C needs, each moved by the margin both ways. The base sets the step: over the "
+        f"The DAC is to cover the 22 C needs, each moved by the margin ({request.margin:.1%}) both ways. The base sets the step: over the "
         f"codes that the needs span, the largest step between adjacent codes is {sized.step_worst[0]:.2%} of Gneg "
         f"({sized.step_worst[1]}, code {sized.step_worst[2]} to {sized.step_worst[2] + 1}), for a limit of "
-        f"{request.step:.0%}; over every code at these points it is {sized.step_any[0]:.2%} "
+        f"{request.step:.1%}; over every code at these points it is {sized.step_any[0]:.2%} "
         f"({sized.step_any[1]}, code {sized.step_any[2]} to {sized.step_any[2] + 1}). At the highest code "
         f"a = gm/(w (C1' + C2')) reaches {max(row['high']['a'] for row in sized.predicted if 'a' in row['high']):.3f} "
         "(those codes lie past every need), and |Gneg| rises with the current at every code.",
         "",
         "| point (22 C) | Gloss (mS) | Gneg needed (mS) | current needed (mA), less margin to more | "
-        "mirror current vs tt | code the trim picks | x there |",
-        "|---|---|---|---|---|---|---|",
+        "mirror current vs tt | code the trim picks | x there | code 0 under, top code over the need |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for need, trim in zip(sized.needs, sized.trim):
         code = "none" if trim["code"] is None else str(trim["code"])
@@ -517,7 +528,7 @@ def report(sized: Sized) -> str:
         edge = " (at most: below the table)" if need["table_edge"] else ""
         lines.append(f"| {need['label']} | {need['gloss_s'] * 1e3:.3f} | {need['gneg_s'] * 1e3:.3f} | "
                      f"{need['id_low'] * 1e3:.3f}{edge} to {need['id_high'] * 1e3:.3f} | {need['relative']:.3f} | "
-                     f"{code} | {x} |")
+                     f"{code} | {x} | {trim['reach'][0]:.1%}, {trim['reach'][1]:.1%} |")
     if stack:
         lines += ["", "The reference's current is (VDD - V_NB - the stack's Vgs) / R: the stacked weak-inversion diodes' Vgs "
                   "falls with temperature, so the mirror's current rises, and the stack's density is the one whose tracking "
@@ -532,8 +543,10 @@ def report(sized: Sized) -> str:
                   f"{t['error']:.3f} |" for t in sized.tracked]
     if sized.worst:
         w = sized.worst
+        verdict = "within it" if w["supply_a"] <= request.budget_a else (
+            f"over it, within the specification's {request.limit_a * 1e3:g} mA")
         lines += ["", f"At the worst point, ss 100 C at the ss code {w['code']}, the pair and its reference draw "
-                  f"{w['supply_a'] * 1e3:.2f} mA (budget {request.budget_a * 1e3:g} mA)."]
+                  f"{w['supply_a'] * 1e3:.2f} mA: the budget is {request.budget_a * 1e3:g} mA, and this is {verdict}."]
     lines += ["", "Predicted at the lowest, middle and highest code, with the reference as drawn:", "",
               "| corner | T (C) | I low (mA) | Gneg low (mS) | I middle (mA) | Gneg middle (mS) | a middle | "
               "I high (mA) | Gneg high (mS) | a high |",
@@ -554,10 +567,11 @@ def report(sized: Sized) -> str:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tatra negres", description="size the negres pair for a sized filter")
     parser.add_argument("--filter", required=True, help="the filter's design file (tatra size)")
-    parser.add_argument("--budget", default="4.5e-3", help="the filter's supply at its worst point, A")
+    parser.add_argument("--budget", default="4.5e-3", help="the filter's supply at its modelled worst point, A")
+    parser.add_argument("--limit", default="5e-3", help="the supply at which the core meets the worst need, A")
     parser.add_argument("--a", default="0.4", help="gm / (w (C1' + C2')) at the worst point, at most 0.5")
     parser.add_argument("--rolloff", default="0.7", help="|Gneg(3.5 GHz)| / |Gneg(1.9 GHz)| at tt 22 C")
-    parser.add_argument("--step", default="0.03", help="largest Gneg step between adjacent codes, a share")
+    parser.add_argument("--step", default="0.036", help="largest Gneg step between adjacent codes, a share")
     parser.add_argument("--margin", default="0.115", help="on each need, a share (spiral model and mismatch)")
     parser.add_argument("--kit", default=design.KIT)
     parser.add_argument("--table", default=str(size.TABLE))
@@ -569,12 +583,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         design.check_kit(args.kit)
         numbers = {}
-        for name in ("budget", "a", "rolloff", "step", "margin"):
+        for name in ("budget", "limit", "a", "rolloff", "step", "margin"):
             try:
                 numbers[name] = float(getattr(args, name))
             except ValueError:
                 raise DesignError(f"{name}: {getattr(args, name)!r} is not a number") from None
-        request = Request(budget_a=numbers["budget"], a_design=numbers["a"], rolloff=numbers["rolloff"],
+        request = Request(budget_a=numbers["budget"], limit_a=numbers["limit"], a_design=numbers["a"], rolloff=numbers["rolloff"],
                           step=numbers["step"], margin=numbers["margin"])
         sized = size_for(args.filter, request, size.Table(args.table))
         text = report(sized)

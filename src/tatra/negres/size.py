@@ -43,7 +43,10 @@ class Table:
         if not self.rows:
             raise DesignError(f"table: {path} holds no points")
 
-    def at(self, corner, temp, bias, l_nm, j_ua_per_um, figure) -> float:
+    def at(self, corner, temp, bias, l_nm, j_ua_per_um, figure, power: bool = False) -> float:
+        """A figure at a density, linear in log(density); with power, linear in log(figure) too, which
+        follows a conductance that grows as a power of the current (gm in moderate inversion) far closer
+        between the table's points a factor of 2 apart."""
         points = self.rows.get((corner, float(temp), bias, int(l_nm)))
         if not points:
             raise DesignError(f"table: no {bias} points at L = {l_nm} nm, {corner}, {temp} C")
@@ -58,6 +61,8 @@ class Table:
         if j1 == j0:
             return v0
         t = (math.log(j_ua_per_um) - math.log(j0)) / (math.log(j1) - math.log(j0))
+        if power and v0 > 0 and v1 > 0:
+            return math.exp(math.log(v0) + t * (math.log(v1) - math.log(v0)))
         return v0 + t * (v1 - v0)
 
     def lowest_density(self, l_nm: int) -> float:
@@ -93,13 +98,15 @@ class Request:
 
 
 def generator_at(request: Request, table: Table, w_um: float, go_s: float, c1_f: float | None, c2_f: float | None,
-                 corner="tt", temp=22.0, id_a=None, rg_ohm: float = 0.0) -> dict:
+                 corner="tt", temp=22.0, id_a=None, rg_ohm: float = 0.0, tail_w_um: float = 0.0) -> dict:
     """Gneg, Cadd, dGneg/dgm and a of a generator of width w_um, with rg_ohm from the node to its gate;
-    caps from a_design when not given."""
+    caps from a_design when not given. tail_w_um of the tail's drains (switches and base mirror) hang on
+    the source, each a junction and an overlap to a gate at AC ground."""
     id_a = id_a or request.id_a
     j = id_a * 1e6 / w_um
-    device = {name: table.at(corner, temp, "generator", request.gen_l_nm, j, f"{name}_per_um") * w_um
+    device = {name: table.at(corner, temp, "generator", request.gen_l_nm, j, f"{name}_per_um", power=True) * w_um
               for name in ("gm", "gmb", "gds", "cgs", "cgd", "csb")}
+    device["csb"] += tail_farads(table, corner, temp, request.gen_l_nm, tail_w_um)
     omega = 2 * math.pi * request.f0_hz
     if c1_f is None:
         total = device["gm"] / (request.a_design * omega)
@@ -109,6 +116,16 @@ def generator_at(request: Request, table: Table, w_um: float, go_s: float, c1_f:
     a = device["gm"] / (omega * (c1_f + device["cgs"] + c2_f + device["csb"]))
     return {**found, **device, "a": a, "c1_f": c1_f, "c2_f": c2_f, "j": j,
             "vs": table.at(corner, temp, "generator", request.gen_l_nm, j, "vs")}
+
+
+def tail_width_um(dac: dict) -> float:
+    """The tail's drain width on a generator's source: the base mirror and every switch."""
+    return (dac["base_ng"] * dac["finger_w_m"] + (2 ** dac["bits"] - 1) * dac["switch_finger_w_m"]) * 1e6
+
+
+def tail_farads(table: Table, corner: str, temp: float, l_nm: int, tail_w_um: float) -> float:
+    """The tail's drains on a generator's source: a junction and a gate overlap per um, read at 1 uA/um."""
+    return tail_w_um * sum(table.at(corner, temp, "generator", l_nm, 1.0, f"{name}_per_um") for name in ("csb", "cgd"))
 
 
 def cmim_side_um(capacitance_f: float) -> float:

@@ -2,7 +2,7 @@
 with the generator as drawn and at twice its width.
 
 Gloss and the Gneg each corner needs for the trim target come from the spiral model of the filter's
-design file (tatra.negres.dac.Filter). The trim is taken as it would run at test: at 22 C, the lowest
+design file (tatra.need.Filter). The trim is taken as it would run at test: at 22 C, the lowest
 code whose simulated |Gneg| at N1 reaches the need; x at -30 and 100 C is read at that same code.
 Every run must be there and every figure a number, or no table is written.
 """
@@ -49,7 +49,10 @@ def run_folder(folder: Path, corner: str, temp: float) -> Path:
 
 def read(folder: Path, corner: str, temp: float, figures=FIGURES, logs=("run.log",)) -> dict[str, float]:
     """The named figures of one run, from its deck's and post script's logs."""
-    run = run_folder(folder, corner, temp)
+    return read_run(run_folder(folder, corner, temp), figures, logs)
+
+
+def read_run(run: Path, figures=FIGURES, logs=("run.log",)) -> dict[str, float]:
     values = {}
     for log in logs:
         path = run / log
@@ -91,9 +94,10 @@ def trim_code(codes: dict[int, tuple[float, float]], need_ms: float) -> int | No
 
 
 def needs(filter_path: Path) -> dict[tuple[str, float], dict]:
+    from tatra import need
     from tatra.negres import dac
     try:
-        filt = dac.Filter(filter_path)
+        filt = need.Filter(filter_path)
         return {(corner, temp): filt.need(corner, dac.CORNERS[corner][2], temp) for corner in CORNERS for temp in TEMPS}
     except DesignError as error:
         raise StudyError(str(error)) from None

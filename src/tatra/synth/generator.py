@@ -10,16 +10,12 @@ from dataclasses import dataclass
 from tatra import design
 from tatra.design import DesignError
 from tatra.negres import size
+from tatra.passives.mim import CAP_AREA_FACTOR, cmim_farads  # noqa: F401 (re-exported)
+from tatra.synth import network
 
 A_MAX = size.A_MAX
-# cap_cmim area capacitance at the corners' cap models (cornerCAP.lib: 0.9, 1.0 and 1.1 x 1.5 fF/um2)
-CAP_AREA_FACTOR = {"bcs": 0.9, "typ": 1.0, "wcs": 1.1}
-
-
-def cmim_farads(cap: dict, cap_model: str = "typ") -> float:
-    """A cap_cmim of w x l at a corner's cap model: the area term moves, the perimeter term does not."""
-    w, l = cap["w_m"] * 1e6, cap["l_m"] * 1e6
-    return size.CMIM_F_PER_UM2 * CAP_AREA_FACTOR[cap_model] * w * l + size.CMIM_F_PER_UM * 2 * (w + l)
+# the res model that goes with each MOS process at the specification's corners
+RES_OF_PROCESS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 
 @dataclass
@@ -53,6 +49,10 @@ class Generator:
         jout = self.table.at("tt", 22, "diode", l_nm, j_ref, "jout_ua_per_um") * 1e-6
         return gout / jout
 
+    @property
+    def tail_w_um(self) -> float:
+        return size.tail_width_um(self.values["dac"]) * self.scale
+
     def supply_a(self, id_a: float) -> float:
         """The pair's supply current with id_a in each generator, the reference branch included."""
         return 2 * id_a + self.scale * self.values["reference"]["i_ref_a"]
@@ -71,8 +71,19 @@ class Generator:
         w_um = g["finger_w_m"] * g["ng"] * 1e6 * self.scale
         c1 = cmim_farads(self.values["c1"], cap_model) * self.scale
         c2 = cmim_farads(self.values["c2"], cap_model) * self.scale
-        return size.generator_at(request, self.table, w_um, self.go_per_a * id_a, c1, c2, corner, temp_c, id_a,
-                                 rg_ohm=self.gate_ohm / self.scale)
+        found = size.generator_at(request, self.table, w_um, self.go_per_a * id_a, c1, c2, corner, temp_c, id_a,
+                                  rg_ohm=self.gate_ohm / self.scale, tail_w_um=self.tail_w_um)
+        if not self.values.get("supply"):
+            return found
+        # With its drain on negres's own supply node the generator gives a few percent less: its drain
+        # current drives that node's decaps, which Cgd and gds carry back. Gneg and Cadd come from the
+        # schematic's network there; a and the rising-branch slope stay the derivation's.
+        at = network.Point(corner, RES_OF_PROCESS[corner], cap_model, corner, float(temp_c))
+        rg_ohm = None if self.rg_ohm is None else self.rg_ohm / self.scale
+        parts = (network.generator_parts(self.values, self.table, at, id_a, "n1", "1", scale=self.scale, rg_ohm=rg_ohm)
+                 + network.supply_parts(self.values, at, network.BOND_H, self.scale))
+        y = network.node_admittance(parts, "n1", [request.f0_hz])[0]
+        return {**found, "gneg_s": float(y.real), "cadd_f": float(y.imag / (2 * math.pi * request.f0_hz))}
 
     def current_range(self, corner: str, temp_c: float) -> tuple[float, float]:
         """The tail currents that the sg13_lv_nmos table covers for this generator's width."""

@@ -108,10 +108,11 @@ def elements(filt: Filter, x: float) -> list[tuple]:
 
 
 def matrices(parts: list[tuple]) -> tuple[np.ndarray, np.ndarray, dict[str, int]]:
-    """G and C of (G + sC) v = i. Each inductor adds its current as an unknown after the node voltages."""
+    """G and C of (G + sC) v = i. Each inductor adds its current as an unknown after the node voltages.
+    ("M", a, b, gm, cp, cn) is a transconductance: gm (v(cp) - v(cn)) from node a to node b."""
     nodes: dict[str, int] = {}
     for part in parts:
-        for node in part[1:3]:
+        for node in part[1:3] + (part[4:6] if part[0] == "M" else ()):
             if node != "0" and node not in nodes:
                 nodes[node] = len(nodes)
     inductors = [part for part in parts if part[0] == "L"]
@@ -146,8 +147,16 @@ def matrices(parts: list[tuple]) -> tuple[np.ndarray, np.ndarray, dict[str, int]
             g[branch, branch] -= part[4]
             c[branch, branch] -= value
             branch += 1
+        elif kind == "M":
+            # gm (v(cp) - v(cn)) flows from a through the source to b
+            for node, sign in ((a, 1.0), (b, -1.0)):
+                if node == "0":
+                    continue
+                for control, polarity in ((part[4], 1.0), (part[5], -1.0)):
+                    if control != "0":
+                        g[nodes[node], nodes[control]] += sign * polarity * value
         else:
-            raise DesignError(f"element kind {kind!r} is not one of R, G, C, L")
+            raise DesignError(f"element kind {kind!r} is not one of R, G, C, L, M")
     return g, c, nodes
 
 

@@ -27,7 +27,7 @@ def parser() -> Parser:
     p.add_argument("--topology", default="top-c", help="resonator coupling (top-c)")
     p.add_argument("--z0", default="50", help="port impedance, ohm")
     p.add_argument("--qp", default=None, help="port tap Qp = w0 Cp Z0 (0: plain series Ce); default from the port-state study")
-    p.add_argument("--s-trim", default="-1.0", help="trim target, peak S21 in dB at 22 C")
+    p.add_argument("--s-trim", default=None, help="trim target, peak S21 in dB at 22 C; default from the corners' x windows")
     p.add_argument("--area", default="0.4", help="block area budget, mm2 (sets the spirals' outer diameter)")
     p.add_argument("--temp", default="-30,22,100", help="temperatures of the tables, C")
     p.add_argument("--negres", default=str(solver.NEGRES), help="the sized generator pair (tatra negres)")
@@ -56,7 +56,7 @@ def request_of(args) -> solver.Request:
     request = solver.Request(f0_hz=number("f0", args.f0), bw_hz=number("bw", args.bw), order=int(order),
                              topology=args.topology, z0_ohm=number("z0", args.z0),
                              qp=None if args.qp is None else number("qp", args.qp),
-                             s_trim_db=number("s_trim", args.s_trim), area_mm2=number("area", args.area),
+                             s_trim_db=None if args.s_trim is None else number("s_trim", args.s_trim), area_mm2=number("area", args.area),
                              temps=temps, negres=Path(args.negres))
     design.check_request({"order": request.order, "topology": request.topology, "f0_hz": request.f0_hz,
                           "bw_hz": request.bw_hz, "z0_ohm": request.z0_ohm})
@@ -87,8 +87,8 @@ def main(argv: list[str] | None = None) -> int:
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(text)
     chosen = result.chosen
-    print(f"tatra size: {chosen.label()}, Qu {chosen.values['qu']:.2f}, worst-point supply "
-          f"{chosen.worst_supply_a * 1e3:.2f} mA; wrote {out} and {report_path}")
+    print(f"tatra size: {chosen.label()}, Qu {chosen.values['qu']:.2f}, trim target {result.solver.s_trim_db:g} dB, "
+          f"worst-point supply {result.values['budgets']['worst_supply_a'] * 1e3:.2f} mA; wrote {out} and {report_path}")
     for miss in missed:
         print(f"tatra size: over budget: {miss}", file=sys.stderr)
     return KEPT_OVER_BUDGET if missed else OK

@@ -15,8 +15,10 @@ from tatra import design
 from tatra.design import DesignError
 from tatra.negres import size as negres_size
 from tatra.passives import spiral
-from tatra.synth import coupling, hand, ports
-from tatra.synth.generator import Generator, cmim_farads
+from tatra.synth import coupling, hand, network, ports, window
+from tatra.synth.schematic import TT22, Schematic
+from tatra.passives.mim import cmim_farads
+from tatra.synth.generator import Generator
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "bpf.limits.toml"
@@ -57,13 +59,14 @@ class Request:
     topology: str = "top-c"
     z0_ohm: float = 50.0
     qp: float | None = None                 # None: chosen by the port-state study
-    s_trim_db: float = -1.0                 # trim target, peak |S21| at 22 C
+    s_trim_db: float | None = None          # trim target, peak |S21| at 22 C; None: from the x windows
     area_mm2: float = 0.4
     wiring_f: float = 0.1e-12               # wiring at each resonator node, allowed before layout
     decap_side_um: float = 75.0
     decap_count: int = 4
     feed_ohm: float = 1000.0
-    current_budget_a: float = 4.5e-3
+    current_budget_a: float = 4.5e-3         # at the worst point
+    typical_budget_a: float = 3e-3           # at tt 22 C
     ct_min_f: float = 0.3e-12
     copies: tuple = (1, 2, 3)
     temps: tuple = TEMPS
@@ -75,7 +78,7 @@ class Request:
                               "bw_hz": self.bw_hz, "z0_ohm": self.z0_ohm})
         if self.qp is not None and not 0 <= self.qp <= 5:
             raise DesignError(f"qp: {self.qp!r}; allowed: 0 (plain series Ce) to 5")
-        if not -3 < self.s_trim_db < 0:
+        if self.s_trim_db is not None and not -3 < self.s_trim_db < 0:
             raise DesignError(f"s_trim: {self.s_trim_db!r} dB; allowed: above -3 and below 0 dB")
         if not 0.05 <= self.area_mm2 <= 2:
             raise DesignError(f"area: {self.area_mm2!r} mm2; allowed: 0.05 to 2 mm2")
@@ -123,6 +126,8 @@ class Solver:
         self.decap_f = {name: request.decap_count * cmim_farads(self.decap_cap, corner["cap"])
                         for name, corner in self.corners.items()}
         self._q_trim = {}
+        self.s_trim_db = -1.0 if request.s_trim_db is None else request.s_trim_db
+        self.x_trim_network = None          # the trimmed network's own x per cap model, once sized
         self.synthesise(request.bw_hz)
 
     def synthesise(self, bw_hz: float) -> None:
@@ -144,15 +149,37 @@ class Solver:
         return hand.synthesize(l_eff, qu, "series", qp, self.request.f0_hz, self.bw_syn_hz, self.request.z0_ohm)
 
     def q_trim(self, qp: float) -> float:
-        """The compensated Q, Qu/(1 - x), at which peak S21 reaches the trim target on the hand model
-        (2.2 nH, Qu 10). It hardly moves with L and Qu, so each point's x for the target is 1 - Qu/q_trim."""
-        key = (qp, self.bw_syn_hz)
+        """The hand model's compensated Q, Qu/(1 - x), at which peak S21 reaches the trim target (2.2 nH,
+        Qu 10). It hardly moves with L and Qu, so before the schematic's network is sized each point's x
+        for the target is 1 - Qu/q_trim."""
+        key = (qp, self.bw_syn_hz, self.s_trim_db)
         if key not in self._q_trim:
-            x = hand.il_floor(self.network(2.2e-9, 10.0, qp), target_db=self.request.s_trim_db)
+            x = hand.il_floor(self.network(2.2e-9, 10.0, qp), target_db=self.s_trim_db)
             self._q_trim[key] = 10.0 / (1 - x)
         return self._q_trim[key]
 
-    def evaluate(self, l_target_h: float, copies: int, qp: float) -> Candidate:
+    def x_trim(self, qp: float, cap: str, qu: float) -> float:
+        """x at f0 that the trim target asks at a point: the sized network's at the cap model (a cap corner
+        moves the filter off f0, where the generator and the loss both differ), else the hand model's."""
+        if self.x_trim_network is not None:
+            return self.x_trim_network[cap]
+        return 1 - qu / self.q_trim(qp)
+
+    def draft(self, geometry: spiral.Geometry) -> dict:
+        """The design file's parts that the schematic network reads before any cap is drawn."""
+        request, si = self.request, negres_size.si
+        return {"request": {"f0_hz": request.f0_hz, "bw_hz": request.bw_hz, "z0_ohm": request.z0_ohm},
+                "spiral": {"w_m": si(geometry.w_um * 1e-6), "s_m": si(geometry.s_um * 1e-6),
+                           "d_m": si(geometry.d_um * 1e-6), "nr": geometry.nr},
+                "returns": {"decap": {k: si(x) for k, x in self.decap_cap.items()}, "decap_count": request.decap_count,
+                            **rppd_feed(request.feed_ohm)}}
+
+    def schematic(self, geometry: spiral.Geometry, qp: float) -> Schematic:
+        return Schematic(self.draft(geometry), self.generator.values, self.generator.table, qp)
+
+    def evaluate(self, l_target_h: float, copies: int, qp: float, supply: bool = True) -> Candidate:
+        """The candidate at every point. supply = False leaves the supply budget to the caller, which
+        checks it on the schematic's network at the DAC's codes once the filter is sized."""
         request = self.request
         candidate = Candidate(l_target_h, copies)
         try:
@@ -165,13 +192,13 @@ class Solver:
         cr = 1 / (self.omega ** 2 * l_eff)
         port = coupling.tap(request.f0_hz, request.z0_ohm, self.qe * self.omega * l_eff, qp)
         c12 = self.k12 * cr
-        q_trim = self.q_trim(qp)
-        candidate.values = {"l_eff_h": l_eff, "qu": qu, "cr_f": cr, "c12_f": c12, "tap": port, "q_trim": q_trim}
+        candidate.values = {"l_eff_h": l_eff, "qu": qu, "cr_f": cr, "c12_f": c12, "tap": port}
         pair = Generator(self.generator.values, self.generator.table, scale=copies)
+        schematic = self.schematic(geometry, qp)
         for corner, temp in self.points():
             l_point, q_point = self.resonator(geometry, corner, temp)
             gloss = 1 / (q_point * self.omega * l_point)
-            gneg = -(gloss - 1 / (q_trim * self.omega * l_point))
+            gneg = -self.x_trim(qp, self.corners[corner]["cap"], q_point) * gloss
             process = self.corners[corner]["process"]
             try:
                 found = pair.current_for(gneg, process, temp, self.corners[corner]["cap"])
@@ -179,14 +206,20 @@ class Solver:
                 candidate.refused = str(error)
                 return candidate
             # Ct's room is judged with cmim at typical: the cap corners move every cmim together, which
-            # is the f_peak budget's share and no tank cap can take back.
-            typical = pair.at(process, temp, found["id_a"], "typ")
+            # is the f_peak budget's share and no tank cap can take back. The capacitance that tunes the
+            # schematic's resonator to f0 there, less the coupling, the tap and the wiring, is the room.
+            at = network.Point(process, self.corners[corner]["res"], "typ", corner, temp)
+            _, b0 = schematic.slope(at, found["id_a"], scale=copies)
             candidate.points[(corner, temp)] = {
                 "l_h": l_point, "qu": q_point, "gloss_s": gloss, "gneg_s": gneg, "x": -gneg / gloss,
                 "id_a": found["id_a"], "a": found["a"], "cadd_f": found["cadd_f"], "dgneg_dgm": found["dgneg_dgm"],
-                "supply_a": pair.supply_a(found["id_a"]), "table_edge": found["table_edge"],
-                "ct_f": cr - c12 - port.cpar_f - typical["cadd_f"] - request.wiring_f}
-        if candidate.worst_supply_a > request.current_budget_a:
+                "supply_a": pair.supply_a(found["id_a"]), "table_edge": found["table_edge"], "b0_s": b0}
+        slope, _ = schematic.slope(TT22, candidate.points[("tt", 22.0)]["id_a"], scale=copies)
+        taps = schematic.coupling(self.bw_syn_hz, slope)
+        candidate.values.update(slope_s=slope, taps=taps)
+        for point in candidate.points.values():
+            point["ct_f"] = -point["b0_s"] / self.omega - taps["c12"] - taps["cpar"] - request.wiring_f
+        if supply and candidate.worst_supply_a > request.current_budget_a:
             where = max(candidate.points, key=lambda key: candidate.points[key]["supply_a"])
             candidate.misses.append(f"supply current: {candidate.worst_supply_a * 1e3:.2f} mA at {where[0]} {where[1]:g} C "
                                     f"is above the budget of {request.current_budget_a * 1e3:.2f} mA")
@@ -233,43 +266,23 @@ def rppd_feed(ohms: float, width_um: float = 1.0) -> dict:
             "rppd_b": 0}
 
 
-def corrected_bandwidth(solver: Solver, chosen: Candidate, qp: float, steps: int = 4) -> float:
-    """The synthesis bandwidth whose network, trimmed at tt 22 C, has the request's bandwidth: the
-    narrowband formulas land a few percent wide. Secant steps from the request."""
-    target = solver.request.bw_hz
-    l_eff, qu = chosen.values["l_eff_h"], chosen.values["qu"]
-
-    def error(bw_hz: float) -> float:
-        solver.synthesise(bw_hz)
-        network = solver.network(l_eff, qu, qp)
-        x = hand.il_floor(network, target_db=solver.request.s_trim_db)
-        return hand.response(network, x)["bw_hz"] - target
-
-    previous, e_previous = target, error(target)
-    current = target - e_previous
-    for _ in range(steps):
-        e_current = error(current)
-        if abs(e_current) < 0.05e6 or e_current == e_previous:
-            break
-        previous, current, e_previous = current, current - e_current * (current - previous) / (e_current - e_previous), e_current
-    solver.synthesise(target)
-    return current
-
-
-def design_values(solver: Solver, chosen: Candidate, qp: float, negres_path: str) -> dict:
+def design_values(solver: Solver, chosen: Candidate, qp: float, negres_path: str, sized: dict) -> dict:
     request, v, geometry, si = solver.request, chosen.values, chosen.geometry, negres_size.si
+    caps = sized["values"]
     return {
         "schema": design.SCHEMA, "kit": design.KIT, "cell": "bpf",
         "request": {"f0_hz": request.f0_hz, "bw_hz": request.bw_hz, "order": request.order,
                     "topology": request.topology, "z0_ohm": request.z0_ohm},
-        "synthesis": {"g": [si(g) for g in solver.g], "qe": si(solver.qe), "k12": si(solver.k12),
-                      "ql": si(request.f0_hz / request.bw_hz), "bw_syn_hz": si(solver.bw_syn_hz), "qp": qp,
-                      "s_trim_db": request.s_trim_db, "q_trim": si(v["q_trim"]), "wiring_f": request.wiring_f},
+        "synthesis": {"g": [si(g) for g in solver.g], "qe": si(coupling.external_q(solver.g, sized["bw_syn_hz"] / request.f0_hz)),
+                      "k12": si(coupling.coupling_k12(solver.g, sized["bw_syn_hz"] / request.f0_hz)),
+                      "ql": si(request.f0_hz / request.bw_hz), "bw_syn_hz": si(sized["bw_syn_hz"]), "qp": qp,
+                      "slope_s": si(caps["slope_s"]), "s_trim_db": solver.s_trim_db, "x_trim": {corner["cap"]: float(f"{solver.x_trim(qp, corner['cap'], v['qu']):.4g}")
+                                 for corner in solver.corners.values()},
+                      "wiring_f": request.wiring_f},
         "spiral": {"w_m": si(geometry.w_um * 1e-6), "s_m": si(geometry.s_um * 1e-6), "d_m": si(geometry.d_um * 1e-6),
                    "nr": geometry.nr, "outer_m": si(geometry.outer_um * 1e-6), "l_eff_h": si(v["l_eff_h"]),
                    "qu": si(v["qu"])},
-        "caps": {"ce": cmim_square(v["tap"].ce_f), "cp": cmim_square(v["tap"].cp_f), "c12": cmim_square(v["c12_f"]),
-                 "ct": cmim_square(chosen.points[("tt", 22.0)]["ct_f"])},
+        "caps": {name: cmim_square(caps[name]) for name in ("ce", "cp", "c12", "ct")},
         "returns": {"decap": {k: si(x) for k, x in solver.decap_cap.items()}, "decap_count": request.decap_count,
                     **rppd_feed(request.feed_ohm)},
         "generator": {"cell": "negres", "design": negres_path, "copies": chosen.copies},
@@ -278,76 +291,103 @@ def design_values(solver: Solver, chosen: Candidate, qp: float, negres_path: str
     }
 
 
-def drawn_network(solver: Solver, values: dict, point: dict, corner: str, cadd_f: float, wiring_f: float,
-                  qp: float) -> hand.Filter:
-    """The hand model of the drawn filter at a corner: drawn caps at the corner's cap model, the
-    spiral's L and Q there, the generators' added capacitance and wiring at each node."""
-    model = solver.corners[corner]["cap"]
-    caps = {name: cmim_farads(values["caps"][name], model) for name in ("ce", "cp", "c12", "ct")}
-    return hand.Filter(l_h=point["l_h"], ct_f=caps["ct"] + cadd_f + wiring_f, c12_f=caps["c12"], ce_f=caps["ce"],
-                       cp_f=caps["cp"], gloss_s=1 / (point["qu"] * solver.omega * point["l_h"]), loss="series",
-                       f0_hz=solver.request.f0_hz, z0_ohm=solver.request.z0_ohm, qp=qp, cr_f=0.0, cpar_f=0.0)
-
-
-def centre(solver: Solver, chosen: Candidate, values: dict, qp: float, steps: int = 4) -> float:
-    """Ct of the drawn filter whose trimmed peak at tt 22 C, wiring included, lies on f0: the peak is
-    not the tank's frequency once the loss and the generator are in. Newton steps on C ~ 1/f^2."""
-    point = chosen.points[("tt", 22.0)]
-    total = chosen.values["cr_f"]
-    ct = point["ct_f"]
-    for _ in range(steps):
-        values["caps"]["ct"] = cmim_square(ct)
-        network = drawn_network(solver, values, point, "tt", point["cadd_f"], solver.request.wiring_f, qp)
-        f_peak = hand.response(network, point["x"])["f_peak_hz"]
-        if abs(f_peak / solver.request.f0_hz - 1) < 2e-4:
-            break
-        ct += total * ((f_peak / solver.request.f0_hz) ** 2 - 1)
-        if ct <= 0:
-            raise DesignError(f"tank capacitance: centring the peak needs Ct = {ct * 1e12:.3f} pF")
-    return ct
-
-
-def predictions(solver: Solver, chosen: Candidate, values: dict, qp: float) -> dict:
-    """S21 figures of the drawn filter on the hand model at every point: trimmed (the current that the
-    point needs) and at the pairs' present fixed code, whose current follows the reference over corners
-    and temperature, each with and without the wiring allowance."""
-    from tatra.negres.dac import unit_current
+def x_trims(solver: Solver, schematic: Schematic, sized: dict, losses) -> dict:
+    """x at f0 at the trim target at 22 C at each corner's cap model, on the network with the sized caps
+    (drawn at that corner) and a tail current free of the DAC's codes."""
     found = {}
-    values_nr, table = solver.generator.values, solver.generator.table
-    pair = Generator(values_nr, table, scale=chosen.copies)
-    fixed_id = values_nr["generator"]["id_a"] * chosen.copies
-    unit_tt = unit_current(values_nr, table, "tt", "typ", 22.0)
-    for (corner, temp), point in chosen.points.items():
-        where = solver.corners[corner]
-        follows = unit_current(values_nr, table, where["process"], where["res"], temp) / unit_tt
-        fixed = pair.at(where["process"], temp, fixed_id * follows, where["cap"])
-        row = {"trim_x": point["x"], "fixed_x": -fixed["gneg_s"] / point["gloss_s"]}
-        for name, cadd, x in (("trim", point["cadd_f"], point["x"]), ("fixed", fixed["cadd_f"], row["fixed_x"])):
-            for where, wiring in (("layout", solver.request.wiring_f), ("schematic", 0.0)):
-                network = drawn_network(solver, values, point, corner, cadd, wiring, qp)
-                try:
-                    row[f"{name}_{where}"] = hand.response(network, x)
-                except DesignError as error:
-                    row[f"{name}_{where}"] = {"error": str(error)}
-        found[(corner, temp)] = row
-    lossless = hand.synthesize(chosen.values["l_eff_h"], math.inf, "series", qp, solver.request.f0_hz,
-                               solver.bw_syn_hz, solver.request.z0_ohm)
-    found["lossless"] = hand.response(lossless, 0.0)
+    draft = dict(schematic.bpf, caps={name: cmim_square(sized["values"][name]) for name in network.CAPS})
+    drawn = Schematic(draft, schematic.negres, schematic.table, schematic.qp)
+    for name, corner in solver.corners.items():
+        at = network.point(name, 22.0)
+        current = drawn.trim_current(None, at, solver.s_trim_db)
+        found[corner["cap"]] = drawn.generator_at(at, current, losses)["x"]
     return found
 
 
+def spiral_at(solver: Solver, geometry: spiral.Geometry):
+    """L and Q at f0 of the spiral returned through its decaps, at a network point."""
+    def at(where: network.Point, f_hz: float | None = None) -> tuple[float, float]:
+        f_hz = f_hz or solver.request.f0_hz
+        z_return = 1 / (2j * math.pi * f_hz * solver.request.decap_count * cmim_farads(solver.decap_cap, where.cap))
+        return spiral.l_and_q(geometry, f_hz, where.metal, where.temp_c, z_return=z_return,
+                              skin_hz=solver.request.f0_hz)
+    return at
+
+
+def figures_at(schematic: Schematic, at: network.Point, code: int, wiring_f: float, losses) -> dict:
+    """The drawn network's S21 figures, the supply and x at one point and code; a failed measure is kept
+    as its reason."""
+    try:
+        found = schematic.figures(None, at, code, wiring_f)
+    except DesignError as error:
+        found = {"error": str(error)}
+    return {**found, **schematic.generator_x(at, code, losses), "code": code}
+
+
+def predictions(solver: Solver, chosen: Candidate, schematic: Schematic, target_db: float) -> dict:
+    """The drawn filter on the schematic network: each corner's 22 C trim code, and with it the figures at
+    every temperature, without wiring (the schematic) and with the wiring allowance (after layout); at
+    tt 22 C also code 0, the codes of the tracking band and the bond wire at 1 pH."""
+    losses = spiral_at(solver, chosen.geometry)
+    wiring = solver.request.wiring_f
+    found = {"target_db": target_db, "codes": {}, "points": {}}
+    for corner in solver.corners:
+        try:
+            code = schematic.whole_trim_code(None, network.point(corner, 22.0), target_db)
+        except DesignError as error:
+            found["codes"][corner] = {"error": str(error)}
+            continue
+        found["codes"][corner] = code
+        for temp in solver.request.temps:
+            at = network.point(corner, temp)
+            found["points"][(corner, temp)] = {"schematic": figures_at(schematic, at, code, 0.0, losses),
+                                               "layout": figures_at(schematic, at, code, wiring, losses)}
+    code = found["codes"].get("tt")
+    if not isinstance(code, int):
+        raise DesignError(f"trim: {found['codes']['tt']['error']}")
+    found["code0"] = figures_at(schematic, TT22, 0, 0.0, losses)
+    found["bond_short"] = schematic.figures(None, TT22, code, 0.0, bond_h=0.0)
+    trimmed = schematic.bias(TT22, code).id_a
+    band = [c for c in range(schematic.top + 1)
+            if window.TRACKING_BAND[0] <= schematic.bias(TT22, c).id_a / trimmed <= window.TRACKING_BAND[1]]
+    found["band"] = {c: figures_at(schematic, TT22, c, 0.0, losses) for c in band}
+    return found
+
+
+def band_summary(predicted: dict) -> dict:
+    band = predicted["band"]
+    bws = {c: f["bw_hz"] for c, f in band.items() if "bw_hz" in f}
+    peaks = {c: f["s21_peak_db"] for c, f in band.items() if "s21_peak_db" in f}
+    return {"codes": [min(band), max(band)], "failed": sorted(set(band) - set(bws)),
+            "bw_min_hz": min(bws.values()), "bw_max_hz": max(bws.values()), "s21_min_db": min(peaks.values()),
+            "s21_max_db": max(peaks.values())}
+
+
 def predicted_summary(solver: Solver, chosen: Candidate, predicted: dict, qp: float) -> dict:
-    """The solver's own figures that tests hold to other simulations: the lossless network (and its
-    elements), and the schematic at tt 22 C with the pairs' present fixed current."""
+    """The solver's own figures that tests hold to other simulations: the lossless ideal network (the
+    synthesis' own check) and the drawn schematic at tt 22 C at its trim code and at code 0."""
     si = negres_size.si
-    network = solver.network(chosen.values["l_eff_h"], math.inf, qp)
-    lossless, fixed = predicted["lossless"], predicted[("tt", 22.0)]["fixed_schematic"]
-    pair = Generator(solver.generator.values, solver.generator.table, scale=chosen.copies)
-    return {"network": {"l_h": si(network.l_h), "ct_f": si(network.ct_f), "c12_f": si(network.c12_f),
-                        "ce_f": si(network.ce_f), "cp_f": si(network.cp_f)},
+    solver.synthesise(solver.request.bw_hz)
+    network_ideal = solver.network(chosen.values["l_eff_h"], math.inf, qp)
+    lossless = hand.response(network_ideal, 0.0)
+
+    def point(found: dict) -> dict:
+        return {"code": found["code"], "f_peak_hz": si(found["f_peak_hz"]), "bw_hz": si(found["bw_hz"]),
+                "s21_peak_db": si(found["s21_peak_db"]), "supply_a": si(found["supply_a"]), "x": si(found["x"])}
+
+    codes = predicted["codes"]
+    tt = predicted["points"][("tt", 22.0)]["schematic"]
+    band = band_summary(predicted)
+    worst = predicted["points"].get(("ss", 100.0), {}).get("schematic", {})
+    return {"network": {"l_h": si(network_ideal.l_h), "ct_f": si(network_ideal.ct_f), "c12_f": si(network_ideal.c12_f),
+                        "ce_f": si(network_ideal.ce_f), "cp_f": si(network_ideal.cp_f)},
             "lossless_f_peak_hz": si(lossless["f_peak_hz"]), "lossless_bw_hz": si(lossless["bw_hz"]),
-            "fixed_tt22_f_peak_hz": si(fixed["f_peak_hz"]),
-            "fixed_tt22_supply_a": si(pair.supply_a(solver.generator.values["generator"]["id_a"] * chosen.copies))}
+            "schematic": {"trim_db": predicted["target_db"],
+                          "codes22": {corner: code for corner, code in codes.items() if isinstance(code, int)},
+                          "tt22": point(tt), "tt22_code0": point(predicted["code0"]),
+                          "band": {"codes": band["codes"], "bw_min_hz": si(band["bw_min_hz"]),
+                                   "bw_max_hz": si(band["bw_max_hz"]), "s21_min_db": si(band["s21_min_db"])},
+                          "worst_supply_a": si(worst["supply_a"]) if "supply_a" in worst else None}}
 
 
 @dataclass
@@ -362,66 +402,163 @@ class Result:
     predicted: dict
     f_peak_misses: list
     levers: list
+    windows: list
+    sized: dict
+    trials: list
 
 
-LEVERS = (("trim target -1.5 dB", {"s_trim_db": -1.5}), ("trim target -2.0 dB", {"s_trim_db": -2.0}),
-          ("6 decaps per spiral", {"decap_count": 6}), ("8 decaps per spiral", {"decap_count": 8}))
+LEVERS = (("6 decaps per spiral", {"decap_count": 6}), ("8 decaps per spiral", {"decap_count": 8}))
 
 
 def levers(solver: Solver, chosen: Candidate, qp: float) -> list[tuple]:
     """The chosen L and pairs again with one input changed: how far each lever moves the budgets."""
     found = []
     for label, change in LEVERS:
-        other = Solver(Request(**{**solver.request.__dict__, **change}))
-        other.synthesise(solver.bw_syn_hz)
+        other = Solver(Request(**{**solver.request.__dict__, **change, "s_trim_db": solver.s_trim_db}))
+        other.x_trim_network = solver.x_trim_network
         candidate = other.evaluate(chosen.l_target_h, chosen.copies, qp)
         found.append((label, candidate))
     return found
 
 
+def windows_of(solver: Solver, chosen: Candidate, qp: float, step: float, schematic: Schematic | None = None,
+               losses=None) -> list:
+    """Each corner's x window; with a sized schematic its edges map to peak S21 on the drawn network."""
+    def peak_of_x(corner):
+        at = network.point(corner, 22.0)
+
+        def peak(x):
+            # x at the filter's own peak there: a cap corner moves it, and with it both Gneg and the loss
+            try:
+                f_hz = schematic.f0_hz
+                for _ in range(2):
+                    current = schematic.current_for_x(at, x, losses, f_hz)
+                    f_hz = schematic.figures_at(None, at, current)["f_peak_hz"]
+                return schematic.peak_db_at(None, at, current)
+            except DesignError:
+                return math.nan
+        return peak
+
+    def step_at(corner):
+        """The DAC's step in x near the current that gives x there, at the corner's 22 C."""
+        at = network.point(corner, 22.0)
+
+        def share(x):
+            try:
+                current = schematic.current_for_x(at, x, losses)
+            except DesignError:
+                return step
+            units = current / schematic.bias(at, 0.0).id_a * schematic.negres["dac"]["base_ng"]
+            higher = schematic.generator_at(at, current * (units + 1) / units, losses)["x"]
+            return max(higher / schematic.generator_at(at, current, losses)["x"] - 1, 0.0)
+        return share
+
+    return [window.corner_window(corner, lambda c, t: solver.resonator(chosen.geometry, c, t), qp,
+                                 solver.request.f0_hz, solver.request.bw_hz, solver.request.z0_ohm,
+                                 step if schematic is None else step_at(corner),
+                                 peak_of_x=None if schematic is None else peak_of_x(corner))
+            for corner in solver.corners]
+
+
 def solve(request: Request, negres_path: str = "designs/negres.yaml", keep_best: bool = False) -> Result:
     solver = Solver(request)
+    step = solver.generator.values.get("trim", {}).get("step", 0.03)
 
-    # Qp from the port-state study, repeated at the chosen spiral's L until the choice holds
-    qp, reference_h = None, 2.2e-9
+    # Qp and the spiral: each coupling's choice of the scan and the trim window it leaves; the widest wins
+    trials = []
+    for qp in ((request.qp,) if request.qp is not None else ports.QPS):
+        try:
+            candidates = solver.scan(qp)
+            chosen = solver.choose(candidates, keep_best)
+        except DesignError as error:
+            trials.append((qp, None, None, None, str(error)))
+            continue
+        windows = windows_of(solver, chosen, qp, step)
+        trials.append((qp, candidates, chosen, windows, window.span(windows)))
+    open_ones = [trial for trial in trials if isinstance(trial[4], float) and trial[4] > 0]
+    refusals = [trial[4] for trial in trials if isinstance(trial[4], str)]
+    if not open_ones and len(refusals) == len(trials):
+        raise DesignError(refusals[0])
+    if not open_ones:
+        reasons = "; ".join(f"Qp {qp:g}: {reason if isinstance(reason, str) else f'span {reason:+.2f} dB'}"
+                            for qp, _, _, _, reason in trials)
+        raise DesignError(f"trim window: no port coupling leaves a trim target at every corner ({reasons})")
+    qp, candidates, chosen, windows, _ = max(open_ones, key=lambda trial: (trial[4], -trial[0]))
+    study = ports.run(chosen.values["l_eff_h"], request.f0_hz, request.bw_hz, request.z0_ohm)
+    choice = ports.choose(study)
+
+    # the trim target from the chosen spiral's x windows, until the choice holds
     for _ in range(3):
-        study = ports.run(reference_h, request.f0_hz, request.bw_hz, request.z0_ohm)
-        choice = ports.choose(study)
-        wanted = choice.qp if request.qp is None else request.qp
-        if wanted == qp:
+        target = window.trim_target(windows) if request.s_trim_db is None else request.s_trim_db
+        if target == solver.s_trim_db:
             break
-        qp = wanted
+        solver.s_trim_db = target
         candidates = solver.scan(qp)
         chosen = solver.choose(candidates, keep_best)
-        reference_h = chosen.values["l_eff_h"]
+        windows = windows_of(solver, chosen, qp, step)
 
-    # the bandwidth correction, then the chosen candidate again
-    solver.synthesise(corrected_bandwidth(solver, chosen, qp))
-    chosen = solver.evaluate(chosen.l_target_h, chosen.copies, qp)
-    if chosen.refused or (chosen.misses and not keep_best):
-        raise DesignError(f"after the bandwidth correction to {solver.bw_syn_hz / 1e6:.1f} MHz: "
-                          f"{chosen.refused or chosen.misses[0]}")
-    values = design_values(solver, chosen, qp, negres_path)
-    shift = centre(solver, chosen, values, qp) - chosen.points[("tt", 22.0)]["ct_f"]
-    if chosen.ct_min_f + shift < request.ct_min_f:
-        chosen.misses.append(f"tank capacitance: Ct = {(chosen.ct_min_f + shift) * 1e12:.3f} pF once the peak is "
-                             f"centred, below {request.ct_min_f * 1e12:.2f} pF")
-        if not keep_best:
-            raise DesignError(chosen.misses[-1])
-    values["budgets"].update(ct_min_f=negres_size.si(chosen.ct_min_f + shift), missed=list(chosen.misses))
-    predicted = predictions(solver, chosen, values, qp)
+    # The schematic's own network: slope-parameter synthesis, trim, bandwidth and centring. Its drawn caps
+    # follow each corner, which moves the peak S21 that a given x gives there, so the windows are mapped
+    # onto it again and the network is re-sized until the trim target holds.
+    if chosen.copies != 1:
+        raise DesignError(f"generator: the schematic's trim models one negres pair, and the scan chose {chosen.label()}")
+    losses = spiral_at(solver, chosen.geometry)
+    for _ in range(4):
+        schematic = solver.schematic(chosen.geometry, qp)
+        sized = schematic.size(solver.s_trim_db, request.bw_hz, request.wiring_f)
+        solver.x_trim_network = x_trims(solver, schematic, sized, losses)
+        solver.synthesise(sized["bw_syn_hz"])
+        chosen = solver.evaluate(chosen.l_target_h, chosen.copies, qp, supply=False)
+        solver.synthesise(request.bw_hz)
+        if chosen.refused or (chosen.misses and not keep_best):
+            raise DesignError(f"at the schematic's trim point: {chosen.refused or chosen.misses[0]}")
+        values = design_values(solver, chosen, qp, negres_path, sized)
+        schematic.bpf["caps"] = values["caps"]
+        if request.s_trim_db is not None:
+            break
+        windows = windows_of(solver, chosen, qp, step, schematic, losses)
+        target = window.trim_target(windows)
+        if target == solver.s_trim_db:
+            break
+        solver.s_trim_db = target
+    else:
+        raise DesignError(f"trim window: the target did not settle on the schematic's network ({solver.s_trim_db:g} dB last)")
+    predicted = predictions(solver, chosen, schematic, solver.s_trim_db)
 
     # f_peak budget: the trimmed filter after layout at every point, with the spiral model's error aside
     low, high = row_limits("f_peak")
     misses = []
-    for key, row in predicted.items():
-        found = row.get("trim_layout", {}) if key != "lossless" else {}
-        if key != "lossless" and not low <= found.get("f_peak_hz", math.nan) * 1e-9 <= high:
-            misses.append(f"f_peak: the trimmed filter peaks at {found.get('f_peak_hz', math.nan) / 1e9:.4f} GHz "
-                          f"at {key[0]} {key[1]:g} C, outside {low:g} to {high:g} GHz")
+    for (corner, temp), row in predicted["points"].items():
+        found = row["layout"].get("f_peak_hz", math.nan) * 1e-9
+        if not low <= found <= high:
+            misses.append(f"f_peak: the trimmed filter peaks at {found:.4f} GHz at {corner} {temp:g} C after layout, "
+                          f"outside {low:g} to {high:g} GHz")
+    for corner, code in predicted["codes"].items():
+        if not isinstance(code, int):
+            misses.append(f"trim at {corner} 22 C: {code['error']}")
+    for (corner, temp), row in predicted["points"].items():
+        supply = row["schematic"]["supply_a"]
+        if supply > request.current_budget_a:
+            misses.append(f"supply current: {supply * 1e3:.2f} mA at {corner} {temp:g} C at its trim code "
+                          f"{row['schematic']['code']} on the schematic's network is above the budget of "
+                          f"{request.current_budget_a * 1e3:.2f} mA")
+    typical = predicted["points"][("tt", 22.0)]["schematic"]["supply_a"]
+    if typical > request.typical_budget_a:
+        misses.append(f"supply current: {typical * 1e3:.2f} mA at tt 22 C is above the budget of "
+                      f"{request.typical_budget_a * 1e3:.2f} mA")
+    band = band_summary(predicted)
+    bw_low, bw_high = row_limits("bandwidth")
+    il_low, _ = row_limits("insertion_loss")
+    if band["failed"] or not bw_low <= band["bw_min_hz"] / 1e6 <= band["bw_max_hz"] / 1e6 <= bw_high \
+            or band["s21_min_db"] < il_low:
+        misses.append(f"tracking band: codes {band['codes'][0]} to {band['codes'][1]} at tt 22 C give "
+                      f"{band['bw_min_hz'] / 1e6:.1f} to {band['bw_max_hz'] / 1e6:.1f} MHz and peak S21 down to "
+                      f"{band['s21_min_db']:.2f} dB")
     if misses and not keep_best:
         raise DesignError(misses[0])
     values["budgets"]["missed"] += misses
+    values["budgets"]["worst_supply_a"] = negres_size.si(max(row["schematic"]["supply_a"]
+                                                             for row in predicted["points"].values()))
     values["predicted"] = predicted_summary(solver, chosen, predicted, qp)
     return Result(request, solver, study, choice, candidates, chosen, values, predicted, misses,
-                  levers(solver, chosen, qp))
+                  levers(solver, chosen, qp), windows, sized, trials)

@@ -13,7 +13,7 @@ from tatra import design
 from tatra.negres.study import StudyError, read, read_codes, replace_block
 from tatra.passives import spiral
 from tatra.synth import report, solver
-from tatra.synth.generator import cmim_farads
+from tatra.passives.mim import cmim_farads
 
 SP = ("f_peak_ghz", "bw_mhz", "s21_peak_db", "rej_1g5_db", "rej_2g5_db", "rl_f0_db")
 OP = ("idd_ma",)

@@ -4,13 +4,22 @@
 * and their tail DAC: binary-weighted mirror outputs switched by the static code QT0..QT{{ k.bits - 1 }}, on a base
 * that is always on, all mirrored from one diode whose current an rppd from VDD sets; with a stack of weak-inversion
 * diodes above it, that current rises with temperature as the spiral's loss does. Kit devices only.
+* The drains and the reference sit on their own supply node, closed to VSS by cmim decaps and fed from VDD
+* through a damping rppd, so the bond wire's RF voltage neither couples the resonators nor feeds the reference.
 * Gneg target {{ "%.3g"|format(d.gneg_target_s * 1e3) }} mS per generator at {{ "%.4g"|format(d.f0_hz / 1e9) }} GHz (tt, 22 C).
 * Written by: {{ command }}
 * from {{ source }}; generated, do not edit.
 .subckt negres N1 N2 VDD VSS{% for bit in range(k.bits) %} QT{{ bit }}{% endfor %}
+* own supply node: damping rppd from VDD, decaps to VSS
+{%- for i in range(1, d.supply.rppd_count + 1) %}
+XRS{{ i }} VDD VNR VSS rppd w={{ um(d.supply.rppd_w_m) }}u l={{ um(d.supply.rppd_l_m) }}u m=1 b={{ d.supply.rppd_b }}
+{%- endfor %}
+{%- for i in range(1, d.supply.decap_count + 1) %}
+XCS{{ i }} VNR VSS cap_cmim w={{ um(d.supply.decap.w_m) }}u l={{ um(d.supply.decap.l_m) }}u m=1
+{%- endfor %}
 {%- for side, node, source, gate in (("A", "N1", "S1", "G1"), ("B", "N2", "S2", "G2")) %}
 * generator {{ side }}
-XM1{{ side }} VDD {{ gate if d.get("gate") else node }} {{ source }} VSS sg13_lv_nmos w={{ um(g.finger_w_m * g.ng) }}u l={{ um(g.l_m) }}u ng={{ g.ng }} m=1
+XM1{{ side }} VNR {{ gate if d.get("gate") else node }} {{ source }} VSS sg13_lv_nmos w={{ um(g.finger_w_m * g.ng) }}u l={{ um(g.l_m) }}u ng={{ g.ng }} m=1
 {%- if d.get("gate") %}
 XRG{{ side }} {{ node }} {{ gate }} VSS rppd w={{ um(d.gate.rppd_w_m) }}u l={{ um(d.gate.rppd_l_m) }}u m=1 b={{ d.gate.rppd_b }}
 {%- endif %}
@@ -29,11 +38,11 @@ XM3 NB NB VSS VSS sg13_lv_nmos w={{ um(r.finger_w_m * r.ng) }}u l={{ um(r.l_m) }
 {%- for i in range(r.stack.count) %}
 XMS{{ i }} ST{{ i }} ST{{ i }} {{ "NB" if loop.last else "ST" ~ (i + 1) }} VSS sg13_lv_nmos w={{ um(r.stack.finger_w_m * r.stack.ng) }}u l={{ um(r.stack.l_m) }}u ng={{ r.stack.ng }} m=1
 {%- endfor %}
-XRREF VDD ST0 VSS rppd w={{ um(r.rppd_w_m) }}u l={{ um(r.rppd_l_m) }}u m=1 b={{ r.rppd_b }}
+XRREF VNR ST0 VSS rppd w={{ um(r.rppd_w_m) }}u l={{ um(r.rppd_l_m) }}u m=1 b={{ r.rppd_b }}
 {%- else %}
 * reference diode fed from VDD through rppd
 XM3 NB NB VSS VSS sg13_lv_nmos w={{ um(r.finger_w_m * r.ng) }}u l={{ um(r.l_m) }}u ng={{ r.ng }} m=1
-XRREF VDD NB VSS rppd w={{ um(r.rppd_w_m) }}u l={{ um(r.rppd_l_m) }}u m=1 b={{ r.rppd_b }}
+XRREF VNR NB VSS rppd w={{ um(r.rppd_w_m) }}u l={{ um(r.rppd_l_m) }}u m=1 b={{ r.rppd_b }}
 {%- endif %}
 * dummies at the row ends, every terminal on VSS
 XMD1 VSS VSS VSS VSS sg13_lv_nmos w={{ um(m.finger_w_m * m.ng) }}u l={{ um(m.l_m) }}u ng={{ m.ng }} m=1

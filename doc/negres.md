@@ -142,69 +142,69 @@ leave both design files unchanged.
 <!-- negres sizing: begin -->
 Written by `tatra negres --filter designs/bpf.yaml -o designs/negres.yaml --doc doc/negres.md --force`.
 
-The core is sized at the filter's worst need, -6.014 mS at ss 100 C, raised by the 11.5% margin to -6.705 mS, at 2.175 mA per generator (the filter's 4.5 mA budget less 0.15 mA for the reference) with gm = 0.4 w (C1' + C2') there.
+The core is sized at the filter's worst need, -6.658 mS at ss 100 C, at 2.425 mA per generator (the specification's 5 mA less 0.15 mA for the reference) with gm = 0.4 w (C1' + C2') there.
 
 | part | size |
 |---|---|
-| generators M1A, M1B | W = 820 um (164 x 5 um), L = 130 nm |
-| C1, C2 | cap_cmim 47.415 and 48.945 um square (3.380 and 3.601 pF) |
-| gate rppd RGA, RGB | w 20 um, l 0.69 um (12.5 ohm) |
-| DAC unit | one finger of 1.79 um, L = 1000 nm |
-| DAC | base 31 units, 7 bits (codes 0 to 127), switches 1 um per unit at L = 130 nm |
-| reference | 4 units, Iref 54.5 uA, rppd w 1 um, l 10.16 um |
-| tracking stack MS0, MS1 | 2 diodes, each W = 545 um (109 x 5 um), L = 300 nm, 0.1 uA/um at tt 22 C |
+| generators M1A, M1B | W = 740 um (148 x 5 um), L = 130 nm |
+| C1, C2 | cap_cmim 48.075 and 49.505 um square (3.475 and 3.684 pF) |
+| gate rppd RGA, RGB | w 20 um, l 0.95 um (15.8 ohm) |
+| DAC unit | one finger of 2.435 um, L = 1000 nm |
+| DAC | base 25 units, 7 bits (codes 0 to 127), switches 1 um per unit at L = 130 nm |
+| reference | 4 units, Iref 74.2 uA, rppd w 1 um, l 9.955 um |
+| tracking stack MS0, MS1 | 2 diodes, each W = 1485 um (297 x 5 um), L = 300 nm, 0.05 uA/um at tt 22 C |
 
 The gate rppd is chosen so that |Gneg| at 3.5 GHz is 0.7 of |Gneg| at 1.9 GHz at tt 22 C at the tt trim current.
 
-The DAC covers the 22 C needs, each moved by the margin both ways. The base sets the step: over the codes that the needs span, the largest step between adjacent codes is 2.98% of Gneg (ff, code 6 to 7), for a limit of 3%; over every code at these points it is 4.55% (ss, code 0 to 1). At the highest code a = gm/(w (C1' + C2')) reaches 0.745 (those codes lie past every need), and |Gneg| rises with the current at every code.
+The DAC is to cover the 22 C needs, each moved by the margin (11.5%) both ways. The base sets the step: over the codes that the needs span, the largest step between adjacent codes is 3.17% of Gneg (ff, code 0 to 1), for a limit of 3.6%; over every code at these points it is 5.05% (ss, code 0 to 1). At the highest code a = gm/(w (C1' + C2')) reaches 0.769 (those codes lie past every need), and |Gneg| rises with the current at every code.
 
-| point (22 C) | Gloss (mS) | Gneg needed (mS) | current needed (mA), less margin to more | mirror current vs tt | code the trim picks | x there |
-|---|---|---|---|---|---|---|
-| tt | 4.621 | -4.097 | 0.857 to 1.113 | 1.000 | 38 | 0.898 |
-| ss | 5.412 | -4.893 | 0.929 to 1.264 | 0.585 | 103 | 0.906 |
-| ff | 3.772 | -3.240 | 0.688 to 0.900 | 1.521 | 6 | 0.868 |
-| ss MOS, passives bcs | 3.772 | -3.240 | 0.574 to 0.769 | 0.630 | 46 | 0.863 |
-| ff MOS, passives wcs | 5.412 | -4.893 | 1.072 to 1.492 | 1.390 | 31 | 0.906 |
+| point (22 C) | Gloss (mS) | Gneg needed (mS) | current needed (mA), less margin to more | mirror current vs tt | code the trim picks | x there | code 0 under, top code over the need |
+|---|---|---|---|---|---|---|---|
+| tt | 4.729 | -4.317 | 0.993 to 1.342 | 1.000 | 36 | 0.921 | 53.5%, 68.2% |
+| ss | 5.528 | -5.516 | 1.207 to 1.713 | 0.607 | 106 | 1.002 | 78.0%, 9.6% |
+| ff | 3.869 | -3.220 | 0.750 to 0.986 | 1.477 | 4 | 0.849 | 9.2%, 137.8% |
+| ss MOS, passives bcs | 3.869 | -3.220 | 0.636 to 0.832 | 0.659 | 35 | 0.840 | 58.6%, 86.3% |
+| ff MOS, passives wcs | 5.528 | -5.516 | 1.396 to 1.985 | 1.322 | 39 | 0.998 | 51.5%, 52.3% |
 
 The reference's current is (VDD - V_NB - the stack's Vgs) / R: the stacked weak-inversion diodes' Vgs falls with temperature, so the mirror's current rises, and the stack's density is the one whose tracking error, x(T)/x(22 C) at each 22 C point's needed current, lies closest to 1 at its worst:
 
 | stack density (uA/um) | worst abs(ln(x(T)/x(22 C))) |
 |---|---|
-| 0.05 | 0.200 |
-| 0.1 | 0.195 |
-| 0.2 | 0.239 |
-| 0.4 | 0.305 |
+| 0.05 | 0.175 |
+| 0.1 | 0.205 |
+| 0.2 | 0.251 |
+| 0.4 | 0.304 |
 
 Tracking at each 22 C point's own code (the code held, the spiral model's loss at -30 and 100 C):
 
 | point | code | T (C) | current vs 22 C | x at 22 C | x at T | x(T)/x(22 C) |
 |---|---|---|---|---|---|---|
-| tt | 38 | -30 | 0.728 | 0.898 | 0.883 | 0.983 |
-| tt | 38 | 100 | 1.402 | 0.898 | 0.829 | 0.924 |
-| ss | 103 | -30 | 0.609 | 0.906 | 0.794 | 0.876 |
-| ss | 103 | 100 | 1.640 | 0.906 | 0.902 | 0.996 |
-| ff | 6 | -30 | 0.822 | 0.868 | 0.965 | 1.111 |
-| ff | 6 | 100 | 1.260 | 0.868 | 0.776 | 0.894 |
-| ss MOS, passives bcs | 46 | -30 | 0.601 | 0.863 | 0.687 | 0.796 |
-| ss MOS, passives bcs | 46 | 100 | 1.638 | 0.863 | 0.922 | 1.067 |
-| ff MOS, passives wcs | 31 | -30 | 0.809 | 0.906 | 0.983 | 1.084 |
-| ff MOS, passives wcs | 31 | 100 | 1.253 | 0.906 | 0.749 | 0.827 |
+| tt | 36 | -30 | 0.740 | 0.921 | 0.927 | 1.007 |
+| tt | 36 | 100 | 1.363 | 0.921 | 0.839 | 0.911 |
+| ss | 106 | -30 | 0.621 | 1.002 | 0.900 | 0.899 |
+| ss | 106 | 100 | 1.571 | 1.002 | 0.966 | 0.964 |
+| ff | 4 | -30 | 0.815 | 0.849 | 0.914 | 1.076 |
+| ff | 4 | 100 | 1.248 | 0.849 | 0.727 | 0.856 |
+| ss MOS, passives bcs | 35 | -30 | 0.615 | 0.840 | 0.692 | 0.824 |
+| ss MOS, passives bcs | 35 | 100 | 1.585 | 0.840 | 0.866 | 1.031 |
+| ff MOS, passives wcs | 39 | -30 | 0.818 | 0.998 | 1.091 | 1.093 |
+| ff MOS, passives wcs | 39 | 100 | 1.251 | 0.998 | 0.839 | 0.841 |
 
-At the worst point, ss 100 C at the ss code 103, the pair and its reference draw 3.61 mA (budget 4.5 mA).
+At the worst point, ss 100 C at the ss code 106, the pair and its reference draw 4.59 mA: the budget is 4.5 mA, and this is over it, within the specification's 5 mA.
 
 Predicted at the lowest, middle and highest code, with the reference as drawn:
 
 | corner | T (C) | I low (mA) | Gneg low (mS) | I middle (mA) | Gneg middle (mS) | a middle | I high (mA) | Gneg high (mS) | a high |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | 0.323 | -1.617 | 0.990 | -4.552 | 0.282 | 1.646 | -6.177 | 0.397 |
-| tt | 22 | 0.444 | -1.921 | 1.361 | -5.227 | 0.332 | 2.263 | -6.990 | 0.479 |
-| tt | 100 | 0.623 | -2.260 | 1.908 | -5.692 | 0.381 | 3.174 | -7.260 | 0.540 |
-| ss | -30 | 0.153 | below the table | 0.468 | -2.706 | 0.154 | 0.778 | -4.138 | 0.226 |
-| ss | 22 | 0.251 | -1.159 | 0.768 | -3.672 | 0.204 | 1.278 | -5.491 | 0.306 |
-| ss | 100 | 0.411 | -1.536 | 1.260 | -4.700 | 0.267 | 2.096 | -6.570 | 0.389 |
-| ff | -30 | 0.565 | -2.731 | 1.731 | -6.040 | 0.450 | 2.878 | -7.464 | 0.638 |
-| ff | 22 | 0.687 | -2.864 | 2.106 | -6.353 | 0.498 | 3.503 | -7.533 | 0.692 |
-| ff | 100 | 0.866 | -2.880 | 2.655 | -6.353 | 0.530 | 4.415 | -7.389 | 0.745 |
+| tt | -30 | 0.366 | -1.689 | 1.234 | -4.922 | 0.304 | 2.044 | -6.625 | 0.428 |
+| tt | 22 | 0.498 | -2.007 | 1.668 | -5.591 | 0.355 | 2.758 | -7.264 | 0.501 |
+| tt | 100 | 0.685 | -2.270 | 2.278 | -5.961 | 0.399 | 3.764 | -7.538 | 0.566 |
+| ss | -30 | 0.182 | below the table | 0.622 | -3.172 | 0.178 | 1.038 | -4.743 | 0.259 |
+| ss | 22 | 0.295 | -1.212 | 0.998 | -4.210 | 0.233 | 1.660 | -6.045 | 0.338 |
+| ss | 100 | 0.467 | -1.628 | 1.567 | -5.107 | 0.290 | 2.598 | -6.962 | 0.414 |
+| ff | -30 | 0.608 | -2.702 | 2.027 | -6.243 | 0.466 | 3.344 | -7.574 | 0.652 |
+| ff | 22 | 0.750 | -2.924 | 2.488 | -6.502 | 0.511 | 4.099 | -7.658 | 0.718 |
+| ff | 100 | 0.945 | -2.972 | 3.117 | -6.508 | 0.547 | 5.138 | -7.473 | 0.769 |
 <!-- negres sizing: end -->
 
 ## Band limit
