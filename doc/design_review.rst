@@ -1,7 +1,7 @@
 Design review findings and what covers them
 ============================================
 
-This table has one row for every finding of the plan's design review (DR-1 to DR-21) and one for each
+This table has one row for every finding of the plan's design review (DR-1 to DR-25a) and one for each
 of the four cases of our second review, which we checked on the hand model in studies/review2. Each
 row gives the failing case with its numbers, how badly it would hurt someone using the filter, the fix
 the plan took, and what in this project covers it today. We call a finding high when the filter would
@@ -55,10 +55,11 @@ yet" stays open under the signoff/pending row named with it.
      - The exact added capacitance at each corner's gm, a solver that centres the simulated peak, and
        an f_peak budget checked at wcs and bcs before layout.
      - tests/test_derive.py (42 fF at the probe sizes, Cadd within 5 % of ngspice .ac). ``tatra size``
-       takes each point's exact Cadd, centres the trimmed peak at tt 22 C on the hand model, and writes
-       the f_peak budget into doc/bpf_sizing.md (1.805 to 2.012 GHz after layout, 1.9 % left above for
-       a 2 % spiral-model allowance: ``brief:budget:f_peak_margin``). tests/test_solver.py holds the
-       schematic's f_peak to the solver's within 2 %.
+       takes each generator's admittance at its corner's current on the schematic's network, centres the
+       trimmed peak at tt 22 C with the wiring allowance, and writes the f_peak budget into
+       doc/bpf_sizing.md: each corner at its own 22 C trim code spans 1.822 to 1.972 GHz after layout,
+       leaving 4.1 % below and 3.8 % above. tests/test_solver.py holds the schematic's f_peak to the
+       solver's within 1 % at tt 22 C (0.48 % apart at the trim code, ``make bpf-trim-study``).
    * - DR-5
      - Gneg(gm) is not monotonic. The probe sizes (216 fF, 6.4 mS) sit past the peak, where doubling W
        lowers \|Gneg\| from 0.63 to 0.56 mS and a bias that raises current with temperature lowers Gneg.
@@ -181,13 +182,15 @@ yet" stays open under the signoff/pending row named with it.
      - A spiral aimed at Qu >= 12 at tt 22 C, and a solver that checks worst-point current,
        Ct >= 0.3 pF and the rising branch together and refuses with the budget named.
      - ``tatra size`` checks the three together and refuses with the budget named
-       (tests/test_size_cli.py, tests/test_solver.py). With negres re-sized for the filter (a wide
-       generator in moderate inversion, sized at ss 100 C within the budget, doc/negres.md) the
-       reference design meets all three: 3.72 mA at ss 100 C, Ct room 0.499 pF, a at most 0.352
-       (doc/bpf_sizing.md). The spiral still reaches only Qu 11.14 alone and 10.17 with its decap:
-       ``brief:budget:spiral_qu``. With the tracking bias built, the worst point itself (ss 100 C at the
-       code the ss trim picks) is a row of the op bench, supply_worst (4.5 mA): 3.29 mA on the schematic
-       at the sizer's ss code.
+       (tests/test_size_cli.py, tests/test_solver.py). Once the solver saw the schematic's resonator
+       (DR-23) and the generator with its drain on negres's supply node (DR-22), the three no longer close
+       on this spiral: a core sized at ss 100 C within 4.5 mA is 1080 um wide and leaves no L with
+       Ct >= 0.3 pF, while the narrowest core that reaches the need within the specification's 5 mA
+       (740 um, the design's) leaves Ct 0.388 pF and a at most 0.391 but draws 4.59 mA at the worst
+       point on the solver's network and 4.81 mA on the schematic (ss 100 C at the ss trim code 116,
+       ``make bpf-trim-study``). We keep the tank's room and list the supply: ``bpf:spec:supply_worst``,
+       listed misses in tests/test_size.py and tests/test_size_cli.py. The spiral reaches only Qu 11.59
+       alone and 10.52 with its decap: ``brief:budget:spiral_qu``.
    * - DR-18
      - The port-state rows, held to 1 % in 20 ns, fail at the trim point. With a tap of Qp = 1 and
        Qu = 9, RF_IN open at x = 0.9 leaves 3.5 % and RF_IN shorted fails even at x = 0.8 (2.9 %).
@@ -232,6 +235,85 @@ yet" stays open under the signoff/pending row named with it.
      - medium
      - Scale and read at n1 and n2, labelled in the top cell.
      - Not built yet: ``brief:bench:kick_ports``.
+   * - DR-22
+     - The generators' drains sat on the bond wire's 1 nH. On bpf's schematic at tt 22 C, code 38 gave
+       125.7 MHz at +0.40 dB with the 1 nH bond and 167.6 MHz at -1.73 dB with 1 pH: the shared drain
+       node coupled the resonators and fed the reference.
+     - high
+     - negres's own supply node VNR: four 75 um cmim decaps to VSS (33.8 pF, 2.5 ohm at f0, a fourth
+       of the bond's 11.9 ohm) fed from VDD through two 20 x 0.5 um rppd bars (5 ohm, which damps the
+       bond and the decaps to a Q of 1.1). The sizer sets both (``tatra negres``), and the drop across
+       the bars (about 23 mV at the worst point) is fed back into the reference in the DC model.
+     - ``make bpf-trim-study`` (doc/bpf_sizing.md): at tt 22 C at the trim code 39 the 1 nH bond gives
+       198.2 MHz at -0.74 dB against 195.4 MHz at -0.70 dB with 1 pH, 1.4 % and 0.04 dB apart. The
+       layout draws VNR, the decaps and the bars; drc, lvs and pex of negres pass and guard_ring_gap is
+       still caught (``signoff run``). tests/test_design.py (the netlist), tests/test_layout_negres.py.
+   * - DR-23
+     - The solver's bandwidth was held only to an ideal copy of its network. At tt 22 C the lowest code
+       reaching -1 dB gave 133.6 MHz, and no code met 150 MHz and 3 dB together: the spiral in series
+       with its decaps has the ideal inductor's susceptance at f0 but a 26 % steeper slope.
+     - high
+     - tatra.synth.network builds the schematic's own network (the spiral's pi-model with its decaps
+       and feed, the kit's cmim values, each generator as its small-signal model on VNR, the bond), and
+       tatra.synth.schematic sets Qe and k12 against the resonator's slope parameter b = (w0/2) dB/dw,
+       trims on the network and moves the synthesis bandwidth and Ct until the trimmed network has
+       200 MHz with its peak on f0 after layout. b is 15 % above w0 Cr of the reference spiral.
+     - tests/test_solver.py holds the network to ngspice on the schematic at tt 22 C at the solver's
+       trim code and at code 0 (f_peak 1 %, bandwidth 5 %, peak S21 0.5 dB, supply 3 %). At those
+       points ``make bpf-trim-study`` gives +0.48 % and +0.27 % in f_peak, +0.43 % and -0.20 % in
+       bandwidth and +0.41 and +0.34 dB in peak S21: the generator model gives about 2 % more current
+       and 2.4 % more \|Gneg\| than ngspice at the trim code, the largest error left. The schematic
+       trims at code 39 with 198.2 MHz at -0.74 dB, at ss at 116 with 191.4 MHz and at ff at 6 with
+       204.6 MHz (every corner's band within 185 to 240 MHz).
+   * - DR-23a
+     - The tracking band was to be checked at tt 22 C, where the spiral's Q is highest. The band's low
+       edge at a -1 dB target gave -3.57 dB at ss 100 C on the reviewer's hand model.
+     - high
+     - tatra.synth.window takes each corner's insertion-loss floor at 100 C and decay ceiling at -30 C
+       (the kick row's rate with both ports in 50 ohm, 0.05 per ns in every port state), narrows them
+       by the tracking band (0.87 to 1.13) and by the DAC's own step there, maps the edges to peak S21
+       at 22 C on the drawn network at that corner's cap model, and trims at the middle of what every
+       corner leaves: -0.75 dB, from a span of -1.17 to -0.32 dB.
+     - doc/bpf_sizing.md (the windows and the network at every corner at its own 22 C code).
+       ``make bpf-trim-study``: at ss 100 C the schematic gives 191.8 MHz at -1.00 dB, at ff -30 C
+       203.5 MHz at -0.22 dB; at tt the codes of the tracking band, 31 to 47, keep 196.4 to 200.4 MHz
+       and -1.64 to +0.11 dB. The cap corners move the filter off f0, so the trim asks x = 1.00 at ss
+       and 0.85 at ff (x at 1.9 GHz), which widens the DAC's span: 7 bits at the step limit leave code 0
+       9.2 % under ff's need and the top code 9.6 % over ss's, where the margin asks 11.5 %
+       (``brief:design:dac_reach``, a listed miss in tests/test_size.py). The worst point draws 4.81 mA
+       at ss 100 C at its trim code on the schematic, over the 4.5 mA budget and within the
+       specification's 5 mA (``bpf:spec:supply_worst``): no core on this spiral meets the budget and
+       Ct >= 0.3 pF together (DR-17). Kicks and port states at these points are not built yet:
+       ``brief:bench:kick``, ``brief:study:pvt``.
+   * - DR-24
+     - CI can't fit its minutes once every run searches its trim code and the kicks run on an extracted
+       netlist: 330 searches at 34 s take 23.5 min on 8 cores, 1.8 M transient steps at 10 ms about
+       66 min.
+     - medium
+     - Cheap searches (each code's operating point from the previous one, the peak from a few points
+       round the last), the code searched once per corner and sample, one kick timed on the extracted
+       qres before the post-layout rows land, counts set from that figure.
+     - Not built yet: the trim search comes with ``brief:study:trim_procedure`` and ``brief:bench:kick``,
+       the timed kick with ``brief:cell:qres``; the present run time stands on
+       ``brief:budget:signoff_time``. A schematic sp run takes under a second, so the 384 runs of
+       ``make bpf-trim-study`` take 28 s on 8 cores.
+   * - DR-25
+     - ``tatra bench`` and ``tatra signoff`` read the checkout's decks and the 1.9 GHz rows, so they fail
+       from an empty folder and hold a 2.4 GHz design to the 1.9 GHz limits.
+     - medium
+     - Decks, the inductor model and a configuration template as package data, the configuration
+       written into build/, the design file's windows for other requests, tests from an empty folder and
+       at 2.4 GHz.
+     - Not built yet: ``brief:command:bench``, ``brief:command:signoff``. ``tatra size`` already reads its
+       limits from the checkout (``brief:command:size_range``).
+   * - DR-25a
+     - The stated range admits requests with no x window: 1.6 GHz with 6 % leaves 4.1 % of a lossless
+       Butterworth's envelope at 19.5 ns.
+     - medium
+     - The solver computes each request's window and refuses an empty one, naming the rows.
+     - For the reference request the windows are computed and an empty one refuses, naming the corner
+       and the row (tatra.synth.window, tests/test_window.py). The range test at the stated range's
+       corners is not built yet: ``brief:command:size_range``.
    * - review 2, case 1
      - On the hand model, one open port (RF_IN or RF_OUT) brings the largest stable x down to 1.07
        (parallel G) or 0.83 (series R), from 1.63 with both ports in 50 ohm. At x = 1.1 the ring at
@@ -273,15 +355,16 @@ yet" stays open under the signoff/pending row named with it.
      - None yet. ``tatra size`` refuses the request, and the reference design is the nearest candidate
        kept with --keep-best. The report's lever table gives 4.63 mA for a -2 dB target and 4.30 mA with
        eight decaps per spiral, the latter at a Ct room of 0.22 pF.
-     - Met since negres was re-sized for the filter: the reference request now sizes without
-       --keep-best (3.72 mA at ss 100 C). tests/test_size_cli.py keeps a refusal with a smaller area
-       (--area 0.36: 4.60 mA). The spiral's Qu stays open: ``brief:budget:spiral_qu``.
+     - Met once negres was re-sized for the filter, missed again since the solver models the schematic
+       (DR-17): the reference design is kept with --keep-best at 4.59 mA on the solver's network
+       (``bpf:spec:supply_worst``). tests/test_size_cli.py keeps a refusal with a smaller area
+       (--area 0.36). The spiral's Qu stays open: ``brief:budget:spiral_qu``.
    * - sizing 2
      - The narrowband synthesis at 200 MHz gives a lossless network 207.9 MHz wide (3.9 %), the same in
        hand.py, scikit-rf and ngspice.
      - medium
-     - ``tatra size`` synthesises for the bandwidth that makes the trimmed network 200 MHz wide
-       (196.9 MHz for the reference design).
+     - ``tatra size`` synthesises for the bandwidth that makes the trimmed schematic network 200 MHz wide
+       (195.8 MHz for the reference design, against the slope parameter of DR-23).
      - tests/test_hand.py keeps the uncorrected case as a listed miss. tests/test_solver.py holds the
        solver's network to scikit-rf and ngspice within 2 %.
    * - sizing 3
@@ -289,8 +372,8 @@ yet" stays open under the signoff/pending row named with it.
        for the reference design before the fix).
      - medium
      - The solver moves Ct until the trimmed peak at tt 22 C, wiring allowance included, lies on f0.
-     - doc/bpf_sizing.md (f_peak budget). tests/test_solver.py holds the schematic's peak at the fixed
-       bias to the solver's within 2 % (1.75 % apart).
+     - doc/bpf_sizing.md (f_peak budget). tests/test_solver.py holds the schematic's peak at the
+       solver's trim code to the solver's within 1 % (0.48 % apart).
    * - negres 1
      - The drains see the supply lead. With VDD through 1 nH, |Gneg| at code 19 is 13 % above that
        with an ideal supply (-4.14 against -3.66 mS, tt 22 C, schematic); 10 pF of decap at the drains
@@ -299,9 +382,10 @@ yet" stays open under the signoff/pending row named with it.
        (first cell); with the tracking bias and seven bits it is about 30 on the schematic against the
        sizer's 38.
      - medium
-     - None yet. The trim at test takes the package as it is, and the DAC's 11.5 % margin covers the
-       shift at tt; a drain decap with the supply's LC damped is the fix.
-     - doc/negres.md (Band limit), ``brief:design:supply_decap``.
+     - negres's own supply node (DR-22), and the sizer's generator model with its drain on that node,
+       the one the solver's network holds.
+     - As DR-22. The sizer and the solver now agree on the tt 22 C trim code (36); the schematic trims
+       at 39, the generator model's 2 % in current (DR-23).
    * - negres 2
      - The roll-off figure read Gneg's magnitude, so a Gneg that has turned into a loss at 3.5 GHz
        (+1.9 mS) would read as a roll-off of 0.4 or more and a larger loss could fail the row.
@@ -377,10 +461,13 @@ failing on them:
 - tests/test_size.py, ``test_every_code_within_half``: the DAC spans the stack reference's spread over
   corners, so its top codes at tt and ff, which no 22 C need reaches, run past a = 0.5 (the rising
   branch holds there, and a is within 0.5 over every need's span).
-- tests/test_size.py, ``test_margin_a_of_half_is_sized`` and ``test_budget_just_big_enough_is_sized``:
-  at a = 0.5, or just above the least budget, the core is narrower and the 22 C needs span 3.9 times,
-  which seven bits at a 3 % step can't cover with the stack's spread; the sizer refuses, naming the span
-  (row tracking 2).
+- tests/test_size.py, ``test_dac_covers_every_22c_need_with_the_margin``: seven bits at the step limit
+  span 5.2 times, and with the cap corners' x (DR-23a) the needs with their 11.5 % margin ask more, so
+  code 0 lies 9.2 % under ff's need and the top code 9.6 % over ss's (``brief:design:dac_reach``).
+- tests/test_size.py, ``test_reference_sizing_reaches_the_worst_need_within_the_budget`` and
+  tests/test_size_cli.py, ``test_reference_request_meets_every_budget``: the core that leaves the tanks
+  their room draws about 4.9 mA at the ss 100 C need and 4.59 mA at the ss trim code on the solver's
+  network, over the plan's 4.5 mA (DR-17, ``bpf:spec:supply_worst``).
 - tests/test_derive.py, ``test_gate_resistor_derivation_matches_ngspice_above_the_passband``: with the
   gate rppd, the derivation gives Gneg -3.013 mS at 3.5 GHz against -2.683 mS from ngspice (+12.3 %),
   a roll-off of 0.729 against 0.660. The gate's capacitance to bulk (42 fF) sits behind Rg and is in

@@ -425,6 +425,19 @@ def test_no_code_reaching_the_need_fails(side):
         rneg.tracking(at22, at22, NEED22, LOSS22, LOSS_HOT)
 
 
+def test_post_prints_the_rest_when_no_code_reaches_the_need(tmp_path, capsys):
+    """A filter whose need lies past the top code: the steps and the roll-off are still figures, the
+    tracking is not printed (so its rows read no value), and the line says why."""
+    gneg1 = [line(1.0, 0.001)(code) for code in range(rneg.CODES)]
+    write_run(tmp_path, gneg1=gneg1, gneg2=gneg1, deck=RUN_SS100)
+    lines = [" ".join(rneg.CODE_COLUMNS)] + [f"{code} {gneg1[code]:.12g} {gneg1[code]:.12g}" for code in rneg.GRID]
+    (tmp_path / rneg.CODES22_FILE).write_text("\n".join(lines) + "\n")
+    status, values, err = post(tmp_path, capsys)
+    assert status == 0
+    assert sorted(values) == sorted(rneg.FIGURES)
+    assert err.startswith("rneg: tracking: no code reaches the filter's need of ") and err.count("\n") == 1
+
+
 def test_grid_at_22c_against_every_code_of_the_run():
     # At 22 C only the grid: -3.02 mS lies at 40.4 for N1 (between 40 and 44) and at 36.4 for N2. The run has
     # every code, its odd codes 0.2 mS beyond: at 40.4 it reads 0.6 x -3.0 + 0.4 x -3.25 = -3.1 mS, which
@@ -496,7 +509,7 @@ def test_post_away_from_22c_prints_the_tracking(tmp_path, capsys):
 
 def test_filter_loss_at_tt_22_by_hand():
     """Gloss at tt 22 C from designs/bpf.yaml against 1/(Q w0 L) of the spiral (w 25, s 2.1, d 221.26 um, two
-    turns) returned through four 75 um cmim decaps, and the need from the typical trim Q of 122.1."""
+    turns) returned through four 75 um cmim decaps, and the need x Gloss with the typical x of the trim, 0.913."""
     omega = 2 * math.pi * 1.9e9
     decap_f = 4 * (1.5e-15 * 75 * 75 + 40e-18 * 2 * (75 + 75))
     geometry = spiral.Geometry(25, 2.1, 221.26, 2)
@@ -505,4 +518,4 @@ def test_filter_loss_at_tt_22_by_hand():
     need22, gloss22, gloss = rneg.filter_loss(point)
     assert gloss22 == pytest.approx(1e3 / (q * omega * l_h), rel=1e-3)
     assert gloss == pytest.approx(gloss22, rel=1e-12)
-    assert need22 == pytest.approx(-(1e3 / (q * omega * l_h) - 1e3 / (122.1 * omega * l_h)), rel=1e-3)
+    assert need22 == pytest.approx(-0.913 * 1e3 / (q * omega * l_h), rel=1e-3)

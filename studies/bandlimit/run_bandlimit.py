@@ -45,7 +45,8 @@ PARALLEL = 2
 
 F0 = 1.9e9
 Z0 = 50.0
-TRIM_DB = -1.0
+# the design's own trim target
+TRIM_DB = design.load_bpf(ROOT / BPF_DESIGN)["synthesis"]["s_trim_db"]
 TRIM_SWEEP = (1.5e9, 2.3e9, 801)
 MU_SWEEP = (0.1e9, 20e9, 1991)
 COST_FREQUENCIES = (("1g9", 1.9e9), ("3g5", 3.5e9), ("5g", 5e9))
@@ -340,7 +341,7 @@ def report(variants, loads, kicks, costs, mu, seconds, failures, inputs) -> str:
         "",
         "bpf's schematic runs at tt 22 C (rsh_tm2 = 0.011, rsh_tm1 = 0.018 ohm/sq), VDD through 1 nH. Each gate "
         "variant gets its own trimmed code: the lowest whose peak S21 between 50 ohm ports reaches "
-        f"{TRIM_DB:.1f} dB over 1.5 to 2.3 GHz (1 MHz steps), found by bisection over the codes. At that code "
+        f"{TRIM_DB:.2f} dB over 1.5 to 2.3 GHz (1 MHz steps), found by bisection over the codes. At that code "
         "a 10 ps, 1 mA pulse kicks N1 with RF_OUT in 50 ohm and RF_IN on a lossless load that gives "
         "|Gamma| = 1 at 1.9 GHz at the phase shown (Z = j 50 cot(phase/2)), or on 50 ohm. The transient runs "
         "to 30 ns in steps of at most 5 ps. tatra.measure.kick fits ln of the ring's peaks from 5 to 30 ns "

@@ -5,7 +5,8 @@ sets (every code, the carries with every fourth code, or the carries alone for m
 rneg_rolloff.data holds Gneg at 3.5 and 5 GHz at the middle code. Away from 22 C, rneg_codes22.data holds
 the same codes at 22 C, and the tracking error is x(T)/x(22 C) at the code where Gneg at 22 C meets the
 filter's need, with the loss from the spiral model at the run's metal corner. Anything missing or garbled
-prints one line naming the problem and exits 1, which makes signoff void the run.
+prints one line naming the problem and exits 1, which makes signoff void the run; a need that no code
+reaches leaves the tracking figures out, with a line saying so, and the rest printed.
 """
 from __future__ import annotations
 
@@ -15,6 +16,11 @@ import sys
 from pathlib import Path
 
 from tatra.measure import MeasureError, read_table, report, run_folder
+
+
+class Unreached(MeasureError):
+    """The cell's codes don't reach the filter's need: a figure of the design, not a broken run."""
+
 
 CODES_FILE, ROLLOFF_FILE, CODES22_FILE, DECK_FILE = "rneg_codes.data", "rneg_rolloff.data", "rneg_codes22.data", "run.sp"
 CODE_COLUMNS = ("code", "gneg1_ms", "gneg2_ms")
@@ -119,8 +125,8 @@ def crossing(codes: dict[int, tuple[float, float]], side: int, need_ms: float) -
         g_low, g_high = codes[low][side], codes[high][side]
         if g_high <= need_ms:
             return low + (high - low) * (need_ms - g_low) / (g_high - g_low)
-    raise MeasureError(f"no code reaches the filter's need of {need_ms:.4g} mS at N{side + 1} at 22 C "
-                       f"(the most is {codes[present[-1]][side]:.4g} mS)")
+    raise Unreached(f"no code reaches the filter's need of {need_ms:.4g} mS at N{side + 1} at 22 C "
+                    f"(the most is {codes[present[-1]][side]:.4g} mS)")
 
 
 def at_code(codes: dict[int, tuple[float, float]], side: int, code: float) -> float:
@@ -192,7 +198,12 @@ def main(argv: list[str] | None = None) -> int:
         values = figures(codes, read_rolloff(folder / ROLLOFF_FILE))
         point = run_point(folder / DECK_FILE)
         if abs(point["temp_c"] - 22.0) > 0.5:
-            values.update(tracking(codes, read_codes(folder / CODES22_FILE), *filter_loss(point)))
+            codes22, loss = read_codes(folder / CODES22_FILE), filter_loss(point)
+            try:
+                values.update(tracking(codes, codes22, *loss))
+            except Unreached as error:
+                # the other figures stand; the tracking rows then read no value and fail
+                print(f"rneg: tracking: {error}", file=sys.stderr)
         return values
 
     return report("rneg", compute)

@@ -180,6 +180,16 @@ def node_admittance(parts: list[tuple], node: str, freqs_hz) -> np.ndarray:
     return 1 / np.linalg.solve(system, drive)[:, nodes[node], 0]
 
 
+def slope(parts: list[tuple], node: str, f0_hz: float, step: float = 1e-3) -> tuple[float, float]:
+    """(b, B0): the slope parameter that the node has once a capacitance tunes it to f0, and its
+    susceptance at f0 before that capacitance. With C added to reach B = 0 at w0,
+    b = (w0/2) (dB0/dw + C) = (w0/2) (dB0/dw - B0(w0)/w0); a central difference gives dB0/dw."""
+    omega = 2 * math.pi * f0_hz
+    b = node_admittance(parts, node, f0_hz * np.array([1 - step, 1.0, 1 + step])).imag
+    derivative = (b[2] - b[0]) / (2 * step * omega)
+    return omega / 2 * (derivative - b[1] / omega), float(b[1])
+
+
 def modes(parts: list[tuple], loads: tuple[float, float]) -> np.ndarray:
     """Natural frequencies (1/s) with the ports on these resistances. C is singular where a node holds no
     capacitance, so the generalised problem is solved and its infinite roots dropped."""

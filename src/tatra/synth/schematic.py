@@ -85,14 +85,8 @@ class Schematic:
                 + network.generator_parts(self.negres, self.table, at, id_a, "n1", "1", scale=scale))
 
     def slope(self, at: network.Point, id_a: float, scale: float = 1.0) -> tuple[float, float]:
-        """(b, B0): the slope parameter of the resonator once its capacitance tunes it to f0, and the
-        susceptance at f0 of what is there before the capacitance. With C added to reach B = 0 at w0,
-        b = (w0/2) (dB0/dw + C) = (w0/2) (dB0/dw - B0(w0)/w0)."""
-        omega = 2 * math.pi * self.f0_hz
-        freqs = self.f0_hz * np.array([1 - SLOPE_STEP, 1.0, 1 + SLOPE_STEP])
-        b = network.node_admittance(self.resonator(at, id_a, scale), "n1", freqs).imag
-        derivative = (b[2] - b[0]) / (2 * SLOPE_STEP * omega)
-        return omega / 2 * (derivative - b[1] / omega), float(b[1])
+        """(b, B0) of one resonator at a point and tail current (network.slope)."""
+        return network.slope(self.resonator(at, id_a, scale), "n1", self.f0_hz, SLOPE_STEP)
 
     def coupling(self, bw_hz: float, slope: float) -> dict:
         """C12, Ce, Cp and the tap's parallel capacitance at the node for a resonator of this slope."""

@@ -73,6 +73,11 @@ def trim_target(windows: list[Window]) -> float:
                           f"{'stable' if w.limiting_state == 'both_50' else 'port-state decay'} ceiling at -30 C "
                           f"(x {w.ceiling_cold:.3f}, {hand.STATE_LABELS[w.limiting_state]}) leave no x at 22 C once "
                           f"the tracking band and one trim step are taken off")
+    if not windows:
+        raise DesignError("trim window: no corner given")
+    unmapped = [w.corner for w in windows if not (math.isfinite(w.low_db) and math.isfinite(w.high_db))]
+    if unmapped:
+        raise DesignError(f"trim window: no peak S21 for the edges at {', '.join(unmapped)}")
     low = max(w.low_db for w in windows)
     high = min(w.high_db for w in windows)
     if not high > low:

@@ -5,11 +5,13 @@ receiver front end on IHP SG13G2 (1.2 V CMOS): two top-C-coupled resonators whos
 compensated by negative-conductance generators, and the cascode LNA that follows it. It is for an RF lab
 that needs an on-chip preselect filter between the antenna port and the LNA.
 
-Built so far: the generator pair `negres` with its 7-bit Q-trim DAC, gate rppds and a tracking bias
-whose current rises with temperature as the spirals' loss does (sized for the filter, laid out with the
-kit's PCells, extracted and benched over the code, temperature, supply and power-up), the spiral's
-stated pi-model, `tatra size` (the filter's solver and its report) and the filter's schematic `bpf` with
-the code pins QT0..QT6 and its benches sp and op, which hold one fixed code until the trim search is built.
+Built so far: the generator pair `negres` with its 7-bit Q-trim DAC, gate rppds, a tracking bias whose
+current rises with temperature as the spirals' loss does, and its own supply node behind a damping rppd
+and cmim decaps (sized for the filter, laid out with the kit's PCells, extracted and benched over the
+code, temperature, supply and power-up), the spiral's stated pi-model, `tatra size` (the filter's solver,
+which sizes and trims the filter on a network of the schematic's own elements, and its report) and the
+filter's schematic `bpf` with the code pins QT0..QT6 and its benches sp and op, which hold one fixed code
+until the trim search is built.
 Everything not built yet, and every figure not met yet, stands in `signoff/pending`, which CI prints on
 every run.
 
@@ -37,6 +39,7 @@ Each sets itself up on a fresh machine (`.ci/run` also installs the system packa
     make bpf-design      # re-size the filter: designs/bpf.yaml and doc/bpf_sizing.md (tatra size)
     make negres-design   # re-size the generator pair for the filter: designs/negres.yaml, doc/negres.md
     make bpf-study       # the schematic's table in doc/bpf_sizing.md (sp, op, rneg at 3 corners x 3 temperatures)
+    make bpf-trim-study  # the schematic over every code at 22 C, each corner at its trim code (doc/bpf_sizing.md)
     make check-rings     # the project's ring-continuity check on the built layout
     make nr2x            # the generator at twice its width (study DR-6), for -D build=build/nr2x
     make negres-study    # the corner table of doc/negres.md (rneg over the code, extracted)
@@ -48,7 +51,8 @@ Each sets itself up on a fresh machine (`.ci/run` also installs the system packa
 
 `tatra size` refuses a request that no candidate meets within the plan's budgets (status 2, one line
 naming the budget). With `--keep-best` it writes the nearest candidate anyway, lists its misses in the
-design file and the report, and exits with status 3.
+design file and the report, and exits with status 3. The reference design is such a candidate: it
+misses the worst-point supply budget (signoff/pending), so `make bpf-design` passes `--keep-best`.
 
 ## Layout of the repository
 

@@ -268,5 +268,17 @@ Not run for this sizing yet (make bpf-trim-study).
 ## The schematic at the sizer's fixed code
 
 <!-- schematic table: begin -->
-Not run for this sizing yet (make bpf-study).
+Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 6 --schematic for BENCH sp and op, and rneg with --at sweep=1, on 2026-12-23, at code 36.
+
+| corner | T (C) | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rejection 1.5 GHz (dB) | rejection 2.5 GHz (dB) | return loss f0 (dB) | Idd (mA) | Gloss (mS) | x |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -30 | 1.9060 | 198.8 | -1.07 | 29.0 | 24.2 | 24.1 | 1.73 | 4.089 | 0.892 |
+| tt | 22 | 1.9140 | 198.9 | -1.07 | 29.2 | 24.1 | 24.6 | 2.35 | 4.729 | 0.900 |
+| tt | 100 | 1.9170 | 201.9 | -1.99 | 28.5 | 23.1 | 22.7 | 3.23 | 5.659 | 0.827 |
+| ss | -30 | 1.8250 | 215.1 | -5.82 | 20.3 | 21.5 | 6.4 | 0.87 | 4.743 | 0.442 |
+| ss | 22 | 1.8280 | 214.7 | -5.79 | 20.4 | 21.5 | 6.3 | 1.40 | 5.528 | 0.535 |
+| ss | 100 | 1.8330 | 220.3 | -6.52 | 19.9 | 20.8 | 6.4 | 2.21 | 6.672 | 0.560 |
+| ff | -30 | 2.0390 | 192.7 | 5.36 | 40.1 | 27.9 | -1.4 | 2.86 | 3.382 | 1.496 |
+| ff | 22 | 2.0450 | 193.1 | 5.22 | 40.1 | 27.5 | -1.2 | 3.52 | 3.869 | 1.392 |
+| ff | 100 | 2.0450 | 197.2 | 3.66 | 38.7 | 25.8 | 1.1 | 4.43 | 4.574 | 1.197 |
 <!-- schematic table: end -->

@@ -14,11 +14,12 @@ designs/negres.yaml`; sizing: `make negres-design` (`tatra negres --filter desig
 
 ## Circuit
 
-Each generator is the modified common-source capacitive-feedback stage: NMOS M1 with its drain at VDD, C1
-from the resonator node to the source S, C2 from S to VSS and the tail current into S. The gate is fed
+Each generator is the modified common-source capacitive-feedback stage: NMOS M1 with its drain on the
+cell's own supply node VNR (see below), C1 from the resonator node to the source S, C2 from S to VSS and
+the tail current into S. The gate is fed
 from the node through a small rppd (RGA, RGB) that rolls Gneg off above the passband (see Band limit).
 
-The tail of each generator is a DAC mirrored from one reference diode XM3. Its current comes from VDD
+The tail of each generator is a DAC mirrored from one reference diode XM3. Its current comes from VNR
 through rppd XRREF and two diode-connected weak-inversion NMOS stacked on XM3 (XMS0, XMS1), so that it
 rises with temperature as the spiral's loss does (see Tracking bias). A base of always-on mirror fingers (XM2A, XM2B) carries the least current, and bit n adds 2^n
 unit fingers (XM2A<n>) through a series switch (XSWA<n>) whose gate is the code pin QT<n>. The current
@@ -26,6 +27,38 @@ per generator is Iunit x (base + code), so Gneg rises with the code at every cor
 generator stays on the rising branch (DR-5). The switch sits between S and its bit's mirror drain, so an
 open bit's mirror falls into triode and carries nothing; a closed switch drops about 30 mV at the unit
 current, small against the mirror's 0.6 V of headroom.
+
+## Own supply node
+
+The drains and the reference sit on VNR, which four cap_cmim of 75 um (XCS1 to XCS4, 33.8 pF) close to
+VSS and two rppd bars of 20 x 0.5 um (XRS1, XRS2, about 10 ohm each) feed from VDD. We first had the
+drains on VDD, behind the bench's 1 nH bond wire. The generators' RF current then made a voltage on that
+lead, which coupled the two resonators and fed the reference: on bpf's schematic at tt 22 C at code 38,
+the bond took the bandwidth from 167.6 to 125.7 MHz and peak S21 from -1.73 to +0.40 dB (DR-22).
+
+The sizer (tatra.negres.dac.supply_node) takes the least number of 75 um decaps whose reactance at f0 is
+at most a quarter of the bond's (2.5 against 11.9 ohm), and bars whose resistance, sqrt(L/C) = 5.4 ohm,
+damps the bond and the decaps to a Q of about 1: two bars give 5.0 ohm, a Q of 1.1 at the 866 MHz
+resonance. We checked the rule on the schematic before the pair was re-sized (negres of b304729 with the
+node added, `signoff sim signoff/bpf.toml sp --schematic --corner tt --at temp=22 --at
+qt_code=20,30,33,38,44,50 --at lbond=1e-9` and the same with `lbond=1e-12`, bars sized for Q 1). At code
+44 the bond changed the bandwidth and peak S21 by:
+
+| decaps on VNR | bandwidth, 1 nH against 1 pH | peak S21, 1 nH against 1 pH |
+|---|---|---|
+| none (drains on VDD) | 114.2 against 165.3 MHz (-31 %) | +1.79 against -0.97 dB |
+| 2 | 176.6 against 173.0 MHz (+2.1 %) | -2.36 against -2.23 dB |
+| 4 | 172.4 against 169.7 MHz (+1.6 %) | -1.70 against -1.66 dB |
+| 6 | 170.4 against 169.2 MHz (+0.7 %) | -1.55 against -1.55 dB |
+| 8 | 169.1 against 168.2 MHz (+0.6 %) | -1.39 against -1.39 dB |
+
+On the re-sized filter at its tt 22 C trim code (39) the bond gives 198.2 MHz at -0.74 dB against 195.4
+MHz at -0.70 dB with 1 pH, 1.4 % and 0.04 dB apart, inside the 3 % and 0.3 dB we asked for (`make
+bpf-trim-study`, doc/bpf_sizing.md). The bars carry the whole pair's current: at the worst point (ss
+100 C at the ss trim code) about 4.8 mA, a drop of about 24 mV, so the drains sit that much below the
+gates (1.173 V on the sizer's DC model). The reference has only a few hundred millivolts across its own
+rppd, so the drop lowers its current by a few percent; the sizer's DC model (tatra.negres.bias) feeds the
+drop back into the reference, and the trim takes the rest.
 
 ## Derivation
 
@@ -110,30 +143,43 @@ hold it to the filter's window with the tracking rows below.
 ## Sizing for the filter
 
 `tatra negres --filter designs/bpf.yaml` sizes the pair for the filter that `tatra size` wrote. From the
-filter's spiral, decaps and trim target (the compensated Q at which peak S21 is -1 dB), the spiral model
-gives Gloss at every corner and temperature and the Gneg each one needs, x = 1 - Qu/Qu,trim. Four things
-are sized from those needs, each with a margin of 11.5 % on the need (10 % for the spiral model, which no
-field solver has checked, and 1.5 % for 3 sigma of mismatch: 30 samples of the first cell at tt 22 C gave
-0.30 % and 0.46 % sigma on Gneg at N1 and N2, 0.59 % on the supply).
+filter's spiral, decaps and the x that its trim target asks at 22 C at each cap model (`synthesis.x_trim`
+of the design file, from the solver's network of the schematic), the spiral model gives Gloss at every
+corner and temperature and the Gneg each one needs, x times Gloss. The cap corners move the filter off
+f0, where the generator gives a little less and the spiral loses a little more, so the trim asks x = 1.00
+at wcs and 0.83 at bcs against 0.91 at typical (x at 1.9 GHz). The generator's Gneg is taken on the
+schematic's network, with its drain on VNR, the same model the filter's solver uses. Five things are sized
+from those needs, with a margin of 11.5 % on each 22 C need (10 % for the spiral model, which no field
+solver has checked, and 1.5 % for 3 sigma of mismatch: 30 samples of the first cell at tt 22 C gave 0.30 %
+and 0.46 % sigma on Gneg at N1 and N2, 0.59 % on the supply).
 
-1. The core (M1, C1, C2) at the worst need, ss 100 C, with the filter's 4.5 mA budget there less the
-   reference: the narrowest M1 (in 4-finger steps) whose Gneg reaches that need with gm = 0.4 w (C1' + C2')
-   at that point. A wide device in moderate inversion reaches a given Gneg with the least current, which
-   is what DR-17 asks of the worst point.
+1. The core (M1, C1, C2) at the worst need, ss 100 C: the narrowest M1 (in 4-finger steps) whose Gneg
+   reaches that need, with gm = 0.4 w (C1' + C2') there, at the specification's 5 mA less the reference.
+   A wider core gets there with less current but adds more capacitance to the tanks. Sized at the plan's
+   4.5 mA the core is 1080 um wide and no spiral leaves Ct 0.3 pF (DR-17); at 5 mA it is 740 um and the
+   filter's worst point draws 4.59 mA on the solver's network, over the 4.5 mA budget (listed on pending).
 2. The gate rppd: the resistance at which |Gneg| at 3.5 GHz is 0.7 of |Gneg| at 1.9 GHz at tt 22 C at the
-   tt trim current, with the core re-sized for its cost.
+   tt need's current, taken again once the DAC is drawn, since the DAC's drains load the sources.
 3. The tracking reference (see Tracking bias): the stack's density, from a short list, whose tracking
    error at -30 and 100 C over the 22 C points lies closest to 1 at its worst, and the rppd that sets
    the reference current at tt 22 C.
 4. The DAC, from the needs at 22 C, which is where the trim runs. The spread it must cover comes from the
    metal (Gloss), the MOS corner (Gneg per ampere, and the reference's current, which the stack makes
-   about half of tt's at ss and 1.5 times at ff), the res corner and the cap corner (C1 and C2), at the
-   three locked corners and at the two crossings with the passives against the transistors. Each need,
-   less and more the margin, is a current; divided by the point's mirror current relative to tt, the
-   least and the greatest of them set the range. Gneg moves as I^e (e from 0.5 to 1 here), so one unit
-   at n units of current moves Gneg by about e/n: the base is the least n that keeps that step within 3 %
-   over the codes each need spans, and the bits then reach the greatest need. The stack's spread takes
-   seven bits.
+   about 0.6 of tt's at ss and 1.5 times at ff), the res corner and the cap corner (C1, C2 and the x the
+   trim asks), at the three locked corners and at the two crossings with the passives against the
+   transistors. Each need, less and more the margin, is a current; divided by the point's mirror current
+   relative to tt, the least and the greatest of them set the range. Gneg moves as I^e (e from 0.5 to 1
+   here), so one unit at n units of current moves Gneg by about e/n: the base is the least n that keeps
+   that step within 3.6 % over the codes each need spans, and the bits then reach the greatest need. Seven
+   bits at that step span 5.2 times, a little less than the needs with their margin ask: code 0 lies 9.2 %
+   under ff's need and code 127 9.6 % over ss's (the last column below).
+5. The supply node (see Own supply node).
+
+The DC model (tatra.negres.bias) takes the mirror's unit current at the table's 0.6 V drain, raises the
+base's share for its drains on the generator's source (about 0.7 V, channel-length modulation), and feeds
+the drop across the supply rppd back into the reference. Against ngspice on the schematic at tt 22 C it
+gives the pair's supply within 0.7 %, 1.8 % and 2.3 % at codes 0, 36 and 127 (tests/test_size.py holds
+3 %).
 
 The filter and the pair are sized in turn (`make bpf-design`, then `make negres-design`), since the filter's
 tank budget takes the pair's added capacitance and the pair's needs take the filter's spiral; two rounds
@@ -277,8 +323,9 @@ with the project's reusable generators: tatra.layout.row (common-centroid rows b
 its exact mirror, each piece naming its mirror twin, with gate straps, risers and strip drops),
 tatra.layout.ring (the closed ptap1 guard ring and its ties), tatra.layout.stack (via stacks fitted to
 a box, via rows around keep-outs) and tatra.layout.track (track stacks, slit straps). The cell file keeps
-only the floor plan and the nets of negres. The cell is 254.4 x 152.0 um (negres.area_um2 = 38675, from
-`signoff run signoff/bpf.toml`; it was 33075 before the stack and the seventh bit).
+only the floor plan and the nets of negres. The cell is 410.26 x 170.02 um (negres.area_um2 = 69752, from
+`signoff run signoff/bpf.toml`; 38675 before the supply node's decaps and the re-sizing, 33075 before the
+stack and the seventh bit).
 
               C1A (N1 on its top plate)  |VSS|  C1B (N2)
     +-- ptap1 guard ring (VSS) ------------------------------------------+
@@ -294,8 +341,9 @@ only the floor plan and the nets of negres. The cell is 254.4 x 152.0 um (negres
     +---------------------------------------------------------------------+
     QT0 .. QT6 on Metal2 at the left edge
 
-The stack has its own row under the DAC, each diode whole (109 fingers of 5 um at L = 300 nm), with
-dummies at its ends. Each diode takes its gate through its drain strips in the gate strap, and the
+The stack lies under the DAC, folded into as few rows as keep it within the DAC rows' width (two rows
+for the 297 fingers of 5 um at L = 300 nm of each diode), each diode's fingers shared evenly between the
+rows and each row mirrored with a dummy at each end. Each diode takes its gate through its drain strips in the gate strap, and the
 strips drop to three tracks under the row (ST1, NB, ST0). XRREF's foot reaches ST0 on a Metal2 riser
 beside the ring, and a second riser joins the stack's NB to the DAC rows' NB line.
 
@@ -310,7 +358,14 @@ plate part of the S strap. The gate rppds sit at the ends of the generator row, 
 its gate track, because their 20 um width can't pass over the gate risers. tests/test_layout_negres.py
 holds every device's centroid (or its twin's mirror) within 5 nm and every port and code pin labelled.
 
-After extraction the cell gives less |Gneg| than its schematic, most at the low codes (tt 22 C, ngspice
+The drains' track is VNR, 6 um wide on Metal2 and Metal3 with Metal1 under it. At each end it rises to
+a TopMetal1 strap that runs out over the ring between the two decaps of that side, outside the ring, and
+the bars XRS1 and XRS2 stand beyond the right-hand decaps with the VDD port at their far ends. From the
+drains to the decaps' plates VNR has 0.24 ohm (mean over the 296 drain terminals, 0.17 to 0.29; the
+resistor network of the pex netlist solved with 1 A spread over the drains), against the decaps' 2.5 ohm
+at f0.
+
+On the design before this re-sizing, after extraction the cell gave less |Gneg| than its schematic, most at the low codes (tt 22 C, ngspice
 on Magic's rc extraction against the schematic, N1, from the runs of `make negres-study` and `make
 bpf-study`): 44 % less at code 0 (-1.15 against -2.07 mS), 17 % at code 38 (-3.78 against -4.54 mS),
 2.2 % at code 127 (-7.97 against -8.15 mS). On the first cell (six bits, no stack) setting each net's
@@ -321,6 +376,11 @@ takes the loss back with a higher code, but the step at the lowest codes grows p
 below).
 
 ## Over corners and temperature, after extraction
+
+The table and the crossings below were run on the pair as it stood before the filter's bandwidth repair
+(commit b304729: a 820 um core, DAC base 31 of 1.79 um units, drains on VDD, the -1 dB trim target), and
+were not run again on the re-sized pair; `make negres-study` and `make crossings` remake them. The
+sign-off rows at the end are from the re-sized pair.
 
 The table takes the trim as it would run at test: at 22 C, the lowest code whose simulated |Gneg| at N1
 reaches the need of that corner (from the spiral model and the -1 dB trim target), and that code kept at
@@ -414,36 +474,41 @@ need that analysis when bench kick exists.
 
 ## Sign-off of the cell
 
-`signoff run signoff/bpf.toml -j 2`, 2026-12-23, on this layout (41 min, while the corner study took
-six other cores): drc, lvs and pex of negres pass (Magic's extraction with parasitics "rc"; the kit's
-full KLayout deck; density and antenna rules are not run), and fault guard_ring_gap is caught. The
-extracted cell has about 12,000 parasitic elements, and each code costs about 2.7 s of ac plus 3 s per
-operating point, so sign-off's corner runs of bench rneg sweep the binary carries and every fourth
+`signoff run signoff/bpf.toml -j 6`, 2026-12-23, on the re-sized pair and its layout (drc, lvs and pex
+in the first run, the spec rows again with `--only spec` once the rneg measure printed its other figures
+where the tracking has no trim code): drc, lvs and pex of negres pass (Magic's extraction with
+parasitics "rc"; the kit's full KLayout deck; density and antenna rules are not run), and fault
+guard_ring_gap is caught. Sign-off's corner runs of bench rneg sweep the binary carries and every fourth
 code (41 codes) with a 22 C pass of the same codes away from 22 C, and take the supply at codes 0, 64
 and 127 only; the 30 mismatch samples at tt sweep the 15 carry codes. `make negres-study` sweeps every
 code.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| negres_gneg_n1 | -6.323 to -4.673 mS (15 % about the sizer's -5.498 mS, code 64) | -5.250 mS | tt 22 C |
-| negres_gneg_n2 | the same | -5.183 mS | tt 22 C |
-| negres_match | at most 5 % | 4.01 % | ss -30 C |
-| negres_match_mc | at most 5 % | 3.75 % | tt 22 C, sample 13 of 30 |
-| negres_rising | least step at least 0 | 0.304 % | ff 100 C |
-| negres_rising_mc | least carry step at least 0 | 0.433 % | tt 22 C, sample 13 |
-| negres_step | at most 4 % | 207.8 %, missed | ss 22 C, code 0 to 1 |
-| negres_rolloff | at most 0.8 | 0 (Gneg is a loss at 3.5 GHz) | all nine points |
-| negres_tracking_low | x(T)/x(22 C) at least 0.87 | 0.738, missed | ss -30 C |
-| negres_tracking_high | x(T)/x(22 C) at most 1.13 | 1.112 | ss 100 C |
-| negres_startup | within 1 % of the operating point 0.9 us after a 100 ns ramp | 0.019 % | ff -30 C |
-| negres_supply_low | current at 1.08 V at least 0.6 of that at 1.2 V | 0.588, missed | ss 22 C |
-| negres_supply_high | current at 1.32 V at most 1.5 of that at 1.2 V | 1.518, missed | ss 22 C |
-| supply_worst (bpf, schematic) | at most 4.5 mA at ss 100 C at the ss code 103 | 3.52 mA | ss 100 C |
+| negres_gneg_n1 | -6.430 to -4.752 mS (15 % about the sizer's -5.591 mS, code 64) | -4.619 mS, missed | tt 22 C |
+| negres_gneg_n2 | the same | -4.561 mS, missed | tt 22 C |
+| negres_match | at most 5 % | 3.20 % | ss -30 C |
+| negres_match_mc | at most 5 % | 3.67 % | tt 22 C, sample 13 of 30 |
+| negres_rising | least step at least 0 | 0.216 % | ff 100 C |
+| negres_rising_mc | least carry step at least 0 | 0.290 % | tt 22 C, sample 24 |
+| negres_step | at most 4 % | 1322.9 %, missed | ss -30 C, code 0 to 1 |
+| negres_rolloff | at most 0.8 | 0.536 | ff 100 C |
+| negres_tracking_low | x(T)/x(22 C) at least 0.87 | 0.882 at ff 100 C; no value at ss, missed | ss -30 and 100 C |
+| negres_tracking_high | x(T)/x(22 C) at most 1.13 | 1.034 at ff -30 C; no value at ss, missed | ss -30 and 100 C |
+| negres_startup | within 1 % of the operating point 0.9 us after a 100 ns ramp | 0.0043 % | ss -30 C |
+| negres_supply_low | current at 1.08 V at least 0.6 of that at 1.2 V | 0.633 | ss 22 C |
+| negres_supply_high | current at 1.32 V at most 1.5 of that at 1.2 V | 1.437 | ss 22 C |
+| supply_worst (bpf, schematic) | at most 4.5 mA at ss 100 C at the ss trim code 116 | 4.81 mA, missed | ss 100 C |
+
+After extraction the cell gives 16 % less |Gneg| at code 64 at tt 22 C than its schematic (-4.619 against
+-5.487 mS, the latter from bench rneg on the schematic in `make bpf-study`; the sizer's model says -5.591),
+so the trim codes rise: tt trims at code 56.8 and ff at 14.5 (the schematic at 39 and 6), and at ss no
+code reaches the need (-4.898 mS at code 127 against -5.516 mS), which leaves the tracking rows without a
+value there. The extraction's loss belongs in the sizer before bpf's layout (`brief:design:dac_reach`).
 
 The misses stand on signoff/pending with their figures. At ss the lowest codes barely generate after
-extraction (code 0 is a loss of +0.43 mS at -30 C), which is what the step row reads; the trim at ss
-lands at code 117, where one step is about 1 %. The supply rows say how far the stack's current moves
-with the supply at ss (see Tracking bias).
+extraction, which is what the step row reads. The supply rows hold at every corner on the re-sized reference
+(0.633 and 1.437 at ss 22 C); we have not separated what moved them.
 
 The startup bench reads the reference through a replica of the mirror diode held at NB, because the
 extracted netlist renumbers XM3's fingers; on the schematic the replica reads XM3's own current within
