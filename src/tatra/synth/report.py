@@ -176,8 +176,9 @@ def window_lines(result) -> list[str]:
         "lowest, and the decay ceiling at -30 C, where it is highest. The ceiling is the least over the port "
         f"states: the kick row's rate (1 % in 19.5 ns, {window.KICK_RATE_PER_NS:.3f} per ns) with both ports in "
         f"50 ohm, and {hand.DECAY_LIMIT_PER_NS:g} per ns with a port open or shorted. Divided by the band "
-        "and by one trim step, the edges are x at 22 C, and the 22 C hand model turns them into peak S21. The "
-        f"trim target, {result.solver.s_trim_db:g} dB, is the middle of what every corner leaves.",
+        "and by the DAC's step there, the edges are x at 22 C, and the drawn filter on the schematic's network "
+        "at that corner turns them into peak S21 (x taken at the filter's own peak, which a cap corner moves "
+        f"off f0). The trim target, {result.solver.s_trim_db:g} dB, is the middle of what every corner leaves.",
         "",
         *_table(("corner", "IL floor, 100 C", "ceiling, -30 C", "limiting state", "x at 22 C", "peak S21 at 22 C (dB)"),
                 rows),

@@ -1,11 +1,10 @@
 * negres: loss-compensation generator pair of the tatra-qtune 1.9 GHz Q-enhanced bandpass filter.
-* Two capacitive-feedback NMOS generators (C1 from the resonator node N1 or N2 to the source, C2 source to
-* VSS, drain at VDD, gate fed from the node through a small rppd that rolls Gneg off above the passband)
-* and their tail DAC: binary-weighted mirror outputs switched by the static code QT0..QT{{ k.bits - 1 }}, on a base
-* that is always on, all mirrored from one diode whose current an rppd from VDD sets; with a stack of weak-inversion
-* diodes above it, that current rises with temperature as the spiral's loss does. Kit devices only.
-* The drains and the reference sit on their own supply node, closed to VSS by cmim decaps and fed from VDD
-* through a damping rppd, so the bond wire's RF voltage neither couples the resonators nor feeds the reference.
+* Two capacitive-feedback NMOS generators (C1 from N1 or N2 to the source, C2 from the source to VSS, the
+* gate fed from the node through a small rppd that rolls Gneg off above the passband) with a tail DAC
+* switched by the static code QT0..QT{{ k.bits - 1 }} on an always-on base, all mirrored from one diode fed by an rppd
+* through a stack of weak-inversion diodes, so that the current rises with temperature as the spiral's loss
+* does. The drains and the reference sit on their own node VNR, closed to VSS by cmim decaps and fed from
+* VDD through damping rppd bars, so the bond wire neither couples the resonators nor feeds the reference.
 * Gneg target {{ "%.3g"|format(d.gneg_target_s * 1e3) }} mS per generator at {{ "%.4g"|format(d.f0_hz / 1e9) }} GHz (tt, 22 C).
 * Written by: {{ command }}
 * from {{ source }}; generated, do not edit.

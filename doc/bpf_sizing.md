@@ -54,7 +54,7 @@ The geometry search takes the best Q at the target L within an outer diameter of
 
 ## Trim target and port coupling
 
-The trim sets x at 22 C, and the tracking bias carries it to the other temperatures within its band of 0.87 to 1.13. So each corner's window is taken where it hurts, on the hand model of the chosen spiral: the insertion-loss floor at 100 C, where the spiral's Q is lowest, and the decay ceiling at -30 C, where it is highest. The ceiling is the least over the port states: the kick row's rate (1 % in 19.5 ns, 0.236 per ns) with both ports in 50 ohm, and 0.05 per ns with a port open or shorted. Divided by the band and by one trim step, the edges are x at 22 C, and the 22 C hand model turns them into peak S21. The trim target, -0.75 dB, is the middle of what every corner leaves.
+The trim sets x at 22 C, and the tracking bias carries it to the other temperatures within its band of 0.87 to 1.13. So each corner's window is taken where it hurts, on the hand model of the chosen spiral: the insertion-loss floor at 100 C, where the spiral's Q is lowest, and the decay ceiling at -30 C, where it is highest. The ceiling is the least over the port states: the kick row's rate (1 % in 19.5 ns, 0.236 per ns) with both ports in 50 ohm, and 0.05 per ns with a port open or shorted. Divided by the band and by the DAC's step there, the edges are x at 22 C, and the drawn filter on the schematic's network at that corner turns them into peak S21 (x taken at the filter's own peak, which a cap corner moves off f0). The trim target, -0.75 dB, is the middle of what every corner leaves.
 
 | corner | IL floor, 100 C | ceiling, -30 C | limiting state | x at 22 C | peak S21 at 22 C (dB) |
 |---|---|---|---|---|---|
@@ -262,13 +262,46 @@ Trimmed and after layout the peak spans 1.8221 to 1.9716 GHz, which leaves 4.1 %
 ## The schematic over the trim code
 
 <!-- trim study: begin -->
-Not run for this sizing yet (make bpf-trim-study).
+Runs: signoff sim signoff/bpf.toml sp --schematic over every code at tt, ss and ff 22 C, then sp and op at each corner's trim code at -30, 22 and 100 C and sp with --at lbond=1e-12 at tt 22 C (tatra.synth.trim_study), on 2026-12-23. The trim target is -0.75 dB; each corner's trim code is the lowest whose peak S21 reaches it at 22 C.
+
+| corner | trim code | bandwidth (MHz) | peak S21 (dB) | codes that meet bandwidth and insertion loss | solver's trim code |
+|---|---|---|---|---|---|
+| tt | 39 | 198.2 | -0.74 | 20 to 115 (96 codes) | 36 |
+| ss | 116 | 191.4 | -0.74 | 77 to 127 (51 codes) | 106 |
+| ff | 6 | 204.6 | -0.62 | 0 to 47 (48 codes) | 4 |
+
+At tt the codes whose current lies within 0.87 to 1.13 of the trimmed one, 31 to 47, give 196.4 to 200.4 MHz and peak S21 of -1.64 to 0.11 dB.
+
+Each corner at its own 22 C trim code over temperature:
+
+| corner | code | T (C) | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rejection 1.5 / 2.5 GHz (dB) | return loss f0 (dB) | Idd (mA) | x |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 39 | -30 | 1.9090 | 198.2 | -0.78 | 29.3 / 24.5 | 24.9 | 1.81 | 0.959 |
+| tt | 39 | 22 | 1.9170 | 198.2 | -0.74 | 29.6 / 24.4 | 25.6 | 2.46 | 0.954 |
+| tt | 39 | 100 | 1.9190 | 200.8 | -1.66 | 28.9 / 23.4 | 23.5 | 3.38 | 0.867 |
+| ss | 116 | -30 | 1.8350 | 194.3 | -1.73 | 24.2 / 25.5 | 4.9 | 1.88 | 0.950 |
+| ss | 116 | 22 | 1.8520 | 191.4 | -0.74 | 25.6 / 26.3 | 4.8 | 3.03 | 1.048 |
+| ss | 116 | 100 | 1.8640 | 191.8 | -1.00 | 25.8 / 25.9 | 6.2 | 4.81 | 1.003 |
+| ff | 6 | -30 | 1.9860 | 203.5 | -0.22 | 34.0 / 22.7 | 8.7 | 1.56 | 0.962 |
+| ff | 6 | 22 | 1.9890 | 204.6 | -0.62 | 33.7 / 22.2 | 8.9 | 1.91 | 0.894 |
+| ff | 6 | 100 | 1.9890 | 207.9 | -1.75 | 32.6 / 21.0 | 9.8 | 2.40 | 0.773 |
+
+x is |Gneg| at 1.9 GHz of one generator at that code over the spiral's Gloss, both from the solver's models (the generator on the schematic's network, within about 1 % of ngspice's at tt 22 C).
+
+The bond wire at 1 pH in place of 1 nH, tt 22 C at code 39: 195.4 MHz at -0.70 dB against 198.2 MHz at -0.74 dB (+1.4 % and -0.04 dB).
+
+The solver's schematic network against these runs at tt 22 C (tests/test_solver.py holds the same points within 1 %, 5 % and 0.5 dB):
+
+| point | code | f_peak solver / schematic (GHz) | bandwidth solver / schematic (MHz) | peak S21 solver / schematic (dB) |
+|---|---|---|---|---|
+| trim code | 36 | 1.9232 / 1.9140 (+0.48 %) | 199.8 / 198.9 (+0.43 %) | -0.67 / -1.07 (+0.41 dB) |
+| code 0 | 0 | 1.9032 / 1.8980 (+0.27 %) | 221.3 / 221.8 (-0.20 %) | -5.35 / -5.69 (+0.34 dB) |
 <!-- trim study: end -->
 
 ## The schematic at the sizer's fixed code
 
 <!-- schematic table: begin -->
-Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 6 --schematic for BENCH sp and op, and rneg with --at sweep=1, on 2026-12-23, at code 36.
+Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 3 --schematic for BENCH sp and op, and rneg with --at sweep=1, on 2026-12-23, at code 36.
 
 | corner | T (C) | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rejection 1.5 GHz (dB) | rejection 2.5 GHz (dB) | return loss f0 (dB) | Idd (mA) | Gloss (mS) | x |
 |---|---|---|---|---|---|---|---|---|---|---|
