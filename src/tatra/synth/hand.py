@@ -233,26 +233,32 @@ def response(filt: Filter, x: float, freqs_hz: np.ndarray | None = None) -> dict
     return figures(freqs, s_params(filt, x, freqs)[1])
 
 
+def peak_of(s21_of, f0_hz: float, where: str) -> float:
+    """Peak |S21| in dB within 15 % of f0 of a network whose S21 s21_of(freqs) gives: a 5 MHz grid, then
+    0.25 MHz around its top and a parabola. A top at the grid's edge is no peak."""
+    coarse = np.arange(0.85 * f0_hz, 1.15 * f0_hz, 5e6)
+    db = 20 * np.log10(np.abs(s21_of(coarse)))
+    top = int(np.argmax(db))
+    if top in (0, len(coarse) - 1):
+        raise DesignError(f"s21: no peak within 15 % of f0 {where}")
+    fine = np.linspace(coarse[top - 1], coarse[top + 1], 41)
+    db = 20 * np.log10(np.abs(s21_of(fine)))
+    top = int(np.clip(np.argmax(db), 1, len(fine) - 2))
+    y0, y1, y2 = db[top - 1:top + 2]
+    bend = y0 - 2 * y1 + y2
+    return float(y1 - 0.125 * (y0 - y2) ** 2 / bend if bend < 0 else y1)
+
+
 def _peak_finder(filt: Filter):
-    """Peak S21 against x within 15 % of f0: a 5 MHz grid, then 0.25 MHz around its top and a
-    parabola. G is linear in x, so the matrices are built once."""
+    """Peak S21 against x (peak_of); G is linear in x, so the matrices are built once."""
     g0, c, nodes = matrices(terminated(filt, 0.0, "both_50"))
     gx = matrices(terminated(filt, 1.0, "both_50"))[0] - g0
     first, second = nodes["rf_in"], nodes["rf_out"]
-    coarse = np.arange(0.85 * filt.f0_hz, 1.15 * filt.f0_hz, 5e6)
 
     def peak(x: float) -> float:
         g = g0 + x * gx
-        db = 20 * np.log10(np.abs(solve_ports(g, c, first, second, filt.z0_ohm, coarse)[1]))
-        top = int(np.argmax(db))
-        if top in (0, len(coarse) - 1):
-            raise DesignError(f"s21: no peak within 15 % of f0 at x = {x:.4g}")
-        fine = np.linspace(coarse[top - 1], coarse[top + 1], 41)
-        db = 20 * np.log10(np.abs(solve_ports(g, c, first, second, filt.z0_ohm, fine)[1]))
-        top = int(np.clip(np.argmax(db), 1, len(fine) - 2))
-        y0, y1, y2 = db[top - 1:top + 2]
-        bend = y0 - 2 * y1 + y2
-        return float(y1 - 0.125 * (y0 - y2) ** 2 / bend if bend < 0 else y1)
+        return peak_of(lambda freqs: solve_ports(g, c, first, second, filt.z0_ohm, freqs)[1], filt.f0_hz,
+                       f"at x = {x:.4g}")
 
     return peak
 

@@ -60,22 +60,13 @@ class Schematic:
         return network.figures(self.parts(values, at, code, wiring_f, bond_h), self.f0_hz, self.z0_ohm)
 
     def peak_db(self, values: dict | None, at: network.Point, code: float) -> float:
-        """Peak S21 within 15 % of f0: a 5 MHz grid, then 0.25 MHz around its top and a parabola. A code
-        whose current lies below the sg13_lv_nmos table compensates too little for any trim: -inf."""
+        """Peak S21 at a code (hand.peak_of). A code whose current lies below the sg13_lv_nmos table
+        compensates too little for any trim: -inf."""
         if self.bias(at, code).id_a < self.current_range(at)[0]:
             return -math.inf
         parts = self.parts(values, at, code)
-        coarse = np.arange(0.85 * self.f0_hz, 1.15 * self.f0_hz, 5e6)
-        db = 20 * np.log10(np.abs(network.s_params(parts, self.z0_ohm, coarse)[1]))
-        top = int(np.argmax(db))
-        if top in (0, len(coarse) - 1):
-            raise DesignError(f"s21: no peak within 15 % of f0 at code {code:.2f}")
-        fine = np.linspace(coarse[top - 1], coarse[top + 1], 41)
-        db = 20 * np.log10(np.abs(network.s_params(parts, self.z0_ohm, fine)[1]))
-        top = int(np.clip(np.argmax(db), 1, len(fine) - 2))
-        y0, y1, y2 = db[top - 1:top + 2]
-        bend = y0 - 2 * y1 + y2
-        return float(y1 - 0.125 * (y0 - y2) ** 2 / bend if bend < 0 else y1)
+        return hand.peak_of(lambda freqs: network.s_params(parts, self.z0_ohm, freqs)[1], self.f0_hz,
+                            f"at code {code:.2f}")
 
     # Resonator and synthesis
 
