@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 DESIGN := designs/negres.yaml
 LAYOUT_SOURCES := $(wildcard src/tatra/layout/*.py) src/tatra/design.py
 
-.PHONY: all demo test pytest bpf bpf-design negres-design bpf-study bpf-trim-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
+.PHONY: all demo test pytest bpf bpf-design negres-design bpf-study bpf-trim-study bpf-pvt-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
 
 all: bpf
 
@@ -49,18 +49,19 @@ bpf-design: $(VENV)/installed
 negres-design: $(VENV)/installed
 	$(RUN) -m tatra.cli negres --filter $(BPF) -o $(DESIGN) --doc doc/negres.md --force
 
-# Schematic table of doc/bpf_sizing.md
-# At the present fixed bias the filter misses rows by design, so the status of each run is ignored;
+# Schematic table of doc/bpf_sizing.md, at the negres sizer's tt 22 C code in place of the trim search
+# At one fixed code the filter misses rows by design, so the status of each run is ignored;
 # tatra.synth.study refuses a run that lacks a figure or holds one that is not a number.
+FIXED_CODE = $(shell $(RUN) -c 'from tatra import design; print(design.load_negres("$(DESIGN)")["trim"]["code_tt22"])')
 bpf-study: bpf
 	rm -rf build/study/bpf && mkdir -p build/study/bpf
 	for bench in sp op; do \
-	    signoff sim signoff/bpf.toml $$bench $(POINTS) --schematic --out build/study/bpf/$$bench || true; \
+	    signoff sim signoff/bpf.toml $$bench $(POINTS) --at qt_code=$(FIXED_CODE) --schematic --out build/study/bpf/$$bench || true; \
 	done
 	signoff sim signoff/bpf.toml rneg $(STUDY_ARGS) --schematic --out build/study/bpf/rneg || true
 	$(RUN) -m tatra.synth.study $(BPF) build/study/bpf/sp/spec/sp build/study/bpf/op/spec/op build/study/bpf/rneg/spec/rneg \
 	    --doc doc/bpf_sizing.md \
-	    --runs "signoff sim signoff/bpf.toml BENCH $(POINTS) --schematic for BENCH sp and op, and rneg with --at sweep=1, on $$(date -u +%Y-%m-%d)"
+	    --runs "signoff sim signoff/bpf.toml BENCH $(POINTS) --at qt_code=$(FIXED_CODE) --schematic for BENCH sp and op, and rneg with --at sweep=1, on $$(date -u +%Y-%m-%d)"
 
 # The schematic over the trim code: every code at tt, ss and ff 22 C, each corner at its trim code over
 # temperature, and the bond wire at 1 pH (doc/bpf_sizing.md)
@@ -68,6 +69,22 @@ bpf-trim-study: bpf
 	rm -rf build/study/trim
 	$(RUN) -m tatra.synth.trim_study $(BPF) --out build/study/trim --doc doc/bpf_sizing.md -j $(JOBS) \
 	    --runs "signoff sim signoff/bpf.toml sp --schematic over every code at tt, ss and ff 22 C, then sp and op at each corner's trim code at -30, 22 and 100 C and sp with --at lbond=1e-12 at tt 22 C (tatra.synth.trim_study), on $$(date -u +%Y-%m-%d)"
+
+# PVT study of doc/bpf.md: sp, op, kick and kick_ports on the schematic at every row's points and at the
+# crossings, each sim timed in CPU seconds; rows that miss don't stop the runs, and tatra.synth.pvt
+# refuses a run that lacks a figure.
+PVT := build/study/pvt
+CROSS_CORNERS := ss,ff_low,ss_bcs,ff_wcs
+bpf-pvt-study: bpf
+	rm -rf $(PVT) && mkdir -p $(PVT)
+	for bench in sp op kick kick_ports; do \
+	    /usr/bin/time -f "%U %S" -o $(PVT)/$$bench.time \
+	        signoff sim signoff/bpf.toml $$bench --schematic -j $(JOBS) --out $(PVT)/$$bench > $(PVT)/$$bench.out 2>&1 || true; \
+	    signoff sim studies/crossings/negres.toml $$bench --schematic --corner $(CROSS_CORNERS) --at temp=-30,22,100 \
+	        --samples 0 -j $(JOBS) --out $(PVT)/cross_$$bench > $(PVT)/cross_$$bench.out 2>&1 || true; \
+	done
+	$(RUN) -m tatra.synth.pvt $(PVT) --doc doc/bpf.md --cross $(CROSS_CORNERS) \
+	    --runs "signoff sim signoff/bpf.toml BENCH --schematic -j $(JOBS) for BENCH sp, op, kick and kick_ports, and the same on studies/crossings/negres.toml with --corner $(CROSS_CORNERS) --at temp=-30,22,100 --samples 0 (make bpf-pvt-study), on $$(date -u +%Y-%m-%d), $(JOBS) cores"
 
 # negres at twice its width, for -D build=build/nr2x
 build/nr2x/negres.yaml: $(DESIGN) $(VENV)/installed
@@ -138,6 +155,7 @@ test: pytest clean-build
 	$(MAKE) bpf
 	$(MAKE) check-rings
 	signoff run signoff/bpf.toml -j $(JOBS)
+	$(RUN) -m tatra.checks.codes build/signoff/bpf/spec/values.csv
 
 # Main job on the reference design
 demo: $(VENV)/installed

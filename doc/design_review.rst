@@ -24,7 +24,13 @@ yet" stays open under the signoff/pending row named with it.
      - high
      - A fixed 10 ps rectangle, the reference taken from the envelope maximum in 0.5 to 5 ns, growth
        reported, and a hand-model test that passes at x = 1.0 and fails at 1.35.
-     - Not built yet: ``brief:bench:kick`` (with ``bpf:spec:stable`` and ``bpf:spec:stable_mc``).
+     - Bench kick (benches/kick.sp, tatra.measure.kick) scales its 10 ps pulse to a 1 mV envelope in
+       0.5 to 5 ns and reads the residual from 19.5 ns to the end of 30 ns. tests/test_kick_residual.py
+       holds it on the hand model: 0.02 to 0.04 % at x = 1.0 and 1.6 to 2.2 % at 1.35, and pulses of
+       10 ps, 100 ps and 1 ns within a factor of 2 with series loss. With parallel loss the 1 ns pulse
+       reads 2.0 to 2.4 times the 10 ps one, a listed miss. On the schematic the worst residual is
+       0.034 % (ss 22 C) and 0.028 % over the mismatch samples (doc/bpf.md); the rows wait for the
+       layout (``bpf:spec:stable``, ``bpf:spec:stable_mc``).
    * - DR-2
      - The window [0.75, 1.35] was wrong and a flat Gneg cannot hold x over temperature. The true
        windows run from [0.72, 1.32] at -30 C to [0.82, 1.20] at 100 C. At ss 100 C x = 0.71 and peak
@@ -146,7 +152,10 @@ yet" stays open under the signoff/pending row named with it.
      - The port-state study on the hand model (tatra.synth.ports, tests/test_ports.py, its decay rate
        held to an ngspice kick in tests/test_hand.py) chose the tap at Qp = 1. Its worst window is
        0.164 wide in x, set by a shorted port with parallel-G loss at Qu 6 (doc/bpf_sizing.md). The
-       transistor-level runs are not built yet: ``brief:bench:kick_ports``.
+       transistor-level bench kick_ports kicks n1 with each port open (1 Gohm) and shorted (1 mohm)
+       at every corner and temperature, and with RF_IN open in 30 mismatch samples (rows stable_rf_in,
+       stable_rf_out, stable_rf_in_mc). On the schematic the slowest decay is 0.099 per ns, at ff -30 C
+       with a port shorted (doc/bpf.md); the rows wait for the layout.
    * - DR-14
      - No fixed bias covers the metal corners. At 100 C Qu is 6.0 at ss and 9.8 at ff, so IL at ss
        needs x >= 0.85 while the same Gneg gives x = 1.37 at ff.
@@ -158,8 +167,8 @@ yet" stays open under the signoff/pending row named with it.
        11.5 % margin and the tracking reference's spread: codes 6 to 103 by the sizer, each step at
        most 3 % of Gneg over the codes the needs span. After extraction the trim codes at 22 C are 44,
        117 and 8 (tt, ss, ff), and the step from code 0 to 1 grows past the 4 % row
-       (``bpf:spec:negres_step``). The tracking bias is built (DR-19). Not built yet:
-       ``brief:study:trim_procedure``, and the code pins on the views (``brief:view:*``).
+       (``bpf:spec:negres_step``). The tracking bias is built (DR-19), and benches/trim.inc trims
+       every bpf run (DR-15). Not built yet: the code pins on the views (``brief:view:*``).
    * - DR-15
      - Each bench could search its own trim code. Adjacent codes give x = 0.74 and 1.30, sp settles on
        1.30 and the kick on 0.74, so every row passes while the part fails one.
@@ -167,13 +176,21 @@ yet" stays open under the signoff/pending row named with it.
      - One procedure (the lowest code whose peak S21 at 22 C reaches S_trim) in one include file, the
        code found once per corner and sample and used at every temperature, and qt_code printed by
        every bench.
-     - Not built yet: ``brief:study:trim_procedure``.
+     - benches/trim.inc holds the one search, included by sp, op, kick and kick_ports: bisection over
+       the code at 22 C on the run's own netlist and sample, then the row's temperature and port state
+       at that code; a search that finds no code exits ngspice with status 3, which voids the run.
+       tests/test_trim_bench.py holds the found code against the code below it, the search's
+       temperature, and both refusals. Rows code_* record each bench's code, and
+       tatra.checks.codes (run by make test, tests/test_codes.py) fails when one corner and sample used
+       two codes. On the schematic tt, ss and ff trim at 39, 116 and 6, the samples at 39 to 41.
    * - DR-16
      - The kick was read at a beat null. A beat at k12 f0 = 150 MHz puts a null at 20 ns, where the
        bench reads 0.92 % while the ring reaches 1.18 % at 21.6 ns (series R).
      - high
      - Run to 30 ns and read the residual from 19.5 ns to the end.
-     - Not built yet: ``brief:bench:kick``.
+     - Bench kick reads from 19.5 ns to the end of 30 ns. tests/test_kick_residual.py places a beat null
+       at 20 ns on the hand model (the first-cut filter with C12 4.25 % larger, x = 1.3475): a window of
+       19.5 to 20.5 ns reads under 1 % and the bench's window over it, as on two made-up modes.
    * - DR-17
      - Supply current and tank capacitance cannot both be met at ss 100 C. With Qu 6, IL needs
        Gneg >= 3.92 mS per generator, which costs 5.22 mA at C1 = C2 = 1.86 pF, and going wider or to
@@ -200,8 +217,9 @@ yet" stays open under the signoff/pending row named with it.
      - tatra.synth.ports uses the decay-rate figure at Qu 6 to 14 with both loss models
        (tests/test_ports.py, rates just past 0.05 per ns). On our hand model at L = 3 nH and Qu = 9,
        RF_IN open at x = 0.9 decays at 0.180 per ns (2.7 % after 20 ns) and RF_IN shorted at x = 0.8
-       at 0.182 per ns (tests/test_ports.py). The
-       transistor-level bench is not built yet: ``brief:bench:kick_ports``.
+       at 0.182 per ns (tests/test_ports.py). Bench kick_ports reads decay_per_ns on the schematic
+       (tatra.measure.kick, tests/test_kick_residual.py with rings either side of the limit, a growing
+       ring and none): 0.099 per ns at worst (ff -30 C, a port shorted).
    * - DR-19
      - A tracking bias from the listed devices misses IL at ss 100 C. The rows need I(100 C)/I(22 C)
        of 1.67 to 3.69, PTAT through rppd gives 1.25, so x = 0.78 and IL is about 4.3 dB.
@@ -228,13 +246,15 @@ yet" stays open under the signoff/pending row named with it.
        and 1.74 nH (-0.077 per ns at 2.52 GHz) and 0.046 per ns at 10.1 nH, with Rollett's mu below 1
        from 1.90 to 3.66 GHz; a stronger roll-off (0.5) made the open port fail. The decay measure has
        its tests (tests/test_measure_kick.py). Open: ``brief:design:band_limit``,
-       ``bpf:spec:negres_rolloff``, ``brief:bench:kick_ports``.
+       ``bpf:spec:negres_rolloff``.
    * - DR-21
      - The port-state kick scaled its reference at a shorted node. With RF_OUT at 1 mohm, 1 mV at
        RF_OUT means about 84 V at n2.
      - medium
      - Scale and read at n1 and n2, labelled in the top cell.
-     - Not built yet: ``brief:bench:kick_ports``.
+     - Bench kick_ports injects at xdut.n1, scales the larger of the two nodes' first envelopes to 1 mV
+       and fits each node's ring (doc/bpf.md). The labels in bpf's top cell come with its layout
+       (``brief:layout:bpf``).
    * - DR-22
      - The generators' drains sat on the bond wire's 1 nH. On bpf's schematic at tt 22 C, code 38 gave
        125.7 MHz at +0.40 dB with the 1 nH bond and 167.6 MHz at -1.73 dB with 1 pH: the shared drain
@@ -293,9 +313,11 @@ yet" stays open under the signoff/pending row named with it.
      - Cheap searches (each code's operating point from the previous one, the peak from a few points
        round the last), the code searched once per corner and sample, one kick timed on the extracted
        qres before the post-layout rows land, counts set from that figure.
-     - Not built yet: the trim search comes with ``brief:study:trim_procedure`` and ``brief:bench:kick``,
-       the timed kick with ``brief:cell:qres``; the present run time stands on
-       ``brief:budget:signoff_time``. A schematic sp run takes under a second, so the 384 runs of
+     - The search (benches/trim.inc) costs about 1.6 s of CPU per schematic run, nine .ac sweeps of 121
+       points; signoff runs each point on its own, so the code is searched once per run rather than
+       once per corner and sample. Seconds per run of each bench on the schematic are in doc/bpf.md.
+       The timed kick on the extracted qres comes with ``brief:cell:qres``; the present run time stands
+       on ``brief:budget:signoff_time``. A schematic sp run takes under a second, so the 384 runs of
        ``make bpf-trim-study`` take 28 s on 8 cores.
    * - DR-25
      - ``tatra bench`` and ``tatra signoff`` read the checkout's decks and the 1.9 GHz rows, so they fail
@@ -322,8 +344,8 @@ yet" stays open under the signoff/pending row named with it.
      - As DR-13.
      - ``python3 studies/review2/run_review2.py`` (deck case1_port_open.sp). The tap chosen by
        ``tatra size`` raises the open-port ceiling to 1.03 (series R) and 1.12 (parallel G) at Qu 6,
-       L = 1.88 nH (doc/bpf_sizing.md). The transistor-level runs are not built yet:
-       ``brief:bench:kick_ports``.
+       L = 1.88 nH (doc/bpf_sizing.md). On the transistor-level schematic RF_IN open decays at 0.20
+       per ns at tt 22 C (bench kick_ports, doc/bpf.md).
    * - review 2, case 2
      - With skin effect Qu at 100 C is 6.02 at ss and 9.83 at ff. IL at ss needs Gneg of at least
        3.91 mS and the kick at ff allows at most 3.65 mS, a gap of 0.26 mS (1.02 mS with dc scaling).
@@ -336,16 +358,16 @@ yet" stays open under the signoff/pending row named with it.
        +5.59 dB with 1.51 %. The window is 0.50 wide in x.
      - high
      - As DR-15.
-     - ``python3 studies/review2/run_review2.py`` (deck window_x.sp). The fix is not built yet:
-       ``brief:study:trim_procedure``.
+     - ``python3 studies/review2/run_review2.py`` (deck window_x.sp). The fix is benches/trim.inc with
+       the code check (DR-15).
    * - review 2, case 4
      - In the 220 MHz variant (beat 152 MHz) with series R the bench reads 0.92 % while the ring
        reaches 1.18 % at 21.6 ns. With parallel G the nulls fill and the window reads the true
        largest value. The under-read is 1.28 times, not 2.2.
      - high
      - As DR-16.
-     - ``python3 studies/review2/run_review2.py`` (deck case4_beat.sp). The fix is not built yet:
-       ``brief:bench:kick``.
+     - ``python3 studies/review2/run_review2.py`` (deck case4_beat.sp). The fix is bench kick's window
+       (DR-16).
    * - sizing 1
      - With our spiral model no candidate meets the worst-point current budget. Within 0.4 mm2 the
        spiral reaches Qu 9.74 with its decap at tt 22 C, and the nearest candidate (L 2.1 nH, two negres
@@ -468,6 +490,9 @@ failing on them:
   tests/test_size_cli.py, ``test_reference_request_meets_every_budget``: the core that leaves the tanks
   their room draws about 4.9 mA at the ss 100 C need and 4.59 mA at the ss trim code on the solver's
   network, over the plan's 4.5 mA (DR-17, ``bpf:spec:supply_worst``).
+- tests/test_kick_residual.py, ``test_pulse_width_changes_the_residual_by_less_than_2`` (parallel loss at
+  x = 1.0, 1.2 and 1.35): a 1 ns rectangle reads 2.05, 2.22 and 2.44 times the 10 ps residual, whose
+  spectrum nears its first null at 1.9 GHz; with series loss the three pulses agree within 1.9 times.
 - tests/test_derive.py, ``test_gate_resistor_derivation_matches_ngspice_above_the_passband``: with the
   gate rppd, the derivation gives Gneg -3.013 mS at 3.5 GHz against -2.683 mS from ngspice (+12.3 %),
   a roll-off of 0.729 against 0.660. The gate's capacitance to bulk (42 fF) sits behind Rg and is in

@@ -132,17 +132,17 @@ def test_coarse_sampling_is_refused():
 
 # Hand model in ngspice
 
-def run_wave_deck(folder: Path, values: dict[str, float]) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+def run_wave_deck(folder: Path, values: dict[str, float], deck: str = "hand_kick_wave.sp") -> np.ndarray:
+    """A hand-model deck of tests/cases with its .param values in values.inc; the table it writes to kick.data."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is missing: this test can't run")
-    shutil.copy(CASES / "hand_kick_wave.sp", folder / "hand_kick_wave.sp")
+    shutil.copy(CASES / deck, folder / deck)
     (folder / "values.inc").write_text(".param " + " ".join(f"{k}={v:.12g}" for k, v in values.items()) + "\n")
-    done = subprocess.run(["ngspice", "-b", "hand_kick_wave.sp"], cwd=folder, capture_output=True, text=True,
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     if done.returncode or "points = " not in done.stdout:
-        raise RuntimeError(f"ngspice failed on hand_kick_wave.sp: {done.stdout[-300:]} {done.stderr[-300:]}")
-    table = np.loadtxt(folder / "kick.data", skiprows=1)
-    return table[:, 0], table[:, 1], table[:, 2]
+        raise RuntimeError(f"ngspice failed on {deck}: {done.stdout[-300:]} {done.stderr[-300:]}")
+    return np.loadtxt(folder / "kick.data", skiprows=1)
 
 
 @pytest.mark.parametrize("loss, x", kick_points(), ids=["series-damped", "series-edge", "parallel-damped",
@@ -161,7 +161,8 @@ def test_rate_matches_hand_modes(tmp_path, loss, x):
     s = hand.modes(filt, x, "rf_in_open")
     rings = s[np.abs(s.imag) > 2 * math.pi * hand.RING_MIN_HZ]
     slowest = rings[np.argmax(rings.real)]
-    time, n1, n2 = run_wave_deck(tmp_path, values)
+    table = run_wave_deck(tmp_path, values)
+    time, n1, n2 = table[:, 0], table[:, 1], table[:, 2]
     for node in (n1, n2):
         found = kick.ring(time, node)
         assert found.decay_per_ns == pytest.approx(hand.decay_per_ns(filt, x, "rf_in_open"), rel=0.06)

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tatra import design
 from tatra.measure import sparams
 from kit import run_ngspice
 
@@ -77,10 +76,18 @@ def post(folder, capsys):
     return status, dict((name, float(value)) for name, value in FIGURE.findall(out)), err
 
 
-def bench_on_standin(deck, folder):
+STANDIN_CODE = 36
+
+
+def bench_on_standin(deck, folder, code=STANDIN_CODE):
+    """A bench on the stand-in at a fixed code, as a study runs it: the stand-in's S21 does not move
+    with the code, so the trim search would find none."""
     lines = deck.read_text().splitlines()
-    text = "\n".join([lines[0], ".param vdd=1.2", f".include {CASES / 'sp_resonator.sp'}", *lines[1:]])
+    text = "\n".join([lines[0], ".param vdd=1.2", f".include {CASES / 'sp_resonator.sp'}", *lines[1:-1],
+                      f".param qt_code={code}", lines[-1]])
     (folder / "deck.sp").write_text(text + "\n")
+    if not (folder / "benches").exists():
+        (folder / "benches").symlink_to(ROOT / "benches")
     return run_ngspice(folder / "deck.sp", folder)
 
 
@@ -113,20 +120,19 @@ def test_bench_sp_through_ngspice(tmp_path, capsys):
         assert values[name] == pytest.approx(expected, rel=0.01), name
 
 
-def bench_code(bench="op.sp"):
-    return int(re.search(r"^\.param qt_code = (\d+)$", (ROOT / "benches" / bench).read_text(), re.M).group(1))
-
-
-@pytest.mark.parametrize("bench", ["sp.sp", "op.sp"])
-def test_benches_hold_the_sizers_trim_code(bench):
-    """Both benches drive the code pins at the tt 22 C trim code of designs/negres.yaml."""
-    assert bench_code(bench) == design.load_negres(ROOT / "designs" / "negres.yaml")["trim"]["code_tt22"]
+@pytest.mark.parametrize("bench", ["sp.sp", "op.sp", "kick.sp", "kick_ports.sp"])
+def test_benches_run_the_trim_include(bench):
+    """Every bpf bench includes the one trim search and hands it a study's fixed code."""
+    text = (ROOT / "benches" / bench).read_text()
+    assert ".include benches/trim.inc" in text.splitlines()[1]
+    assert ".csparam trim_fixed = {qt_code}" in text
 
 
 def test_bench_op_through_ngspice(tmp_path):
-    # 1.2 V over the stand-in's 1.2 kohm, and 10 uA per unit of the bench's code: a bit off by one unit is 0.75 %
-    expected = 1.0 + bench_code() * 0.01
-    assert bench_on_standin(ROOT / "benches" / "op.sp", tmp_path)["idd_ma"] == pytest.approx(expected, rel=0.005)
+    # 1.2 V over the stand-in's 1.2 kohm, and 10 uA per unit of the code: a bit off by one unit is 0.75 %
+    found = bench_on_standin(ROOT / "benches" / "op.sp", tmp_path)
+    assert found["qt_code"] == STANDIN_CODE
+    assert found["idd_ma"] == pytest.approx(1.0 + STANDIN_CODE * 0.01, rel=0.005)
 
 
 # Limits of the measures

@@ -82,6 +82,12 @@ def test_folder_named_with_the_sweep_read(tmp_path):
     assert study.read(tmp_path, "ss_bcs", -30.0)["idd_ma"] == 3.1
 
 
+def test_folder_named_with_a_fixed_code_read(tmp_path):
+    for name in ("tt_qt_code_36.0_temp_22.0", "tt_low_temp_22.0"):
+        (tmp_path / name).mkdir()
+    assert study.run_folder(tmp_path, "tt", 22.0).name == "tt_qt_code_36.0_temp_22.0"
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(study.StudyError, match="missing"):
         study.table(runs(tmp_path / "a", leave_out=("ff", 100.0)), runs(tmp_path / "b"), FILTER, "test")

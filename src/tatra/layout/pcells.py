@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import contextlib
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -58,8 +59,16 @@ def library() -> kdb.Library:
     # The kit looks for psutil once per PCell module, to read the process chain for its #ifdef
     # KLAYOUT branches; without it the branches follow environment variables, as a script wants.
     # Its twelve warnings (on stdout) are dropped here; anything else it prints is passed on.
-    with _drop_lines("psutil"):
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit preprocesses each PCell module into a file of a fixed name in the temp folder, so two
+    # builds at once remove each other's files; each import gets a folder of its own.
+    own_temp = tempfile.mkdtemp(prefix="tatra-pycell-")
+    shared_temp, tempfile.tempdir = tempfile.tempdir, own_temp
+    try:
+        with _drop_lines("psutil"):
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = shared_temp
+        shutil.rmtree(own_temp, ignore_errors=True)
     _library = kdb.Library.library_by_name(LIBRARY)
     if _library is None:
         raise KitError(f"the kit's PCell library {LIBRARY} did not register")

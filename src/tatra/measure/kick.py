@@ -1,6 +1,7 @@
-"""Decay rate and frequency of a ring, from a transient after a kick.
+"""The figures of a kick: the residual of bench kick and the decay rate of bench kick_ports.
 
-A moving average over one ring period is taken off first, which removes a slow offset under the ring
+The residual is the largest |v| from 19.5 ns to the run's end against the ring's first envelope, the
+largest |v| from 0.5 to 5 ns, both about the value before the kick. For the decay rate, a moving average over one ring period is taken off first, which removes a slow offset under the ring
 (a decoupling node recharging) and keeps every mode's decay rate, at the cost of the run's last half
 period. The decay rate is the least-squares slope of ln|extremum| against time inside the window, the
 extrema refined by a parabola through three samples; with two modes beating, the fit follows whichever
@@ -8,12 +9,25 @@ mode is larger at each time.
 """
 from __future__ import annotations
 
+import argparse
 import math
+import os
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
+from tatra.measure import MeasureError, read_table, report
+
 START_NS, STOP_NS = 5.0, 30.0
+REFERENCE_NS = (0.5, 5.0)
+RESIDUAL_FROM_NS = 19.5
+# The deck scales its pulse to a 1 mV envelope; a reference this far off is not the row's kick.
+REFERENCE_V = 1e-3
+REFERENCE_TOLERANCE = 0.1
+KICK_FILE = "kick.data"
+PORTS_FILE = "kick_ports.data"
 MIN_PEAKS = 8
 MIN_SAMPLES_PER_HALF_CYCLE = 4
 PERIOD_EXTREMA = 33
@@ -21,7 +35,7 @@ PERIOD_EXTREMA = 33
 FLOOR = 1e-6
 
 
-class KickError(ValueError):
+class KickError(MeasureError):
     pass
 
 
@@ -136,3 +150,100 @@ def decay_per_ns(time_s, values, start_ns: float = START_NS, stop_ns: float = ST
 def ring_hz(time_s, values, start_ns: float = START_NS, stop_ns: float = STOP_NS) -> float:
     """The ring's frequency from the spacing of its peaks between start_ns and stop_ns."""
     return ring(time_s, values, start_ns, stop_ns).frequency_hz
+
+
+# Residual
+
+def largest(time_s, values, start_ns: float, stop_ns: float | None = None) -> float:
+    """The largest |v - v(0)| from start_ns to stop_ns (to the run's end when None)."""
+    stop = math.inf if stop_ns is None else stop_ns * 1e-9
+    inside = (time_s >= start_ns * 1e-9) & (time_s <= stop)
+    if not np.any(inside):
+        raise KickError(f"no sample from {start_ns:g} ns to {'the end' if stop_ns is None else f'{stop_ns:g} ns'}")
+    return float(np.max(np.abs(values[inside] - values[0])))
+
+
+def covers(time_s, stop_ns: float = STOP_NS) -> None:
+    if time_s[-1] < stop_ns * 1e-9 * (1 - 1e-6):
+        raise KickError(f"the run ends at {time_s[-1] * 1e9:.4g} ns, before {stop_ns:g} ns")
+
+
+def reference_v(time_s, values) -> float:
+    """The ring's first envelope: the largest |v - v(0)| from 0.5 to 5 ns, after the direct feed-through."""
+    time_s, values = check(time_s, values)
+    first = largest(time_s, values, *REFERENCE_NS)
+    if not first > 0:
+        raise KickError("no ring: v does not move from 0.5 to 5 ns")
+    return first
+
+
+def residual_pct(time_s, values) -> float:
+    """100 x the largest |v - v(0)| from 19.5 ns to the run's end over the reference; the run must reach 30 ns."""
+    time_s, values = check(time_s, values)
+    covers(time_s)
+    return 100 * largest(time_s, values, RESIDUAL_FROM_NS) / reference_v(time_s, values)
+
+
+def scaled(first_v: float) -> None:
+    if abs(first_v / REFERENCE_V - 1) > REFERENCE_TOLERANCE:
+        raise KickError(f"the first envelope is {first_v * 1e3:.4g} mV, not the 1 mV the deck scales to")
+
+
+# Run files
+
+KICK_COLUMNS = ("time", "v(rf_out)")
+PORTS_COLUMNS = ("time", "v(xdut.n1)", "v(xdut.n2)")
+
+
+def read_wave(path: Path, columns: tuple[str, ...]) -> tuple[np.ndarray, np.ndarray]:
+    """Time and the value columns of a wrdata file with one scale and a header line."""
+    rows = [values for _, values in read_table(path, columns)]
+    if len(rows) < 3:
+        raise KickError(f"{path}: fewer than 3 samples")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1:]
+
+
+def kick_figures(folder: Path) -> dict[str, float]:
+    time_s, values = read_wave(folder / KICK_FILE, KICK_COLUMNS)
+    out = values[:, 0]
+    first = reference_v(time_s, out)
+    scaled(first)
+    return {"residual_pct": residual_pct(time_s, out), "kick_ref_mv": first * 1e3}
+
+
+def ports_figures(folder: Path) -> dict[str, float]:
+    """The lesser decay rate of the rings at n1 and n2, and each node's own."""
+    time_s, values = read_wave(folder / PORTS_FILE, PORTS_COLUMNS)
+    firsts = [reference_v(time_s, values[:, k]) for k in (0, 1)]
+    scaled(max(firsts))
+    rings = [ring(time_s, values[:, k]) for k in (0, 1)]
+    slower = min(rings, key=lambda found: found.decay_per_ns)
+    return {
+        "decay_per_ns": slower.decay_per_ns,
+        "ring_ghz": slower.frequency_hz / 1e9,
+        "decay_n1_per_ns": rings[0].decay_per_ns,
+        "decay_n2_per_ns": rings[1].decay_per_ns,
+        "kick_ref_mv": max(firsts) * 1e3,
+    }
+
+
+BENCHES = {"kick": (kick_figures, KICK_FILE), "kick_ports": (ports_figures, PORTS_FILE)}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m tatra.measure.kick",
+                                     description="Prints the figures of one run of bench kick or kick_ports.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the run's folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print("kick: no run folder: give one, or run under signoff, which sets SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    compute, _ = BENCHES[args.bench]
+    return report(f"kick {args.bench}", lambda: compute(Path(args.folder)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

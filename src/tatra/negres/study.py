@@ -35,15 +35,21 @@ class StudyError(ValueError):
     pass
 
 
+# bench parameters that the studies give with --at, ahead of the temperature in a folder's name
+PARAMETERS = ("sweep", "qt_code")
+
+
 def run_folder(folder: Path, corner: str, temp: float) -> Path:
     """signoff names a run's folder CORNER_temp_-30.0 when --at gives the temperatures and CORNER_temp_-30
-    when the rows do; a bench parameter given with --at comes first (CORNER_sweep_1.0_temp_-30.0)."""
+    when the rows do; a bench parameter given with --at comes first (CORNER_sweep_1.0_temp_-30.0,
+    CORNER_qt_code_36_temp_22.0)."""
     for name in (f"{corner}_temp_{float(temp)}", f"{corner}_temp_{temp:g}"):
         if (folder / name).is_dir():
             return folder / name
-        found = sorted(folder.glob(f"{corner}_sweep_*_{name[len(corner) + 1:]}"))
-        if len(found) == 1:
-            return found[0]
+        for parameter in PARAMETERS:
+            found = sorted(folder.glob(f"{corner}_{parameter}_*_{name[len(corner) + 1:]}"))
+            if len(found) == 1:
+                return found[0]
     return folder / f"{corner}_temp_{float(temp)}"
 
 

@@ -10,8 +10,8 @@ current rises with temperature as the spirals' loss does, and its own supply nod
 and cmim decaps (sized for the filter, laid out with the kit's PCells, extracted and benched over the
 code, temperature, supply and power-up), the spiral's stated pi-model, `tatra size` (the filter's solver,
 which sizes and trims the filter on a network of the schematic's own elements, and its report) and the
-filter's schematic `bpf` with the code pins QT0..QT6 and its benches sp and op, which hold one fixed code
-until the trim search is built.
+filter's schematic `bpf` with the code pins QT0..QT6 and its benches sp, op, kick and kick_ports, each of
+which first finds the part's trim code at 22 C by the one search of benches/trim.inc (doc/bpf.md).
 Everything not built yet, and every figure not met yet, stands in `signoff/pending`, which CI prints on
 every run.
 
@@ -38,7 +38,8 @@ Each sets itself up on a fresh machine (`.ci/run` also installs the system packa
     make bpf             # negres and build/bpf/bpf.spice from designs/bpf.yaml
     make bpf-design      # re-size the filter: designs/bpf.yaml and doc/bpf_sizing.md (tatra size)
     make negres-design   # re-size the generator pair for the filter: designs/negres.yaml, doc/negres.md
-    make bpf-study       # the schematic's table in doc/bpf_sizing.md (sp, op, rneg at 3 corners x 3 temperatures)
+    make bpf-study       # the schematic's table in doc/bpf_sizing.md at the sizer's fixed code (sp, op, rneg)
+    make bpf-pvt-study   # every bpf row on the schematic over corners, temperatures, port states, mismatch and crossings (doc/bpf.md)
     make bpf-trim-study  # the schematic over every code at 22 C, each corner at its trim code (doc/bpf_sizing.md)
     make check-rings     # the project's ring-continuity check on the built layout
     make nr2x            # the generator at twice its width (study DR-6), for -D build=build/nr2x
@@ -64,7 +65,7 @@ misses the worst-point supply budget (signoff/pending), so `make bpf-design` pas
 | data/ | the sizer's sg13_lv_nmos table, made by bench nmos_gmid |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limit files and the pending list |
-| doc/ | the filter's sizing report (doc/bpf_sizing.md), the generator pair (doc/negres.md) and the review table with what covers each finding (doc/design_review.rst) |
+| doc/ | the filter's sizing report (doc/bpf_sizing.md), its schematic study (doc/bpf.md), the generator pair (doc/negres.md) and the review table with what covers each finding (doc/design_review.rst) |
 | studies/ | studies run outside CI: the four cases of the second review (studies/review2), the generator's band limit at RF_IN's reactive loads (studies/bandlimit), candidate tracking references (studies/tracking) and the crossings' configuration (studies/crossings) |
 | tests/ | pytest, with self-written inputs in tests/cases and planted faults in tests/faults |
 | build/ | everything the Makefile and signoff make (not in git) |
