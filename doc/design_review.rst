@@ -88,9 +88,12 @@ yet" stays open under the signoff/pending row named with it.
        With the re-sized core, which runs in moderate to weak inversion, twice the width gives less
        \|Gneg\| after extraction at the low codes (a loss of +4.87 mS at code 0, tt 22 C): with the
        tracking bias the trim takes code 118 at tt (x 0.51, 0.89, 1.03 at -30, 22, 100 C) and 56 at
-       ff (0.72, 0.87, 0.79), and no code reaches the need at ss. The fault would show as missing
-       compensation at 22 C rather than as a ring there. Not built yet: ``brief:fault:nr_width_doubled``,
-       ``brief:fault:nr_width_doubled_mc``.
+       ff (0.72, 0.87, 0.79), and no code reaches the need at ss. The faults nr_width_doubled and
+       nr_width_doubled_mc are built (tests/faults/nr_width_doubled.py) and run the trim search as in
+       production: on the schematic the doubled pair trims to code 66 at tt and 23 at ff, and the kick
+       reads at most 0.151 %, so neither row catches it; at ss no code reaches the target and the runs
+       are voided, an error rather than a catch. Both are listed misses (``bpf:faults:nr_width_doubled``,
+       ``bpf:faults:nr_width_doubled_mc``, doc/bpf.md).
    * - DR-7
      - A fallback extractor that annotates the schematic hides a real short. When Magic fails, a metal
        bridge across C12 matches in pex while the simulated netlist is not the layout.

@@ -163,3 +163,26 @@ generators' |Gneg| has not rolled off far enough, and that mode grows. Rollett's
 50 ohm is below 1 from 1.95 to 3.98 GHz, least -0.87 at 3.10 GHz, so the filter is not unconditionally
 stable. Both stay on the pending list (brief:design:band_limit); a stronger roll-off of the generator
 made the open port fail in that study, and the fix belongs to the generator's next sizing.
+
+## The doubled generator
+
+The faults nr_width_doubled and nr_width_doubled_mc double the generator's fingers in a copy's
+designs/negres.yaml (tests/faults/nr_width_doubled.py) and rebuild with `make bpf`; the mirror and the
+DAC stay as sized, so the doubled pair runs at the same tail current. The trim search then runs as on
+the tester. The re-sized core runs in moderate to weak inversion, where twice the width gives less
+|Gneg| at a given current (DR-5), so the search simply takes a higher code:
+
+| corner | code (drawn) | code (doubled) | x at 22 C (drawn) | x at 22 C (doubled) | kick, worst (doubled) |
+|---|---|---|---|---|---|
+| tt | 39 | 66 | 0.93 | 1.03 | 0.127 % |
+| ss | 116 | none (-2.32 dB at code 127) | 1.02 | 0.96 at code 127 | no run |
+| ff | 6 | 23 | 0.87 | 0.95 | 0.151 % |
+
+x is |Gneg| from bench rneg on the schematic (`signoff sim signoff/bpf.toml rneg --schematic --at
+sweep=1`, with `-D build=build/nr2x` for the doubled pair) over the spiral's Gloss with its decap; the
+kick from `signoff sim signoff/bpf.toml kick -D build=build/nr2x --schematic --samples 0`. In the 90
+mismatch runs of `signoff run signoff/bpf.toml --only faults` the doubled pair trims to codes 65 to 68
+and reads 0.055 to 0.136 %. No kick fails, so neither fault is caught by its row. At ss the search
+finds no code and the runs are voided; a tester would reject such a part, but signoff counts a run
+without a value as an error, not as a catch. Both faults stay on the pending list as misses. The trim
+range covers the corners' spread and is not narrowed to catch them.
