@@ -319,8 +319,8 @@ yet" stays open under the signoff/pending row named with it.
      - The search (benches/trim.inc) costs about 1.6 s of CPU per schematic run, nine .ac sweeps of 121
        points; signoff runs each point on its own, so the code is searched once per run rather than
        once per corner and sample. Seconds per run of each bench on the schematic are in doc/bpf.md.
-       The timed kick on the extracted qres comes with ``brief:cell:qres``; the present run time stands
-       on ``brief:budget:signoff_time``. A schematic sp run takes under a second, so the 384 runs of
+       The timed kick on the extracted qres comes with ``brief:cell:qres``. CI took 16.7 min on 8 cores
+       and projects to about 45 min on 2 (doc/bpf.md, Sign-off time). A schematic sp run takes under a second, so the 384 runs of
        ``make bpf-trim-study`` take 28 s on 8 cores.
    * - DR-25
      - ``tatra bench`` and ``tatra signoff`` read the checkout's decks and the 1.9 GHz rows, so they fail
@@ -461,8 +461,9 @@ yet" stays open under the signoff/pending row named with it.
      - low
      - The supply's operating point is taken at codes 0, 64 and 127 only, sign-off's corner runs sweep
        the carries and every fourth code (41 codes; every step at a carry, where a step can fall), and
-       ``make negres-study`` sweeps every code outside CI. A sign-off run still takes 41 min on 2 cores
-       (spec 2249 s in CI), above the plan's 25 min: ``brief:budget:signoff_time``.
+       ``make negres-study`` sweeps every code outside CI. With the bpf kicks a sign-off run takes about
+       14 min on 8 cores (spec 570 s, faults 213 s in CI on 2026-12-23), inside the plan's 30 min, and
+       projects to about 42 min on 2 (doc/bpf.md, Sign-off time).
      - benches/rneg.sp, tests/test_measure_rneg.py (the three code sets).
    * - study 1
      - ``make negres-study`` read its runs from folders named ``CORNER_temp_-30.0``, while signoff names them

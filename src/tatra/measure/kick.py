@@ -1,11 +1,10 @@
 """The figures of a kick: the residual of bench kick and the decay rate of bench kick_ports.
 
 The residual is the largest |v| from 19.5 ns to the run's end against the ring's first envelope, the
-largest |v| from 0.5 to 5 ns, both about the value before the kick. For the decay rate, a moving average over one ring period is taken off first, which removes a slow offset under the ring
-(a decoupling node recharging) and keeps every mode's decay rate, at the cost of the run's last half
-period. The decay rate is the least-squares slope of ln|extremum| against time inside the window, the
-extrema refined by a parabola through three samples; with two modes beating, the fit follows whichever
-mode is larger at each time.
+largest |v| from 0.5 to 5 ns, both taken about the value before the kick. For the decay rate a moving
+average over one ring period is taken off first, which removes a slow offset under the ring (a
+decoupling node recharging), and the rate is the least-squares slope of ln|extremum| against time in
+the window; with two modes beating, the fit follows whichever mode is larger at each time.
 """
 from __future__ import annotations
 

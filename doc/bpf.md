@@ -186,3 +186,15 @@ and reads 0.055 to 0.136 %. No kick fails, so neither fault is caught by its row
 finds no code and the runs are voided; a tester would reject such a part, but signoff counts a run
 without a value as an error, not as a catch. Both faults stay on the pending list as misses. The trim
 range covers the corners' spread and is not narrowed to catch them.
+
+## Sign-off time
+
+The table of seconds per run above counts CPU seconds on the schematic, each run with its trim search:
+one sign-off run holds 39 sp runs, 9 op, 99 kick and 66 kick_ports, and the two doubled-generator
+faults run the kick 99 times more. These bpf benches take about 21 CPU minutes. CI on a clean clone
+with an empty HOME (`.ci/run`, 8 cores, on 2026-12-23) took 16.7 min and 86.9 CPU minutes in all: pytest
+2.8 min, the sign-off run's spec 570 s and faults 213 s, most of the rest bench rneg on the extracted
+negres. On 2 cores that projects to about 45 min (pytest runs on one core, the rest splits over two),
+inside the 60 minutes that CI may take, and the 8-core run is inside the plan's 40. No count has to
+change for the schematic. The benches will slow down on the extracted block; the kick's seconds per
+step on the extracted qres (brief:cell:qres) will set the counts before the post-layout rows land.
