@@ -105,3 +105,34 @@ def test_garbled_codes_fail(tmp_path):
     broken = codes_text().replace("\n5 ", "\n5x ", 1)
     with pytest.raises(study.StudyError, match="not a number"):
         study.table(runs(tmp_path / "a", codes=broken), runs(tmp_path / "b"), FILTER, "test")
+
+
+# Crossings table
+
+TRACKED = "tracking_min = 0.95\ntracking_max = 1.02\ntrim_code22 = 40\n"
+
+
+def crossing_runs(folder: Path, unreached=None, silent=None):
+    for corner, _, temps in study.CROSSINGS:
+        for temp in temps:
+            run = folder / f"{corner}_temp_{float(temp)}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("qt_code = 40\n")
+            if (corner, temp) == unreached:
+                (run / "post.log").write_text("gneg1_ms = -3.2\nrneg: tracking: no code reaches the filter's need\n")
+            elif (corner, temp) != silent:
+                (run / "post.log").write_text(TRACKED)
+            else:
+                (run / "post.log").write_text("gneg1_ms = -3.2\n")
+    return folder
+
+
+def test_crossing_that_no_code_reaches_reads_none(tmp_path):
+    text = study.crossings_table(crossing_runs(tmp_path, unreached=("ss", -30.0)), "test")
+    assert "| ss MOS and passives, -30 C | -30 | none | no code reaches the 22 C need | no |" in text
+    assert "| 40.0 | 0.950 to 1.020 | yes |" in text
+
+
+def test_crossing_without_figures_or_reason_fails(tmp_path):
+    with pytest.raises(study.StudyError):
+        study.crossings_table(crossing_runs(tmp_path, silent=("ff_wcs", 100.0)), "test")

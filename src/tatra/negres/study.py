@@ -29,6 +29,7 @@ CROSSINGS = (("ss", "ss MOS and passives, -30 C", (-30.0,)),
              ("ff_wcs", "ff MOS, passives and metal wcs", (-30.0, 100.0)))
 TRACKING = ("tracking_min", "tracking_max", "trim_code22", "idd_ma")
 BAND = (0.87, 1.13)
+UNREACHED = "rneg: tracking: no code reaches"
 
 
 class StudyError(ValueError):
@@ -148,7 +149,16 @@ def crossings_table(folder: Path, run_words: str) -> str:
              "|---|---|---|---|---|"]
     for corner, words, temps in CROSSINGS:
         for temp in temps:
-            found = read(folder, corner, temp, TRACKING[:3], logs=("run.log", "post.log"))
+            try:
+                found = read(folder, corner, temp, TRACKING[:3], logs=("run.log", "post.log"))
+            except StudyError:
+                # rneg leaves the tracking out, and says why, where no code reaches the 22 C need
+                post = run_folder(folder, corner, temp) / "post.log"
+                said = post.read_text(errors="replace") if post.is_file() else ""
+                if UNREACHED not in said:
+                    raise
+                lines.append(f"| {words} | {temp:g} | none | no code reaches the 22 C need | no |")
+                continue
             inside = BAND[0] <= found["tracking_min"] and found["tracking_max"] <= BAND[1]
             lines.append(f"| {words} | {temp:g} | {found['trim_code22']:.1f} | {found['tracking_min']:.3f} to "
                          f"{found['tracking_max']:.3f} | {'yes' if inside else 'no'} |")

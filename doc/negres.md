@@ -377,10 +377,10 @@ below).
 
 ## Over corners and temperature, after extraction
 
-The table and the crossings below were run on the pair as it stood before the filter's bandwidth repair
-(commit b304729: a 820 um core, DAC base 31 of 1.79 um units, drains on VDD, the -1 dB trim target), and
-were not run again on the re-sized pair; `make negres-study` and `make crossings` remake them. The
-sign-off rows at the end are from the re-sized pair.
+The table below was run on the pair as it stood before the filter's bandwidth repair (commit b304729:
+a 820 um core, DAC base 31 of 1.79 um units, drains on VDD, the -1 dB trim target), and was not run
+again on the re-sized pair; `make negres-study` remakes it. The crossings and the sign-off rows at the
+end are from the re-sized pair.
 
 The table takes the trim as it would run at test: at 22 C, the lowest code whose simulated |Gneg| at N1
 reaches the need of that corner (from the spiral model and the -1 dB trim target), and that code kept at
@@ -432,30 +432,31 @@ MOS with them at their worst). Each is trimmed at its own 22 C code and that cod
 one of the tracking rows.
 
 <!-- negres crossings: begin -->
-Runs: signoff sim studies/crossings/negres.toml rneg --corner ss,ff_low,ss_bcs,ff_wcs --at temp=-30,22,100 --samples 0 -j 1 (extracted negres) on 2026-12-23.
+Runs: signoff sim studies/crossings/negres.toml rneg --corner ss,ff_low,ss_bcs,ff_wcs --at temp=-30,22,100 --samples 0 -j 8 (extracted negres) on 2026-12-23.
 
 | crossing | T (C) | trim code at 22 C | x(T)/x(22 C), N1 and N2 | inside 0.87 to 1.13 |
 |---|---|---|---|---|
-| ss MOS and passives, -30 C | -30 | 116.2 | 0.738 to 0.740 | no |
-| ff MOS and passives at 1.08 V | -30 | 23.3 | 0.908 to 0.912 | yes |
-| ff MOS and passives at 1.08 V | 100 | 23.3 | 0.972 to 0.974 | yes |
-| ss MOS, passives and metal bcs | -30 | 58.6 | 0.662 to 0.667 | no |
-| ss MOS, passives and metal bcs | 100 | 58.6 | 1.183 to 1.187 | no |
-| ff MOS, passives and metal wcs | -30 | 34.5 | 1.041 to 1.043 | yes |
-| ff MOS, passives and metal wcs | 100 | 34.5 | 0.869 to 0.870 | no |
+| ss MOS and passives, -30 C | -30 | none | no code reaches the 22 C need | no |
+| ff MOS and passives at 1.08 V | -30 | 28.7 | 0.948 to 0.950 | yes |
+| ff MOS and passives at 1.08 V | 100 | 28.7 | 0.946 to 0.947 | yes |
+| ss MOS, passives and metal bcs | -30 | 57.3 | 0.763 to 0.766 | no |
+| ss MOS, passives and metal bcs | 100 | 57.3 | 1.088 to 1.090 | yes |
+| ff MOS, passives and metal wcs | -30 | 60.9 | 1.058 to 1.060 | yes |
+| ff MOS, passives and metal wcs | 100 | 60.9 | 0.864 to 0.864 | no |
 <!-- negres crossings: end -->
 
-ff at 1.08 V tracks well: its lower supply leaves less across the rppd, which steepens ff's otherwise
-shallow slope. The crossing of ss MOS with the least lossy passives has the ss slope where the spiral's
-loss rises least, so x falls to about 0.57 at -30 C (its IL floor is about 0.61) and rises to about 1.02
-at 100 C (its decay ceiling is about 1.13); ff MOS with the lossiest passives sits at 0.869 at 100 C, x
-about 0.79, on its IL floor. These crossings are listed under `brief:design:tracking_crossings`; ss at
--30 C is a corner of the specification and its row stands on pending.
+The crossings were run again on the re-sized pair. ff at 1.08 V tracks well (0.946 to 0.950): its lower
+supply leaves less across the rppd, which steepens ff's otherwise shallow slope. ss MOS with the least
+lossy passives has the ss slope where the spiral's loss rises least, so x(T)/x(22 C) falls to 0.763 at
+-30 C and rises to 1.089 at 100 C. ff MOS with the lossiest passives sits at 0.864 at 100 C, just under
+the band, and 1.059 at -30 C. At ss -30 C no code reaches ss's 22 C need after extraction, as in the
+tracking rows. The two misses are listed under `brief:design:tracking_crossings`; ss at -30 C is a
+corner of the specification and its row stands on pending.
 
-Bench startup ran at the same crossings on the extracted cell (`make crossings`): the reference ends
-within 0.062 % of its operating point at every one (ss -30 C the slowest). Its current at 1.08 V is
-0.44 to 0.80 of that at 1.2 V and at 1.32 V 1.21 to 1.84 times, the ends at ss MOS with bcs passives,
--30 C.
+Bench startup ran at the same crossings on the extracted cell (`make crossings`, same day): the reference
+ends within 0.0043 % of its operating point at every one (ss -30 C the slowest). Its current at 1.08 V is
+0.49 to 0.82 of that at 1.2 V and at 1.32 V 1.19 to 1.69 times, the ends at ss MOS with bcs passives,
+-30 C, outside the 0.6 and 1.5 of the supply rows there.
 
 ## The doubled generator (DR-6)
 
