@@ -471,6 +471,12 @@ yet" stays open under the signoff/pending row named with it.
      - low
      - The reader takes either name.
      - tests/test_study.py (both folder names).
+   * - study 2
+     - The PVT table of doc/bpf.md took a row's bound of 0 for no bound (``low or -inf``), so the worst
+       mismatch sample of the code rows (0 to 127) was the highest code, not the one nearest a bound.
+     - low
+     - One margin, the distance inside the nearer bound, picks the worst and sets the bold.
+     - tests/test_pvt.py (each side of every limit, the worst sample in both orders, the code rows).
 
 The same run turned up two side findings. With skin effect the spiral's R(100 C)/R(-30 C) at tt is
 1.42 rather than the dc figure of 1.62, and the trim step must be finer than the narrowest window,

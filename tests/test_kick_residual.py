@@ -71,6 +71,19 @@ def test_reference_ignores_the_feed_through_before_half_a_nanosecond():
     assert kick.reference_v(time, values) == pytest.approx(1e-3, rel=3e-3)
 
 
+@pytest.mark.parametrize("at_ns, counted", [(19.45, False), (19.55, True), (4.95, True), (5.05, False)])
+def test_windows_end_where_they_say(at_ns, counted):
+    # a 50 uV spike just either side of 19.5 ns (residual) or of 5 ns (reference, here 3 mV)
+    time = run_axis()
+    base = ring_wave(time, 0.6)
+    spike = 5e-5 if at_ns > 10 else 3e-3
+    values = base + np.where(np.abs(time - at_ns * 1e-9) < 6e-12, spike, 0)
+    if at_ns > 10:
+        assert (kick.residual_pct(time, values) > 4.0) == counted
+    else:
+        assert (kick.reference_v(time, values) > 2e-3) == counted
+
+
 def test_residual_needs_the_whole_run():
     time = run_axis(29.9e-9)
     with pytest.raises(kick.KickError, match="before 30 ns"):
@@ -202,7 +215,7 @@ PULSE_POINTS = [(loss, x) for loss in hand.LOSSES for x in (1.0, 1.2, 1.35)]
 @pytest.mark.parametrize("loss, x", [
     pytest.param(loss, x, marks=pytest.mark.xfail(
         strict=True, reason="listed miss: with parallel loss a 1 ns rectangle reads 2.0 to 2.4 times the 10 ps "
-                            "residual (its spectrum nears its first null at 1.9 GHz), doc/design_review.rst DR-1"))
+                            "residual (its spectrum nears its first null at 1.9 GHz); doc/design_review.rst, Listed misses"))
     if loss == "parallel" else (loss, x) for loss, x in PULSE_POINTS])
 def test_pulse_width_changes_the_residual_by_less_than_2(tmp_path, loss, x):
     filt = tapped(loss)

@@ -98,6 +98,22 @@ def test_a_search_that_finds_no_code_voids_the_run(folder, tmp_path, target, say
     assert "qt_code" not in found and "idd_ma" not in found
 
 
+def test_a_peak_at_the_edge_of_the_search_band_voids_the_run(folder, tmp_path):
+    # a copy of the include whose sweeps start above the passband, so every peak sits at 2.0 GHz
+    copy = tmp_path / "benches"
+    shutil.copytree(ROOT / "benches", copy)
+    text = (copy / "trim.inc").read_text()
+    assert text.count("ac lin 121 1.6e9 2.2e9") == 2
+    (copy / "trim.inc").write_text(text.replace("ac lin 121 1.6e9 2.2e9", "ac lin 121 2.0e9 2.2e9"))
+    run_dir = folder / "edge"
+    run_dir.mkdir()
+    (run_dir / "benches").symlink_to(copy)
+    status, out, found, _ = run(folder, ROOT / "benches" / "op.sp", name="edge")
+    assert status == 3
+    assert "lies at the edge of 1.6 to 2.2 GHz" in out
+    assert "idd_ma" not in found
+
+
 def test_sp_from_ac_matches_the_sp_analysis(folder):
     ac = sp_figures(run(folder, ROOT / "benches" / "sp.sp", params={"qt_code": 39}, name="ac39")[3])
     status, out, _, ports_dir = run(folder, CASES / "sp_ports.sp", name="ports39")

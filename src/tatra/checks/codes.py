@@ -25,22 +25,27 @@ class CheckError(Exception):
     """The check cannot run: exit 2."""
 
 
-def place(where: str) -> tuple[str, str]:
-    """The corner and the sample of a line's place, such as 'tt rf_in_ohm=1e9 temp=22 sample 3'."""
+def parse_place(where: str) -> tuple[str, dict[str, str], int | None]:
+    """The corner, the parameters and the sample (None for the nominal run) of a place that signoff
+    writes, such as 'tt rf_in_ohm=1e9 temp=22 sample 3'."""
     words = where.split()
     if not words or "=" in words[0]:
         raise CheckError(f"place '{where}': no corner")
-    corner, rest = words[0], words[1:]
-    sample = "nominal"
+    corner, rest, sample = words[0], words[1:], None
     if "sample" in rest:
         at = rest.index("sample")
         if at + 2 != len(rest) or not rest[at + 1].isdigit():
             raise CheckError(f"place '{where}': 'sample' is not followed by a number at the end")
-        sample = f"sample {rest[at + 1]}"
-        rest = rest[:at]
+        sample, rest = int(rest[at + 1]), rest[:at]
     if not all("=" in word for word in rest):
         raise CheckError(f"place '{where}': '{' '.join(rest)}' is not a list of name=value")
-    return corner, sample
+    return corner, dict(word.split("=", 1) for word in rest), sample
+
+
+def place(where: str) -> tuple[str, str]:
+    """The corner and the sample of a line's place."""
+    corner, _, sample = parse_place(where)
+    return corner, "nominal" if sample is None else f"sample {sample}"
 
 
 def read(path: Path) -> list[tuple[str, str, str, int]]:

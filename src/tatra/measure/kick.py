@@ -227,7 +227,7 @@ def ports_figures(folder: Path) -> dict[str, float]:
     }
 
 
-BENCHES = {"kick": (kick_figures, KICK_FILE), "kick_ports": (ports_figures, PORTS_FILE)}
+BENCHES = {"kick": kick_figures, "kick_ports": ports_figures}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -240,8 +240,7 @@ def main(argv: list[str] | None = None) -> int:
     if not args.folder:
         print("kick: no run folder: give one, or run under signoff, which sets SIGNOFF_DIR", file=sys.stderr)
         return 2
-    compute, _ = BENCHES[args.bench]
-    return report(f"kick {args.bench}", lambda: compute(Path(args.folder)))
+    return report(f"kick {args.bench}", lambda: BENCHES[args.bench](Path(args.folder)))
 
 
 if __name__ == "__main__":

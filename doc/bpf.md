@@ -93,9 +93,9 @@ Both ports in 50 ohm unless a column names a port state; the decay columns are k
 | insertion_loss_mc | 30 | -0.7471 | -0.6493 | tt sample 27 | -3 | met |
 | stable_mc | 90 | 0.008094 | 0.02778 | tt temp=-30 sample 10 | 1 | met |
 | stable_rf_in_mc | 30 | 0.1919 | 0.2032 | tt rf_in_ohm=1e+09 sample 20 | 0.05 | met |
-| code_sp_mc | 30 | 39 | 41 | tt sample 13 | 0 to 127 | met |
-| code_kick_mc | 90 | 39 | 41 | tt temp=-30 sample 13 | 0 to 127 | met |
-| code_ports_mc | 30 | 39 | 41 | tt rf_in_ohm=1e+09 sample 13 | 0 to 127 | met |
+| code_sp_mc | 30 | 39 | 41 | tt sample 5 | 0 to 127 | met |
+| code_kick_mc | 90 | 39 | 41 | tt temp=-30 sample 5 | 0 to 127 | met |
+| code_ports_mc | 30 | 39 | 41 | tt rf_in_ohm=1e+09 sample 5 | 0 to 127 | met |
 
 ### Crossings
 
