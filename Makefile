@@ -6,8 +6,9 @@ RUN    := PYTHONPATH=$(CURDIR)/src $(PY)
 JOBS   ?= $(shell nproc)
 DESIGN := designs/negres.yaml
 LAYOUT_SOURCES := $(wildcard src/tatra/layout/*.py) src/tatra/design.py
+NETLIST_SOURCES := src/tatra/netlist/__init__.py src/tatra/netlist/templates/resonator.j2 src/tatra/passives/mim.py src/tatra/design.py
 
-.PHONY: all demo test pytest bpf bpf-design negres-design bpf-study bpf-trim-study bpf-pvt-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
+.PHONY: all demo test pytest bpf qres bpf-design negres-design bpf-study bpf-trim-study bpf-pvt-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
 
 all: bpf
 
@@ -33,10 +34,19 @@ negres: build/negres/negres.spice build/negres/negres.gds
 
 # Block bpf: its schematic from the sized design file (the layout comes later)
 BPF := designs/bpf.yaml
-build/bpf/bpf.spice: $(BPF) $(DESIGN) src/tatra/netlist/templates/bpf.spice.j2 src/tatra/netlist/__init__.py src/tatra/design.py $(VENV)/installed
+build/bpf/bpf.spice: $(BPF) $(DESIGN) src/tatra/netlist/templates/bpf.spice.j2 $(NETLIST_SOURCES) $(VENV)/installed
 	$(RUN) -m tatra.netlist bpf $(BPF) -o $@ --force
 
-bpf: negres build/bpf/bpf.spice
+bpf: negres qres build/bpf/bpf.spice
+
+# Cell qres: one resonator of bpf, from the same template block as bpf's two
+build/qres/qres.spice: $(BPF) src/tatra/netlist/templates/qres.spice.j2 $(NETLIST_SOURCES) $(VENV)/installed
+	$(RUN) -m tatra.netlist qres $(BPF) -o $@ --force
+
+build/qres/qres.gds: $(BPF) $(LAYOUT_SOURCES) src/tatra/passives/mim.py $(VENV)/installed
+	$(RUN) -m tatra.layout.qres $(BPF) -o $@ --force
+
+qres: build/qres/qres.spice build/qres/qres.gds
 
 # Sizing of bpf and of negres for it, remade only on demand
 # Each sizer reads the other's design file; two rounds of the pair leave both files unchanged.
@@ -142,7 +152,7 @@ pytest: $(VENV)/installed
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
 clean-build:
-	rm -rf build/negres build/nr2x build/bpf
+	rm -rf build/negres build/nr2x build/bpf build/qres
 
 signoff: bpf
 	signoff run signoff/bpf.toml -j $(JOBS)

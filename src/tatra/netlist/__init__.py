@@ -8,9 +8,10 @@ from pathlib import Path
 import jinja2
 
 from tatra import design
+from tatra.passives import mim
 
 TEMPLATES = Path(__file__).parent / "templates"
-LOADERS = {"negres": design.load_negres, "bpf": design.load_bpf}
+LOADERS = {"negres": design.load_negres, "bpf": design.load_bpf, "qres": design.load_bpf}
 CELLS = tuple(LOADERS)
 
 
@@ -32,9 +33,15 @@ def render(cell: str, values: dict, command: str, source: str) -> str:
                              keep_trailing_newline=True)
     d = design.Namespace.wrap(values)
     template = env.get_template(f"{cell}.spice.j2")
-    if cell == "bpf":
-        bits = design.load_negres(Path(d.generator.design))["dac"]["bits"]
-        return template.render(d=d, s=d.spiral, c=d.caps, r=d.returns, bits=bits, um=um, command=command, source=source)
+    if cell in ("bpf", "qres"):
+        try:
+            array = mim.unit_array(values["caps"])
+        except mim.ArrayError as error:
+            raise design.DesignError(f"caps: {error}") from None
+        units = design.Namespace.wrap({"unit": um(array["side_um"] * 1e-6), "counts": array["counts"]})
+        bits = design.load_negres(Path(d.generator.design))["dac"]["bits"] if cell == "bpf" else 0
+        return template.render(d=d, s=d.spiral, a=units, r=d.returns, bits=bits, um=um, command=command,
+                               source=source)
     return template.render(d=d, g=d.generator, k=d.dac, r=d.reference, m=d.dummy, um=um, command=command, source=source)
 
 

@@ -17,7 +17,7 @@ from tatra.negres import bias as dc
 from tatra.negres import reference as tracking
 from tatra.negres import size
 from tatra.passives import spiral
-from tatra.passives.mim import cmim_farads
+from tatra.passives.mim import cmim_farads, drawn_farads
 from tatra.synth import hand
 
 BOND_H = 1e-9
@@ -131,8 +131,8 @@ CAPS = ("ce", "cp", "c12", "ct")
 
 
 def caps(bpf: dict, at: Point) -> dict:
-    """The drawn cmim of the design file at the point's cap model."""
-    return {name: cmim_farads(bpf["caps"][name], at.cap) for name in CAPS}
+    """The cmim unit arrays drawn for the design file's capacitors, at the point's cap model."""
+    return drawn_farads(bpf["caps"], at.cap)
 
 
 def filter_parts(bpf: dict, negres: dict, table: size.Table, at: Point, id_a: float, bond_h: float = BOND_H,
@@ -153,6 +153,17 @@ def filter_parts(bpf: dict, negres: dict, table: size.Table, at: Point, id_a: fl
             parts += [("G", node, "0", stand_in[0]), ("C", node, "0", stand_in[1])]
         elif generator != "none":
             raise DesignError(f"generator: {generator!r}; allowed: device, stand_in, none")
+    return parts
+
+
+def resonator_parts(bpf: dict, at: Point, bond_h: float = BOND_H, wiring_f: float = 0.0) -> list[tuple]:
+    """One resonator of the schematic as cell qres holds it, node n: the port tap from rf, the tank cap,
+    the spiral with its return and feed from vdd, the bond wire, and the port's own resistance at rf."""
+    c = caps(bpf, at)
+    parts = [("C", "rf", "0", c["cp"]), ("C", "rf", "n", c["ce"]), ("C", "n", "0", c["ct"] + wiring_f),
+             ("R", "rf", "0", bpf["request"]["z0_ohm"])]
+    parts += spiral_parts(bpf, at, "n", "")
+    parts.append(("L", "vdd", "0", bond_h, 0.0) if bond_h > 0 else ("R", "vdd", "0", 1e-6))
     return parts
 
 
