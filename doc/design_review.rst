@@ -29,7 +29,7 @@ yet" stays open under the signoff/pending row named with it.
        holds it on the hand model: 0.02 to 0.04 % at x = 1.0 and 1.6 to 2.2 % at 1.35, and pulses of
        10 ps, 100 ps and 1 ns within a factor of 2 with series loss. With parallel loss the 1 ns pulse
        reads 2.0 to 2.4 times the 10 ps one, a listed miss. On the schematic the worst residual is
-       0.034 % (ss 22 C) and 0.028 % over the mismatch samples (doc/bpf.md); the rows wait for the
+       0.031 % (ss 22 C) and 0.026 % over the mismatch samples (doc/bpf.md); the rows wait for the
        layout (``bpf:spec:stable``, ``bpf:spec:stable_mc``).
    * - DR-2
      - The window [0.75, 1.35] was wrong and a flat Gneg cannot hold x over temperature. The true
@@ -65,7 +65,7 @@ yet" stays open under the signoff/pending row named with it.
        trimmed peak at tt 22 C with the wiring allowance, and writes the f_peak budget into
        doc/bpf_sizing.md: each corner at its own 22 C trim code spans 1.822 to 1.972 GHz after layout,
        leaving 4.1 % below and 3.8 % above. tests/test_solver.py holds the schematic's f_peak to the
-       solver's within 1 % at tt 22 C (0.48 % apart at the trim code, ``make bpf-trim-study``).
+       solver's within 1 % at tt 22 C (0.64 % apart at the trim code, ``make bpf-trim-study``).
    * - DR-5
      - Gneg(gm) is not monotonic. The probe sizes (216 fF, 6.4 mS) sit past the peak, where doubling W
        lowers \|Gneg\| from 0.63 to 0.56 mS and a bias that raises current with temperature lowers Gneg.
@@ -157,7 +157,7 @@ yet" stays open under the signoff/pending row named with it.
        0.164 wide in x, set by a shorted port with parallel-G loss at Qu 6 (doc/bpf_sizing.md). The
        transistor-level bench kick_ports kicks n1 with each port open (1 Gohm) and shorted (1 mohm)
        at every corner and temperature, and with RF_IN open in 30 mismatch samples (rows stable_rf_in,
-       stable_rf_out, stable_rf_in_mc). On the schematic the slowest decay is 0.099 per ns, at ff -30 C
+       stable_rf_out, stable_rf_in_mc). On the schematic the slowest decay is 0.098 per ns, at ff -30 C
        with a port shorted (doc/bpf.md); the rows wait for the layout.
    * - DR-14
      - No fixed bias covers the metal corners. At 100 C Qu is 6.0 at ss and 9.8 at ff, so IL at ss
@@ -222,7 +222,7 @@ yet" stays open under the signoff/pending row named with it.
        RF_IN open at x = 0.9 decays at 0.180 per ns (2.7 % after 20 ns) and RF_IN shorted at x = 0.8
        at 0.182 per ns (tests/test_ports.py). Bench kick_ports reads decay_per_ns on the schematic
        (tatra.measure.kick, tests/test_kick_residual.py with rings either side of the limit, a growing
-       ring and none): 0.099 per ns at worst (ff -30 C, a port shorted).
+       ring and none): 0.098 per ns at worst (ff -30 C, a port shorted).
    * - DR-19
      - A tracking bias from the listed devices misses IL at ss 100 C. The rows need I(100 C)/I(22 C)
        of 1.67 to 3.69, PTAT through rppd gives 1.25, so x = 0.78 and IL is about 4.3 dB.
@@ -268,7 +268,7 @@ yet" stays open under the signoff/pending row named with it.
        bond and the decaps to a Q of 1.1). The sizer sets both (``tatra negres``), and the drop across
        the bars (about 23 mV at the worst point) is fed back into the reference in the DC model.
      - ``make bpf-trim-study`` (doc/bpf_sizing.md): at tt 22 C at the trim code 39 the 1 nH bond gives
-       198.2 MHz at -0.74 dB against 195.4 MHz at -0.70 dB with 1 pH, 1.4 % and 0.04 dB apart. The
+       198.1 MHz at -0.73 dB against 195.3 MHz at -0.69 dB with 1 pH, 1.4 % and 0.04 dB apart. The
        layout draws VNR, the decaps and the bars; drc, lvs and pex of negres pass and guard_ring_gap is
        still caught (``signoff run``). tests/test_design.py (the netlist), tests/test_layout_negres.py.
    * - DR-23
@@ -283,11 +283,11 @@ yet" stays open under the signoff/pending row named with it.
        200 MHz with its peak on f0 after layout. b is 15 % above w0 Cr of the reference spiral.
      - tests/test_solver.py holds the network to ngspice on the schematic at tt 22 C at the solver's
        trim code and at code 0 (f_peak 1 %, bandwidth 5 %, peak S21 0.5 dB, supply 3 %). At those
-       points ``make bpf-trim-study`` gives +0.48 % and +0.27 % in f_peak, +0.43 % and -0.20 % in
-       bandwidth and +0.41 and +0.34 dB in peak S21: the generator model gives about 2 % more current
+       points ``make bpf-trim-study`` gives +0.64 % and +0.33 % in f_peak, +0.45 % and -0.43 % in
+       bandwidth and +0.39 and +0.31 dB in peak S21: the generator model gives about 2 % more current
        and 2.4 % more \|Gneg\| than ngspice at the trim code, the largest error left. The schematic
-       trims at code 39 with 198.2 MHz at -0.74 dB, at ss at 116 with 191.4 MHz and at ff at 6 with
-       204.6 MHz (every corner's band within 185 to 240 MHz).
+       trims at code 39 with 198.1 MHz at -0.73 dB, at ss at 116 with 191.4 MHz and at ff at 6 with
+       204.4 MHz (every corner's band within 185 to 240 MHz).
    * - DR-23a
      - The tracking band was to be checked at tt 22 C, where the spiral's Q is highest. The band's low
        edge at a -1 dB target gave -3.57 dB at ss 100 C on the reviewer's hand model.
@@ -298,9 +298,9 @@ yet" stays open under the signoff/pending row named with it.
        at 22 C on the drawn network at that corner's cap model, and trims at the middle of what every
        corner leaves: -0.75 dB, from a span of -1.17 to -0.32 dB.
      - doc/bpf_sizing.md (the windows and the network at every corner at its own 22 C code).
-       ``make bpf-trim-study``: at ss 100 C the schematic gives 191.8 MHz at -1.00 dB, at ff -30 C
-       203.5 MHz at -0.22 dB; at tt the codes of the tracking band, 31 to 47, keep 196.4 to 200.4 MHz
-       and -1.64 to +0.11 dB. The cap corners move the filter off f0, so the trim asks x = 1.00 at ss
+       ``make bpf-trim-study``: at ss 100 C the schematic gives 191.9 MHz at -1.00 dB, at ff -30 C
+       203.3 MHz at -0.21 dB; at tt the codes of the tracking band, 31 to 47, keep 196.3 to 200.5 MHz
+       and -1.62 to +0.11 dB. The cap corners move the filter off f0, so the trim asks x = 1.00 at ss
        and 0.85 at ff (x at 1.9 GHz), which widens the DAC's span: 7 bits at the step limit leave code 0
        9.2 % under ff's need and the top code 9.6 % over ss's, where the margin asks 11.5 %
        (``brief:design:dac_reach``, a listed miss in tests/test_size.py). The worst point draws 4.81 mA
@@ -398,7 +398,7 @@ yet" stays open under the signoff/pending row named with it.
      - medium
      - The solver moves Ct until the trimmed peak at tt 22 C, wiring allowance included, lies on f0.
      - doc/bpf_sizing.md (f_peak budget). tests/test_solver.py holds the schematic's peak at the
-       solver's trim code to the solver's within 1 % (0.48 % apart).
+       solver's trim code to the solver's within 1 % (0.64 % apart).
    * - negres 1
      - The drains see the supply lead. With VDD through 1 nH, |Gneg| at code 19 is 13 % above that
        with an ideal supply (-4.14 against -3.66 mS, tt 22 C, schematic); 10 pF of decap at the drains

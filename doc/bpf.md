@@ -8,6 +8,11 @@ static code on QT0..QT6, and the tracking bias raises it with temperature so tha
 procedure that every bench runs, the kick benches, and the study of every row over corners,
 temperatures, port states and mismatch.
 
+The matched capacitors are drawn as arrays of one cmim unit of 8.835 x 8.835 um (Ce 15 units, Cp 14,
+Ct 5 and C12 3), the unit that tatra.passives.mim picks so that each lies within 1 % of the design
+file's value with the fewest units. Each resonator of the netlist is written from the same template
+block as cell qres (doc/qres.md), and the study below ran on that netlist.
+
 ## The trim search
 
 A part is trimmed once, at test, at 22 C: the code is the lowest one whose peak |S21| between 50 ohm
@@ -74,28 +79,28 @@ Both ports in 50 ohm unless a column names a port state; the decay columns are k
 
 | corner | T (C) | code | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rej. 1.5 GHz (dB) | rej. 2.5 GHz (dB) | Idd (mA) | kick (%) | RF_IN open (/ns) | RF_IN short (/ns) | RF_OUT open (/ns) | RF_OUT short (/ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | 39 | 1.909 | 198.2 | -0.78 | 29.3 | 24.5 | 1.81 | 0.024 | 0.204 | 0.136 | 0.204 | 0.136 |
-| tt | 22 | 39 | 1.917 | 198.2 | -0.74 | 29.6 | 24.4 | 2.46 | 0.021 | 0.199 | 0.149 | 0.199 | 0.149 |
-| tt | 100 | 39 | 1.919 | 200.8 | -1.66 | 28.9 | 23.4 | 3.38 | 0.008 | 0.244 | 0.207 | 0.244 | 0.207 |
-| ss | -30 | 116 | 1.835 | 194.3 | -1.73 | 24.2 | 25.5 | 1.88 | 0.016 | 0.243 | 0.187 | 0.243 | 0.187 |
-| ss | 22 | 116 | 1.852 | 191.4 | -0.74 | 25.6 | 26.3 | 3.03 | 0.034 | 0.190 | 0.170 | 0.190 | 0.170 |
-| ss | 100 | 116 | 1.864 | 191.8 | -1.00 | 25.8 | 25.9 | 4.81 | 0.023 | 0.199 | 0.209 | 0.199 | 0.209 |
-| ff | -30 | 6 | 1.986 | 203.5 | -0.22 | 34.0 | 22.7 | 1.56 | 0.026 | 0.185 | 0.099 | 0.185 | 0.099 |
-| ff | 22 | 6 | 1.989 | 204.6 | -0.62 | 33.7 | 22.2 | 1.91 | 0.017 | 0.204 | 0.125 | 0.204 | 0.125 |
-| ff | 100 | 6 | 1.989 | 207.9 | -1.75 | 32.6 | 21.0 | 2.40 | 0.005 | 0.263 | 0.187 | 0.263 | 0.187 |
+| tt | -30 | 39 | 1.906 | 198.1 | -0.77 | 29.1 | 24.4 | 1.81 | 0.023 | 0.205 | 0.135 | 0.205 | 0.135 |
+| tt | 22 | 39 | 1.914 | 198.1 | -0.73 | 29.4 | 24.3 | 2.46 | 0.019 | 0.200 | 0.149 | 0.200 | 0.149 |
+| tt | 100 | 39 | 1.917 | 200.9 | -1.65 | 28.7 | 23.3 | 3.38 | 0.007 | 0.245 | 0.206 | 0.245 | 0.206 |
+| ss | -30 | 116 | 1.833 | 194.3 | -1.71 | 24.0 | 25.4 | 1.88 | 0.015 | 0.244 | 0.186 | 0.244 | 0.183 |
+| ss | 22 | 116 | 1.850 | 191.4 | -0.74 | 25.4 | 26.2 | 3.03 | 0.031 | 0.191 | 0.169 | 0.191 | 0.169 |
+| ss | 100 | 116 | 1.862 | 191.9 | -1.00 | 25.6 | 25.8 | 4.81 | 0.022 | 0.200 | 0.209 | 0.201 | 0.209 |
+| ff | -30 | 6 | 1.983 | 203.3 | -0.21 | 33.8 | 22.6 | 1.56 | 0.023 | 0.185 | 0.098 | 0.185 | 0.098 |
+| ff | 22 | 6 | 1.986 | 204.4 | -0.61 | 33.5 | 22.1 | 1.91 | 0.015 | 0.204 | 0.124 | 0.204 | 0.124 |
+| ff | 100 | 6 | 1.987 | 207.9 | -1.74 | 32.4 | 21.0 | 2.40 | 0.005 | 0.263 | 0.186 | 0.263 | 0.186 |
 
 ### Mismatch samples (tt)
 
 | row | runs | least | greatest | worst at | limit | result |
 |---|---|---|---|---|---|---|
-| f_peak_mc | 30 | 1.916 | 1.918 | tt sample 2 | 1.75 to 2.05 | met |
-| bandwidth_mc | 30 | 197.6 | 198.3 | tt sample 10 | 150 to 300 | met |
-| insertion_loss_mc | 30 | -0.7471 | -0.6493 | tt sample 27 | -3 | met |
-| stable_mc | 90 | 0.008094 | 0.02778 | tt temp=-30 sample 10 | 1 | met |
-| stable_rf_in_mc | 30 | 0.1919 | 0.2032 | tt rf_in_ohm=1e+09 sample 20 | 0.05 | met |
-| code_sp_mc | 30 | 39 | 41 | tt sample 5 | 0 to 127 | met |
-| code_kick_mc | 90 | 39 | 41 | tt temp=-30 sample 5 | 0 to 127 | met |
-| code_ports_mc | 30 | 39 | 41 | tt rf_in_ohm=1e+09 sample 5 | 0 to 127 | met |
+| f_peak_mc | 30 | 1.913 | 1.915 | tt sample 2 | 1.75 to 2.05 | met |
+| bandwidth_mc | 30 | 197.7 | 198.4 | tt sample 11 | 150 to 300 | met |
+| insertion_loss_mc | 30 | -0.7399 | -0.6346 | tt sample 25 | -3 | met |
+| stable_mc | 90 | 0.007228 | 0.02627 | tt temp=-30 sample 3 | 1 | met |
+| stable_rf_in_mc | 30 | 0.1926 | 0.2025 | tt rf_in_ohm=1e+09 sample 4 | 0.05 | met |
+| code_sp_mc | 30 | 39 | 41 | tt sample 6 | 0 to 127 | met |
+| code_kick_mc | 90 | 39 | 41 | tt temp=-30 sample 6 | 0 to 127 | met |
+| code_ports_mc | 30 | 39 | 41 | tt rf_in_ohm=1e+09 sample 6 | 0 to 127 | met |
 
 ### Crossings
 
@@ -103,36 +108,36 @@ Corners ss, ff_low, ss_bcs, ff_wcs (studies/crossings/negres.toml).
 
 | corner | T (C) | code | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rej. 1.5 GHz (dB) | rej. 2.5 GHz (dB) | Idd (mA) | kick (%) | RF_IN open (/ns) | RF_IN short (/ns) | RF_OUT open (/ns) | RF_OUT short (/ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | -30 | 116 | 1.835 | 194.3 | -1.73 | 24.2 | 25.5 | 1.88 | 0.016 | 0.243 | 0.187 | 0.243 | 0.187 |
-| ss | 22 | 116 | 1.852 | 191.4 | -0.74 | 25.6 | 26.3 | 3.03 | 0.034 | 0.190 | 0.170 | 0.190 | 0.170 |
-| ss | 100 | 116 | 1.864 | 191.8 | -1.00 | 25.8 | 25.9 | 4.81 | 0.023 | 0.199 | 0.209 | 0.199 | 0.209 |
-| ff_low | -30 | 17 | 1.980 | 204.1 | -0.72 | 33.5 | 22.3 | 1.43 | 0.017 | 0.212 | 0.119 | 0.212 | 0.119 |
-| ff_low | 22 | 17 | 1.988 | 204.4 | -0.65 | 33.7 | 22.2 | 1.90 | 0.016 | 0.205 | 0.126 | 0.205 | 0.126 |
-| ff_low | 100 | 17 | 1.991 | 206.3 | -1.30 | 33.1 | 21.5 | 2.56 | 0.008 | 0.237 | 0.168 | 0.237 | 0.168 |
-| ss_bcs | -30 | 38 | 1.982 | 208.8 | -1.75 | 32.5 | 21.0 | 0.95 | 0.006 | 0.271 | 0.165 | 0.271 | 0.165 |
-| ss_bcs | 22 | 38 | 1.994 | 206.2 | -0.67 | 33.8 | 21.9 | 1.55 | 0.014 | 0.208 | 0.129 | 0.208 | 0.129 |
-| ss_bcs | 100 | 38 | 2.008 | 205.4 | -0.20 | 34.4 | 22.2 | 2.48 | 0.018 | 0.178 | 0.125 | 0.178 | 0.125 |
-| ff_wcs | -30 | 45 | 1.849 | 188.2 | 0.21 | 26.2 | 27.5 | 2.93 | 0.087 | 0.146 | 0.115 | 0.146 | 0.115 |
-| ff_wcs | 22 | 45 | 1.850 | 189.9 | -0.66 | 25.6 | 26.6 | 3.61 | 0.040 | 0.185 | 0.165 | 0.185 | 0.165 |
-| ff_wcs | 100 | 45 | 1.846 | 196.4 | -2.71 | 23.8 | 24.5 | 4.55 | 0.006 | 0.285 | 0.270 | 0.285 | 0.270 |
+| ss | -30 | 116 | 1.833 | 194.3 | -1.71 | 24.0 | 25.4 | 1.88 | 0.015 | 0.244 | 0.186 | 0.244 | 0.183 |
+| ss | 22 | 116 | 1.850 | 191.4 | -0.74 | 25.4 | 26.2 | 3.03 | 0.031 | 0.191 | 0.169 | 0.191 | 0.169 |
+| ss | 100 | 116 | 1.862 | 191.9 | -1.00 | 25.6 | 25.8 | 4.81 | 0.022 | 0.200 | 0.209 | 0.201 | 0.209 |
+| ff_low | -30 | 17 | 1.977 | 203.9 | -0.71 | 33.3 | 22.2 | 1.43 | 0.017 | 0.212 | 0.118 | 0.212 | 0.118 |
+| ff_low | 22 | 17 | 1.984 | 204.2 | -0.64 | 33.5 | 22.1 | 1.90 | 0.015 | 0.206 | 0.125 | 0.206 | 0.125 |
+| ff_low | 100 | 17 | 1.988 | 206.3 | -1.29 | 32.9 | 21.4 | 2.56 | 0.007 | 0.238 | 0.167 | 0.238 | 0.167 |
+| ss_bcs | -30 | 38 | 1.980 | 208.7 | -1.73 | 32.3 | 20.9 | 0.95 | 0.005 | 0.272 | 0.164 | 0.272 | 0.164 |
+| ss_bcs | 22 | 38 | 1.991 | 206.0 | -0.66 | 33.6 | 21.9 | 1.55 | 0.013 | 0.208 | 0.128 | 0.208 | 0.128 |
+| ss_bcs | 100 | 38 | 2.004 | 205.3 | -0.20 | 34.2 | 22.1 | 2.48 | 0.016 | 0.179 | 0.124 | 0.179 | 0.124 |
+| ff_wcs | -30 | 45 | 1.847 | 188.1 | 0.21 | 26.0 | 27.4 | 2.93 | 0.079 | 0.147 | 0.114 | 0.147 | 0.114 |
+| ff_wcs | 22 | 45 | 1.848 | 189.9 | -0.65 | 25.4 | 26.5 | 3.61 | 0.036 | 0.186 | 0.165 | 0.186 | 0.165 |
+| ff_wcs | 100 | 45 | 1.844 | 196.7 | -2.69 | 23.7 | 24.4 | 4.55 | 0.005 | 0.286 | 0.270 | 0.286 | 0.270 |
 
 ### Seconds per run
 
 | bench | runs | CPU s per run | runs in one sign-off | of which faults | CPU min |
 |---|---|---|---|---|---|
-| sp | 39 | 1.27 | 39 | 0 | 0.8 |
-| op | 9 | 1.42 | 9 | 0 | 0.2 |
-| kick | 99 | 4.71 | 198 | 99 | 15.5 |
-| kick_ports | 66 | 4.39 | 66 | 0 | 4.8 |
+| sp | 39 | 1.75 | 39 | 0 | 1.1 |
+| op | 9 | 1.43 | 9 | 0 | 0.2 |
+| kick | 99 | 4.99 | 198 | 99 | 16.5 |
+| kick_ports | 66 | 5.18 | 66 | 0 | 5.7 |
 
-The bpf benches take 21.4 CPU minutes of one sign-off run with its two kick faults: 2.7 min on 8 cores and 10.7 min on 2.
+The bpf benches take 23.5 CPU minutes of one sign-off run with its two kick faults: 2.9 min on 8 cores and 11.8 min on 2.
 <!-- end: generated by python -m tatra.synth.pvt -->
 
 Every row is met on the schematic at every point, the crossings included. The closest calls are the
 supply at ss 100 C (4.81 mA at code 116, inside the specification's 5 mA but over the plan's 4.5 mA
-budget, row supply_worst), peak S21 at ff MOS with wcs passives at 100 C (-2.71 dB against -3 dB), and a
-shorted port at ff -30 C, whose ring decays at 0.099 per ns against 0.05. The kick's residual is
-0.09 % at most (ff MOS with wcs passives at -30 C), far inside 1 %, because the trim puts x at 0.83 to
+budget, row supply_worst), peak S21 at ff MOS with wcs passives at 100 C (-2.69 dB against -3 dB), and a
+shorted port at ff -30 C, whose ring decays at 0.098 per ns against 0.05. The kick's residual is
+0.08 % at most (ff MOS with wcs passives at -30 C), far inside 1 %, because the trim puts x at 0.83 to
 1.00 (the solver's figures in designs/bpf.yaml), well below the kick's ceiling. Mismatch moves the code by up to two steps (39 to 41 at tt) and hardly moves
 the figures, since every sample is trimmed to the same peak S21.
 

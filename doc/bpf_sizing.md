@@ -266,52 +266,52 @@ Runs: signoff sim signoff/bpf.toml sp --schematic over every code at tt, ss and 
 
 | corner | trim code | bandwidth (MHz) | peak S21 (dB) | codes that meet bandwidth and insertion loss | solver's trim code |
 |---|---|---|---|---|---|
-| tt | 39 | 198.2 | -0.74 | 20 to 115 (96 codes) | 36 |
+| tt | 39 | 198.1 | -0.73 | 20 to 119 (100 codes) | 36 |
 | ss | 116 | 191.4 | -0.74 | 77 to 127 (51 codes) | 106 |
-| ff | 6 | 204.6 | -0.62 | 0 to 47 (48 codes) | 4 |
+| ff | 6 | 204.4 | -0.61 | 0 to 49 (50 codes) | 4 |
 
-At tt the codes whose current lies within 0.87 to 1.13 of the trimmed one, 31 to 47, give 196.4 to 200.4 MHz and peak S21 of -1.64 to 0.11 dB.
+At tt the codes whose current lies within 0.87 to 1.13 of the trimmed one, 31 to 47, give 196.3 to 200.5 MHz and peak S21 of -1.62 to 0.11 dB.
 
 Each corner at its own 22 C trim code over temperature:
 
 | corner | code | T (C) | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rejection 1.5 / 2.5 GHz (dB) | return loss f0 (dB) | Idd (mA) | x |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 39 | -30 | 1.9090 | 198.2 | -0.78 | 29.3 / 24.5 | 24.9 | 1.81 | 0.959 |
-| tt | 39 | 22 | 1.9170 | 198.2 | -0.74 | 29.6 / 24.4 | 25.6 | 2.46 | 0.954 |
-| tt | 39 | 100 | 1.9190 | 200.8 | -1.66 | 28.9 / 23.4 | 23.5 | 3.38 | 0.867 |
-| ss | 116 | -30 | 1.8350 | 194.3 | -1.73 | 24.2 / 25.5 | 4.9 | 1.88 | 0.950 |
-| ss | 116 | 22 | 1.8520 | 191.4 | -0.74 | 25.6 / 26.3 | 4.8 | 3.03 | 1.048 |
-| ss | 116 | 100 | 1.8640 | 191.8 | -1.00 | 25.8 / 25.9 | 6.2 | 4.81 | 1.003 |
-| ff | 6 | -30 | 1.9860 | 203.5 | -0.22 | 34.0 / 22.7 | 8.7 | 1.56 | 0.962 |
-| ff | 6 | 22 | 1.9890 | 204.6 | -0.62 | 33.7 / 22.2 | 8.9 | 1.91 | 0.894 |
-| ff | 6 | 100 | 1.9890 | 207.9 | -1.75 | 32.6 / 21.0 | 9.8 | 2.40 | 0.773 |
+| tt | 39 | -30 | 1.9060 | 198.1 | -0.77 | 29.1 / 24.4 | 23.1 | 1.81 | 0.959 |
+| tt | 39 | 22 | 1.9140 | 198.1 | -0.73 | 29.4 / 24.3 | 24.1 | 2.46 | 0.954 |
+| tt | 39 | 100 | 1.9170 | 200.9 | -1.65 | 28.7 / 23.3 | 23.2 | 3.38 | 0.867 |
+| ss | 116 | -30 | 1.8330 | 194.3 | -1.71 | 24.0 / 25.4 | 4.7 | 1.88 | 0.950 |
+| ss | 116 | 22 | 1.8500 | 191.4 | -0.74 | 25.4 / 26.2 | 4.6 | 3.03 | 1.048 |
+| ss | 116 | 100 | 1.8620 | 191.9 | -1.00 | 25.6 / 25.8 | 5.9 | 4.81 | 1.003 |
+| ff | 6 | -30 | 1.9830 | 203.3 | -0.21 | 33.8 / 22.6 | 8.8 | 1.56 | 0.962 |
+| ff | 6 | 22 | 1.9860 | 204.4 | -0.61 | 33.5 / 22.1 | 9.0 | 1.91 | 0.894 |
+| ff | 6 | 100 | 1.9870 | 207.9 | -1.74 | 32.4 / 21.0 | 10.0 | 2.40 | 0.773 |
 
 x is |Gneg| at 1.9 GHz of one generator at that code over the spiral's Gloss, both from the solver's models (the generator on the schematic's network, within about 1 % of ngspice's at tt 22 C).
 
-The bond wire at 1 pH in place of 1 nH, tt 22 C at code 39: 195.4 MHz at -0.70 dB against 198.2 MHz at -0.74 dB (+1.4 % and -0.04 dB).
+The bond wire at 1 pH in place of 1 nH, tt 22 C at code 39: 195.3 MHz at -0.69 dB against 198.1 MHz at -0.73 dB (+1.4 % and -0.04 dB).
 
 The solver's schematic network against these runs at tt 22 C (tests/test_solver.py holds the same points within 1 %, 5 % and 0.5 dB):
 
 | point | code | f_peak solver / schematic (GHz) | bandwidth solver / schematic (MHz) | peak S21 solver / schematic (dB) |
 |---|---|---|---|---|
-| trim code | 36 | 1.9232 / 1.9140 (+0.48 %) | 199.8 / 198.9 (+0.43 %) | -0.67 / -1.07 (+0.41 dB) |
-| code 0 | 0 | 1.9032 / 1.8980 (+0.27 %) | 221.3 / 221.8 (-0.20 %) | -5.35 / -5.69 (+0.34 dB) |
+| trim code | 36 | 1.9232 / 1.9110 (+0.64 %) | 199.8 / 198.9 (+0.45 %) | -0.67 / -1.06 (+0.39 dB) |
+| code 0 | 0 | 1.9032 / 1.8970 (+0.33 %) | 221.3 / 222.3 (-0.43 %) | -5.35 / -5.66 (+0.31 dB) |
 <!-- trim study: end -->
 
 ## The schematic at the sizer's fixed code
 
 <!-- schematic table: begin -->
-Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 3 --schematic for BENCH sp and op, and rneg with --at sweep=1, on 2026-12-23, at code 36.
+Runs: signoff sim signoff/bpf.toml BENCH --corner tt,ss,ff --at temp=-30,22,100 --samples 0 -j 6 --at qt_code=36 --schematic for BENCH sp and op, and rneg with --at sweep=1, on 2026-12-23, at code 36.
 
 | corner | T (C) | f_peak (GHz) | bandwidth (MHz) | peak S21 (dB) | rejection 1.5 GHz (dB) | rejection 2.5 GHz (dB) | return loss f0 (dB) | Idd (mA) | Gloss (mS) | x |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -30 | 1.9060 | 198.8 | -1.07 | 29.0 | 24.2 | 24.1 | 1.73 | 4.089 | 0.892 |
-| tt | 22 | 1.9140 | 198.9 | -1.07 | 29.2 | 24.1 | 24.6 | 2.35 | 4.729 | 0.900 |
-| tt | 100 | 1.9170 | 201.9 | -1.99 | 28.5 | 23.1 | 22.7 | 3.23 | 5.659 | 0.827 |
-| ss | -30 | 1.8250 | 215.1 | -5.82 | 20.3 | 21.5 | 6.4 | 0.87 | 4.743 | 0.442 |
-| ss | 22 | 1.8280 | 214.7 | -5.79 | 20.4 | 21.5 | 6.3 | 1.40 | 5.528 | 0.535 |
-| ss | 100 | 1.8330 | 220.3 | -6.52 | 19.9 | 20.8 | 6.4 | 2.21 | 6.672 | 0.560 |
-| ff | -30 | 2.0390 | 192.7 | 5.36 | 40.1 | 27.9 | -1.4 | 2.86 | 3.382 | 1.496 |
-| ff | 22 | 2.0450 | 193.1 | 5.22 | 40.1 | 27.5 | -1.2 | 3.52 | 3.869 | 1.392 |
-| ff | 100 | 2.0450 | 197.2 | 3.66 | 38.7 | 25.8 | 1.1 | 4.43 | 4.574 | 1.197 |
+| tt | -30 | 1.9040 | 198.7 | -1.06 | 28.8 | 24.1 | 22.6 | 1.73 | 4.089 | 0.892 |
+| tt | 22 | 1.9110 | 198.9 | -1.06 | 29.0 | 24.0 | 23.4 | 2.35 | 4.729 | 0.900 |
+| tt | 100 | 1.9150 | 202.0 | -1.98 | 28.3 | 23.0 | 22.5 | 3.23 | 5.659 | 0.827 |
+| ss | -30 | 1.8230 | 215.6 | -5.79 | 20.2 | 21.4 | 6.3 | 0.87 | 4.743 | 0.442 |
+| ss | 22 | 1.8270 | 215.2 | -5.76 | 20.3 | 21.4 | 6.3 | 1.40 | 5.528 | 0.535 |
+| ss | 100 | 1.8320 | 220.9 | -6.48 | 19.8 | 20.7 | 6.3 | 2.21 | 6.672 | 0.560 |
+| ff | -30 | 2.0360 | 193.0 | 5.25 | 39.8 | 27.7 | -1.2 | 2.86 | 3.382 | 1.496 |
+| ff | 22 | 2.0420 | 193.5 | 5.11 | 39.8 | 27.3 | -1.0 | 3.52 | 3.869 | 1.392 |
+| ff | 100 | 2.0420 | 197.4 | 3.59 | 38.4 | 25.6 | 1.2 | 4.43 | 4.574 | 1.197 |
 <!-- schematic table: end -->

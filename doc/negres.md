@@ -52,8 +52,8 @@ qt_code=20,30,33,38,44,50 --at lbond=1e-9` and the same with `lbond=1e-12`, bars
 | 6 | 170.4 against 169.2 MHz (+0.7 %) | -1.55 against -1.55 dB |
 | 8 | 169.1 against 168.2 MHz (+0.6 %) | -1.39 against -1.39 dB |
 
-On the re-sized filter at its tt 22 C trim code (39) the bond gives 198.2 MHz at -0.74 dB against 195.4
-MHz at -0.70 dB with 1 pH, 1.4 % and 0.04 dB apart, inside the 3 % and 0.3 dB we asked for (`make
+On the re-sized filter at its tt 22 C trim code (39) the bond gives 198.1 MHz at -0.73 dB against 195.3
+MHz at -0.69 dB with 1 pH, 1.4 % and 0.04 dB apart, inside the 3 % and 0.3 dB we asked for (`make
 bpf-trim-study`, doc/bpf_sizing.md). The bars carry the whole pair's current: at the worst point (ss
 100 C at the ss trim code) about 4.8 mA, a drop of about 24 mV, so the drains sit that much below the
 gates (1.173 V on the sizer's DC model). The reference has only a few hundred millivolts across its own
