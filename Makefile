@@ -46,7 +46,11 @@ build/qres/qres.spice: $(BPF) src/tatra/netlist/templates/qres.spice.j2 $(NETLIS
 build/qres/qres.gds: $(BPF) $(LAYOUT_SOURCES) src/tatra/passives/mim.py $(VENV)/installed
 	$(RUN) -m tatra.layout.qres $(BPF) -o $@ --force
 
-qres: build/qres/qres.spice build/qres/qres.gds
+# qres with parasitics: Magic, or when Magic fails the kit's KLayout LVS with tatra's own R/C
+build/qres/qres.pex.spice: build/qres/qres.gds build/qres/qres.spice $(wildcard src/tatra/extract/*.py) $(VENV)/installed
+	$(RUN) -m tatra.extract qres build/qres/qres.gds --schematic build/qres/qres.spice -o $@
+
+qres: build/qres/qres.spice build/qres/qres.gds build/qres/qres.pex.spice
 
 # Sizing of bpf and of negres for it, remade only on demand
 # Each sizer reads the other's design file; two rounds of the pair leave both files unchanged.
