@@ -275,3 +275,87 @@ def test_qres_short_joins_rf_and_n(qres, extractor):
         assert (net("RF") != net("N")) == apart, f"{extractor} on {name}: RF and N {'joined' if apart else 'apart'}"
         if apart:
             assert sum("cap_cmim w=8.835u l=8.835u" in line for line in text.splitlines()) == units
+
+
+# Stand-in for signoff's capacitance check on cells with spirals: signoff's own flat Magic run counts
+# the spiral's turns as wiring, so the project's netlist is held to half of what the same run finds on
+# the layout without them.
+MAGIC_FLAT = """drc off
+gds read {gds}
+load {cell}
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+extract no resistance
+extract all
+ext2spice -o {cell}.spice
+puts "FLAT DONE"
+quit -noprompt
+"""
+
+
+def magic_wiring_ff(gds, folder, cell="qres"):
+    """Total capacitance of Magic's flat extraction, as signoff's pex reads a cell."""
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    layout.top_cell().flatten(True)
+    layout.write(str(folder / "flat.gds"))
+    (folder / "flat.tcl").write_text(MAGIC_FLAT.format(gds="flat.gds", cell=cell))
+    rc_file = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc_file), "flat.tcl"], cwd=folder,
+                          capture_output=True, text=True, env={**os.environ, "HOME": str(folder)})
+    assert "FLAT DONE" in done.stdout, done.stdout[-400:] + done.stderr[-400:]
+    total = 0.0
+    for line in (folder / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] == "C":
+            total += float(words[3].replace("p", "e3").replace("f", ""))
+    return total
+
+
+def without_turns(gds, out):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    for inst in list(layout.top_cell().each_inst()):
+        if inst.cell.name.startswith("inductor2"):
+            inst.delete()
+    layout.write(str(out))
+    return out
+
+
+SCALE = {"f": 1.0, "p": 1e3, "a": 1e-3}
+
+
+def wiring_ff(text):
+    total = 0.0
+    for words in elements(text):
+        if words[0][0] == "C":
+            value = words[3]
+            total += float(value[:-1]) * SCALE[value[-1]] if value[-1] in SCALE else float(value) * 1e15
+    return total
+
+
+@pytest.fixture(scope="module")
+def magic_figures(qres):
+    whole = magic_wiring_ff(qres / "qres.gds", qres / "magic_whole")
+    bare = magic_wiring_ff(without_turns(qres / "qres.gds", qres / "bare.gds"), qres / "magic_bare")
+    return whole, bare
+
+
+def test_magic_counts_the_turns_as_wiring(magic_figures):
+    """Most of what signoff's flat Magic run finds on qres sits on the spiral's turns."""
+    whole, bare = magic_figures
+    assert whole - bare > 100.0, (whole, bare)
+
+
+@pytest.mark.parametrize("extractor", ["klayout", "magic"])
+def test_project_netlist_holds_half_of_magic_without_the_turns(qres, magic_figures, extractor):
+    _, bare = magic_figures
+    status, text = extract(qres / "qres.gds", qres / f"{extractor}_wiring.spice", extractor,
+                           schematic=qres / "qres.spice")
+    assert status == 0
+    assert wiring_ff(text) >= 0.5 * bare, (extractor, wiring_ff(text), bare)
