@@ -30,7 +30,9 @@ DECAP_COLUMNS = 2
 CLEAR = 2.0               # every shape but the leads this far below the spiral's keep-out
 PLATE_SPLIT = 0.6         # Metal5 between two arrays' bottom plates under one TopMetal1 sheet
 VIA_ROW = 4.0             # the RF via row from Ce's bottom plate up to Cp's top plate
-BUS = 5.0                 # Metal5 VSS bus width
+BUS = 10.0                # VSS bus and bar width, Metal5 to TopMetal2
+GROUND_METALS = ("Metal5", "TopMetal1", "TopMetal2")
+GROUND_VIA = 8.0          # the stacks that join the ground metals, this long and this far apart
 BUS_SPACE = 2.6           # the bus to the node's bottom plates
 BAR_DROP = 12.0           # the bottom VSS bar below the lowest plate
 FEED_SPACE = 6.0          # the decaps' bottom plate to the rppd feed
@@ -95,8 +97,8 @@ def qres(layout: kdb.Layout, values: dict) -> kdb.Cell:
     # VSS: bus down the left, bar along the bottom, straps from the plates
     bus_right = snap(min(ct.bottom.left, ce.bottom.left, cp.bottom.left) - BUS_SPACE)
     floor = snap(min(cp.bottom.bottom, decap.bottom.bottom) - BAR_DROP)
-    bar = router.strap("VSS", "Metal5", kdb.DBox(bus_right - BUS, floor - BUS, decap.bottom.right, floor))
-    router.strap("VSS", "Metal5", kdb.DBox(bus_right - BUS, floor, bus_right, ct.bottom.top))
+    bar = ground(router, kdb.DBox(bus_right - BUS, floor - BUS, decap.bottom.right, floor))
+    ground(router, kdb.DBox(bus_right - BUS, floor, bus_right, ct.bottom.top))
     router.strap("VSS", "Metal5", kdb.DBox(bus_right, ct.bottom.bottom, ct.bottom.left + 0.5, ct.bottom.top))
     router.strap("VSS", "Metal5", kdb.DBox(bus_right, cp.bottom.bottom, cp.bottom.left + 0.5, cp.bottom.top))
     router.strap("VSS", "Metal5", kdb.DBox(decap.bottom.left, floor - 0.5, decap.bottom.right, decap.bottom.bottom + 0.5))
@@ -109,8 +111,31 @@ def qres(layout: kdb.Layout, values: dict) -> kdb.Cell:
     pcells.label(top, "TopMetal1", "N", kdb.DBox(lead_n.left + 2, sheet.top + 1, lead_n.right - 2, coil.keepout.bottom - 0.5))
     pcells.label(top, "TopMetal1", "RF", kdb.DBox(rf.left + 2, rf.bottom + 0.5, rf.right - 2, rf.top - 0.5))
     pcells.label(top, "TopMetal1", "VDD", vdd)
-    pcells.label(top, "Metal5", "VSS", kdb.DBox(bar.left + 1, bar.bottom + 1, bar.left + 4, bar.top - 1))
+    middle = snap(bar.center().x)
+    pcells.label(top, "TopMetal1", "VSS", kdb.DBox(middle - 2, bar.bottom + 2, middle + 2, bar.top - 2))
     return top
+
+
+def ground(router: Router, box: kdb.DBox) -> kdb.DBox:
+    """A VSS strap on each ground metal over `box`, joined by stacks along its length.
+
+    The spiral's return current and the port tap's ground flow here, so the strap is stacked up to
+    TopMetal2: on Metal5 alone a 5 um bar put ohms in series with the decaps and cost a fifth of the
+    resonator's loaded Q."""
+    for metal in GROUND_METALS:
+        router.strap("VSS", metal, box)
+    along_x = box.width() >= box.height()
+    length = box.width() if along_x else box.height()
+    count = max(1, int(length // (2 * GROUND_VIA)))
+    pitch = length / count
+    for index in range(count):
+        start = (box.left if along_x else box.bottom) + index * pitch + (pitch - GROUND_VIA) / 2
+        if along_x:
+            where = kdb.DBox(start, box.bottom + 1.0, start + GROUND_VIA, box.top - 1.0)
+        else:
+            where = kdb.DBox(box.left + 1.0, start, box.right - 1.0, start + GROUND_VIA)
+        router.via("VSS", GROUND_METALS[0], GROUND_METALS[-1], where)
+    return box
 
 
 def ties(top: kdb.Cell, router: Router, bar: kdb.DBox) -> None:
