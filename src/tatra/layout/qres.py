@@ -32,6 +32,7 @@ PLATE_SPLIT = 0.6         # Metal5 between two arrays' bottom plates under one T
 VIA_ROW = 4.0             # the RF via row from Ce's bottom plate up to Cp's top plate
 BUS = 10.0                # VSS bus and bar width, Metal5 to TopMetal2
 GROUND_METALS = ("Metal5", "TopMetal1", "TopMetal2")
+TAP_DROP = 3.0            # the port tap's own VSS bar under Cp
 GROUND_VIA = 8.0          # the stacks that join the ground metals, this long and this far apart
 BUS_SPACE = 2.6           # the bus to the node's bottom plates
 BAR_DROP = 12.0           # the bottom VSS bar below the lowest plate
@@ -102,6 +103,13 @@ def qres(layout: kdb.Layout, values: dict) -> kdb.Cell:
     router.strap("VSS", "Metal5", kdb.DBox(bus_right, ct.bottom.bottom, ct.bottom.left + 0.5, ct.bottom.top))
     router.strap("VSS", "Metal5", kdb.DBox(bus_right, cp.bottom.bottom, cp.bottom.left + 0.5, cp.bottom.top))
     router.strap("VSS", "Metal5", kdb.DBox(decap.bottom.left, floor - 0.5, decap.bottom.right, decap.bottom.bottom + 0.5))
+    # Cp's plate onto a bar of its own and Ct's across to the decaps' plate: the port tap's ground
+    # carries most of the RF current, and a few tenths of an ohm there cost a percent of the loaded Q
+    tap = ground(router, kdb.DBox(bus_right, cp.bottom.bottom - TAP_DROP - BUS, node_right - 1.0,
+                                  cp.bottom.bottom - TAP_DROP))
+    router.strap("VSS", "Metal5", kdb.DBox(cp.bottom.left, tap.top - 0.5, cp.bottom.right, cp.bottom.bottom + 0.5))
+    router.strap("VSS", "Metal5", kdb.DBox(tap.right - 0.5, tap.bottom, decap.bottom.left + 0.5, tap.top))
+    router.strap("VSS", "Metal5", kdb.DBox(ct.bottom.right - 0.5, ct.bottom.bottom, decap.bottom.left + 0.5, ct.bottom.top))
     ties(top, router, bar)
 
     # rppd feed from the VDD pad up to the VR sheet
