@@ -101,7 +101,11 @@ yet" stays open under the signoff/pending row named with it.
      - Devices and nets always come from the layout (Magic, else the kit's KLayout extraction with our
        own R and C), the extractor is named, every fault builds with ``make bpf``, and a test forces
        the fallback and requires the bridge to show.
-     - negres has no spiral and uses signoff's own Magic extraction. Not built yet:
+     - tatra.extract (doc/qres.md) takes devices and nets from the layout with Magic, on a copy whose
+       spirals keep only their leads, and else from the kit's KLayout deck with own R and C, and names
+       the extractor in the netlist's header. tests/test_extract.py forces the fallback and plants a
+       TopMetal1 bridge between RF and N in a copy of qres's layout (tests/faults/qres_short.py): both
+       extractors show the short. bpf's extraction and its bridge across C12 are not built yet:
        ``brief:extract:spiral_cells``, ``brief:fault:coupling_cap_bridged``.
    * - DR-8
      - tatra bench could print a pass over failed runs. With 2 of 90 kick runs failed, the worst of the
@@ -120,7 +124,9 @@ yet" stays open under the signoff/pending row named with it.
        benches feed VDD through 1 nH.
      - bpf's schematic returns each spiral to its own four 75 um cap_cmim (33.8 pF) fed through an
        rppd of about 1 kohm (tests/test_bpf_netlist.py), and benches sp, op and rneg feed VDD through
-       1 nH. The layout is not built yet: ``brief:layout:bpf``.
+       1 nH. qres draws one resonator's return: the four decaps under the spiral's lead LB, the rppd
+       beside them, and a ground stacked from Metal5 to TopMetal2. Extracted, the loaded Q is within
+       1.5 % of the solver's network (doc/qres.md). bpf's layout is not built yet: ``brief:layout:bpf``.
    * - DR-10
      - One cmim unit size for every capacitor makes about 1,000 units. Magic takes 2 to 3 min per 256
        units, so each extraction of bpf would take 8 to 12 min.
@@ -128,8 +134,11 @@ yet" stays open under the signoff/pending row named with it.
      - Unit arrays only for C12, Ce and Ct, decaps and C1, C2 as a few cmim of at most 75 x 75 um, and
        Magic's time measured.
      - negres draws C1 and C2 as single cap_cmim of about 35 um, and its Magic extraction took 20 s in
-       ``signoff run`` and 33 s under .ci/run (doc/negres.md). bpf's schematic has 12 cap_cmim, the
-       eight decaps of 75 um among them. Its layout is not built yet: ``brief:layout:bpf``.
+       ``signoff run`` and 33 s under .ci/run (doc/negres.md). Ce, Cp, Ct and C12 are arrays of one
+       8.835 um unit (15, 14, 5 and 3 units, each within 1 % of the design file), the decaps four
+       75 um cmim per spiral. Magic's extraction of qres (38 cmim, two runs, resistance included) takes
+       0.7 to 1.0 s and the fallback 3.8 to 4.7 s (doc/qres.md). bpf's layout is not built yet:
+       ``brief:layout:bpf``.
    * - DR-11
      - The run counts were never given, P1dB alone needed 0.6 to 1.85 M steps (1.4 to 4.2 times all
        kicks), and the LNA rows never ran in CI.
@@ -319,7 +328,12 @@ yet" stays open under the signoff/pending row named with it.
      - The search (benches/trim.inc) costs about 1.6 s of CPU per schematic run, nine .ac sweeps of 121
        points; signoff runs each point on its own, so the code is searched once per run rather than
        once per corner and sample. Seconds per run of each bench on the schematic are in doc/bpf.md.
-       The timed kick on the extracted qres comes with ``brief:cell:qres``. CI took 16.7 min on 8 cores
+       The kick timed on two extracted qres with the extracted negres (doc/qres.md, Times) costs
+       0.08 to 0.14 s a step with KLU and 0.8 s with ngspice's default solver, against 0.0008 s with
+       negres's schematic: the 13,000 wiring resistors of negres's "rc" extraction set the cost, and at
+       the plan's counts bpf's post-layout sign-off would take about ten hours on 8 cores. The counts and
+       the netlist's resistance must change before the post-layout rows land (``brief:layout:bpf``).
+       CI took 16.7 min on 8 cores
        and projects to about 45 min on 2 (doc/bpf.md, Sign-off time). A schematic sp run takes under a second, so the 384 runs of
        ``make bpf-trim-study`` take 28 s on 8 cores.
    * - DR-25

@@ -11,7 +11,9 @@ and cmim decaps (sized for the filter, laid out with the kit's PCells, extracted
 code, temperature, supply and power-up), the spiral's stated pi-model, `tatra size` (the filter's solver,
 which sizes and trims the filter on a network of the schematic's own elements, and its report) and the
 filter's schematic `bpf` with the code pins QT0..QT6 and its benches sp, op, kick and kick_ports, each of
-which first finds the part's trim code at 22 C by the one search of benches/trim.inc (doc/bpf.md).
+which first finds the part's trim code at 22 C by the one search of benches/trim.inc (doc/bpf.md), and
+the cell `qres`, one resonator of the filter laid out on the project's cmim arrays, spiral placement and
+router, and extracted by the project's own extraction of cells with spirals (doc/qres.md).
 Everything not built yet, and every figure not met yet, stands in `signoff/pending`, which CI prints on
 every run.
 
@@ -35,7 +37,8 @@ Each sets itself up on a fresh machine (`.ci/run` also installs the system packa
 ## Other targets
 
     make negres          # build/negres/negres.{spice,gds} from designs/negres.yaml
-    make bpf             # negres and build/bpf/bpf.spice from designs/bpf.yaml
+    make qres            # build/qres/qres.{spice,gds,pex.spice}: one resonator, its layout and its extraction
+    make bpf             # negres, qres and build/bpf/bpf.spice from designs/bpf.yaml
     make bpf-design      # re-size the filter: designs/bpf.yaml and doc/bpf_sizing.md (tatra size)
     make negres-design   # re-size the generator pair for the filter: designs/negres.yaml, doc/negres.md
     make bpf-study       # the schematic's table in doc/bpf_sizing.md at the sizer's fixed code (sp, op, rneg)
@@ -65,7 +68,7 @@ misses the worst-point supply budget (signoff/pending), so `make bpf-design` pas
 | data/ | the sizer's sg13_lv_nmos table, made by bench nmos_gmid |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limit files and the pending list |
-| doc/ | the filter's sizing report (doc/bpf_sizing.md), its schematic study (doc/bpf.md), the generator pair (doc/negres.md) and the review table with what covers each finding (doc/design_review.rst) |
-| studies/ | studies run outside CI: the four cases of the second review (studies/review2), the generator's band limit at RF_IN's reactive loads (studies/bandlimit), candidate tracking references (studies/tracking) and the crossings' configuration (studies/crossings) |
+| doc/ | the filter's sizing report (doc/bpf_sizing.md), its schematic study (doc/bpf.md), the generator pair (doc/negres.md), the resonator cell (doc/qres.md) and the review table with what covers each finding (doc/design_review.rst) |
+| studies/ | studies run outside CI: the four cases of the second review (studies/review2), the generator's band limit at RF_IN's reactive loads (studies/bandlimit), candidate tracking references (studies/tracking) and the crossings' configuration (studies/crossings) and the timed kick on the extracted cells (studies/qres_kick) |
 | tests/ | pytest, with self-written inputs in tests/cases and planted faults in tests/faults |
 | build/ | everything the Makefile and signoff make (not in git) |
