@@ -137,7 +137,7 @@ yet" stays open under the signoff/pending row named with it.
        ``signoff run`` and 33 s under .ci/run (doc/negres.md). Ce, Cp, Ct and C12 are arrays of one
        8.835 um unit (15, 14, 5 and 3 units, each within 1 % of the design file), the decaps four
        75 um cmim per spiral. Magic's extraction of qres (38 cmim, two runs, resistance included) takes
-       0.7 to 1.0 s and the fallback 3.8 to 4.7 s (doc/qres.md). bpf's layout is not built yet:
+       0.7 to 1.0 s and the fallback 3.8 to 5.0 s (doc/qres.md). bpf's layout is not built yet:
        ``brief:layout:bpf``.
    * - DR-11
      - The run counts were never given, P1dB alone needed 0.6 to 1.85 M steps (1.4 to 4.2 times all

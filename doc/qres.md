@@ -93,8 +93,8 @@ On qres (2026-12-23, three runs each, one core):
 
 | extractor | time per extraction | devices | wiring | loaded Q |
 |---|---|---|---|---|
-| Magic | 0.81 to 0.92 s (both runs) | 40 | 140 fF, 476 resistors | 4.385 |
-| fallback | 3.8 to 4.7 s | 40 | 89 fF, no resistors | 4.471 |
+| Magic | 0.7 to 1.0 s (both runs) | 40 | 143 fF, 511 resistors | 4.461 |
+| fallback | 3.8 to 5.0 s | 40 | 90 fF, no resistors | 4.473 |
 
 Magic's resistance extraction of the 38 MIM units took well under a second, far from the 2 to 3 minutes
 per 256 units that signoff's notes give for its own runs. tests/test_extract.py forces the fallback and
@@ -105,15 +105,15 @@ them apart. The fallback's plate figure is held to a hand calculation.
 ### signoff's pex of qres
 
 signoff takes a project's netlist for a cell only if it holds at least half of the capacitance that its
-own flat Magic run finds. On qres that run finds 300 fF, because Magic reads the spiral's TopMetal2 turns
+own flat Magic run finds. On qres that run finds 303 fF, because Magic reads the spiral's TopMetal2 turns
 as a net joining LA and LB and gives them their capacitance to the substrate. The same run on the layout
-without the turns finds 139 fF. Our netlist holds 140 fF (Magic) or 89 fF (fallback), so signoff refuses
+without the turns finds 142.5 fF. Our netlist holds 143 fF (Magic) or 90 fF (fallback), so signoff refuses
 it with "not an extraction of this cell" and then simulates none of qres's rows. The cure would be to
 count the turns as wiring, which the pi-model already holds. This stays open as a 'tool:' row
 (`bpf:pex:qres`). Two checks stand in for it:
 
 - tests/test_extract.py holds both of our netlists to half of Magic's flat figure on the layout without
-  the turns (139 fF), and shows that the turns account for more than 100 fF of the 300 fF.
+  the turns (142.5 fF), and shows that the turns account for more than 100 fF of the 303 fF.
 - `python -m tatra.checks.extracted signoff/bpf.toml zres build/qres/qres.pex.spice --rows
   qres_f_res,qres_ql` runs bench zres on our netlist at tt 22 C as signoff's run deck would, and holds
   the two rows to their limits.
@@ -134,7 +134,7 @@ At tt 22 C (`python -m tatra.checks.extracted ...` on each netlist, 2026-12-23):
 | network, with the allowance | 2.885 | | 4.524 | |
 | schematic | 2.972 | +3.01 % | 4.397 | -2.79 % |
 | Magic extraction | 2.944 | +2.06 % | 4.461 | -1.38 % |
-| fallback extraction | 2.953 | +2.37 % | 4.471 | -1.15 % |
+| fallback extraction | 2.953 | +2.37 % | 4.473 | -1.11 % |
 
 From schematic to extraction the resonance moves by -0.92 % and the loaded Q by +1.45 %: the wiring adds
 capacitance at N and at RF, and its resistance takes a little of that back. On the schematic the network
@@ -149,7 +149,7 @@ reasons in the configuration give what each share does to bpf at its trim: a res
 105 fF more at N, which takes ss's trim to about code 117 of 127 on the network, and a loaded Q 1.5 % low
 is about 6.5 % more loss in the spiral, which takes it to code 126. signoff doesn't simulate them
 (above), and `python -m tatra.checks.extracted` stands in. On the extracted netlist it reads +2.06 % and
--1.38 %, so both rows are met there. The fallback's netlist reads +2.37 % and -1.15 %.
+-1.38 %, so both rows are met there. The fallback's netlist reads +2.37 % and -1.11 %.
 
 The layout's ground was what brought the loaded Q in. With the first 5 um Metal5 bar the extracted
 qres read -22 %, with the ground stacked to TopMetal2 -3.05 %, and with the port tap on a bar of its own
@@ -169,7 +169,7 @@ All times are CPU seconds on one core of this machine (2026-12-23), one ngspice 
 | what | time |
 |---|---|
 | Magic's extraction of qres, both runs | 0.7 to 1.0 s |
-| the fallback's extraction of qres | 3.8 to 4.7 s |
+| the fallback's extraction of qres | 3.8 to 5.0 s |
 | bench zres on the extracted qres | 0.17 s of ngspice, about 1 s with the post script's prediction |
 
 The kick is timed with studies/qres_kick: two extracted qres, one on each node of the extracted negres
