@@ -218,3 +218,20 @@ def test_schematic_shares_are_the_wiring_allowance(schematic_run, capsys):
     plain, wired = network_figures(0.0), network_figures(BPF["synthesis"]["wiring_f"])
     assert printed["f_res_err_pct"] == pytest.approx(100 * (plain["f_res_ghz"] / wired["f_res_ghz"] - 1), abs=0.1)
     assert printed["ql_err_pct"] == pytest.approx(100 * (plain["ql"] / wired["ql"] - 1), abs=1.0)
+
+
+# Away from tt: the network and ngspice on the schematic, both without the wiring allowance
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_network_against_ngspice_at_the_corners(corner, tmp_path, monkeypatch):
+    from tatra.checks import extracted
+    monkeypatch.chdir(ROOT)
+    schematic = tmp_path / "qres.spice"
+    assert netlist.main(["qres", str(DESIGN), "-o", str(schematic)]) == 0
+    config = extracted.configuration(ROOT / "signoff" / "bpf.toml")
+    figures = extracted.run(config, "zres", schematic, corner, 22.0, tmp_path / "run")
+    freq = np.arange(1.5e9, 4.5e9, 1e6)
+    parts = network.resonator_parts(BPF, network.point(corner, 22.0))
+    expected = zres.figures(freq, 1 / network.node_admittance(parts, "n", freq))
+    assert figures["f_res_ghz"] == pytest.approx(expected["f_res_ghz"], rel=0.01)
+    assert figures["ql"] == pytest.approx(expected["ql"], rel=0.01)

@@ -97,8 +97,17 @@ def run(config: dict, bench_name: str, netlist: Path, corner_name: str, temp: fl
     deck = Path(bench["deck"]).read_text().splitlines()
     folder.mkdir(parents=True, exist_ok=True)
     includes = config.get("spice", {}).get("include", [])
+    # ngspice keeps the last .param of a name and the spiral's model file sets typical metal, so the
+    # corner's parameters are given again after everything, as signoff's own run deck does
+    body = deck[1:]
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    if not ends:
+        raise CheckError(f"{bench['deck']}: no .end line")
+    again = [f".param vdd={corners[0]['vdd']}"] + [f".param {key}={value}" for key, value in
+                                                     corners[0].get("params", {}).items()]
+    body = body[:ends[-1]] + again + body[ends[-1]:]
     (folder / "run.sp").write_text(deck[0] + "\n" + header(corners[0], temp, kit, includes, netlist)
-                                   + "\n".join(deck[1:]) + "\n")
+                                   + "\n".join(body) + "\n")
     osdi = "".join(f"osdi '{path}'\n" for path in sorted((kit / "osdi").glob("*.osdi")))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + osdi)
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2",

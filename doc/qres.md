@@ -156,6 +156,28 @@ qres read -22 %, with the ground stacked to TopMetal2 -3.05 %, and with the port
 and Ct's plate joined to the decaps' -1.38 %. What is left of the wiring's resistance costs 0.4 % of the
 loaded Q (the same netlist with every VSS resistor at 1 mohm reads 4.479).
 
+Over the corners and temperatures the extracted cell stays as close to the network at each point
+(`python -m tatra.checks.extracted ... --corner C --temp T`, the stretch rows' figures):
+
+| corner | T (C) | f_res (GHz) | against the network | loaded Q | against the network |
+|---|---|---|---|---|---|
+| tt | -30 | 2.942 | +2.07 % | 4.613 | -1.51 % |
+| tt | 22 | 2.944 | +2.06 % | 4.461 | -1.38 % |
+| tt | 100 | 2.947 | +2.05 % | 4.257 | -1.21 % |
+| ss | -30 | 2.825 | +1.89 % | 4.514 | -1.32 % |
+| ss | 22 | 2.827 | +1.88 % | 4.326 | -1.17 % |
+| ss | 100 | 2.830 | +1.87 % | 4.079 | -0.99 % |
+| ff | -30 | 3.076 | +2.28 % | 4.699 | -1.77 % |
+| ff | 22 | 3.077 | +2.27 % | 4.586 | -1.67 % |
+| ff | 100 | 3.079 | +2.26 % | 4.431 | -1.52 % |
+
+qres holds no transistor, so its crossings (ss or ff MOS against the other passives, ff at 1.08 V) are
+the passive corners of ss and ff above: the supply only biases the spiral's return through the rppd.
+The stand-in gives the corner's parameters again after the model files, as signoff's run deck does:
+models/inductor.spice sets typical metal, and ngspice keeps the last .param of a name. Without that
+the stand-in read ss and ff with typical metal, and tests/test_measure_zres.py now holds the network to
+ngspice on the schematic at ss and ff too.
+
 The hand figures of tests/test_measure_zres.py hold the network to a hand calculation (the spiral's
 inductance less the return decap's reactance against the capacitance at N; QL as w C over the tap's and
 the substrate branch's conductance and the spiral's loss) within 1 % in f_res and 3 % in QL, and the
