@@ -329,9 +329,11 @@ yet" stays open under the signoff/pending row named with it.
        points; signoff runs each point on its own, so the code is searched once per run rather than
        once per corner and sample. Seconds per run of each bench on the schematic are in doc/bpf.md.
        The kick timed on two extracted qres with the extracted negres (doc/qres.md, Times) costs
-       0.08 to 0.14 s a step with KLU and 0.8 s with ngspice's default solver, against 0.0008 s with
-       negres's schematic: the 13,000 wiring resistors of negres's "rc" extraction set the cost, and at
-       the plan's counts bpf's post-layout sign-off would take about ten hours on 8 cores. The counts and
+       0.08 to 0.14 s a step with KLU over the first 10 ns and 0.8 s with ngspice's default solver,
+       against 0.0008 s with negres's schematic, and a whole 30 ns kick did not finish in 4711 s of CPU:
+       the 13,000 wiring resistors of negres's "rc" extraction set the cost, and at the plan's counts
+       bpf's post-layout sign-off would take more than 46 hours on 8 cores (3.6 with those resistors
+       merged). The counts and
        the netlist's resistance must change before the post-layout rows land (``brief:layout:bpf``).
        CI took 16.7 min on 8 cores
        and projects to about 45 min on 2 (doc/bpf.md, Sign-off time). A schematic sp run takes under a second, so the 384 runs of
@@ -491,6 +493,37 @@ yet" stays open under the signoff/pending row named with it.
      - low
      - One margin, the distance inside the nearer bound, picks the worst and sets the bold.
      - tests/test_pvt.py (each side of every limit, the worst sample in both orders, the code rows).
+   * - qres 1
+     - qres's first ground was a 5 um Metal5 bar labelled VSS at its far end. After extraction it put
+       several ohms in series with the spiral's return decaps and the port tap's Cp, and the loaded Q
+       fell from 4.40 to 3.53 (-22 % against the network).
+     - high
+     - The ground is stacked from Metal5 to TopMetal2 and labelled in its middle, Cp sits on a bar of
+       its own and Ct's plate joins the decaps' plate: extracted, the loaded Q is 4.46, -1.38 %
+       against the network, and the wiring's remaining resistance costs 0.4 %.
+     - Row qres_ql on bench zres, run on the extracted netlist by tatra.checks.extracted (doc/qres.md);
+       ``bpf:spec:qres_ql``, since signoff does not simulate that netlist (qres 2).
+   * - qres 2
+     - signoff takes a cell's own extracted netlist only if it holds half of the capacitance of its own
+       flat Magic run. On qres that run reads the spiral's TopMetal2 turns, inside the kit's NoRCX
+       marker, as a wire joining LA and LB: 303 fF, of which about 160 fF sit on the turns, which the
+       pi-model already holds. The project's netlist holds 143 fF, so pex fails and none of qres's
+       rows is simulated.
+     - medium
+     - None in the project: counting the turns as wiring would count their capacitance twice. The item
+       stays open as a 'tool:' row.
+     - tests/test_extract.py holds both extractors' netlists to half of Magic's flat figure without
+       the turns (142.5 fF); tatra.checks.extracted runs the rows (tests/test_checks_extracted.py);
+       ``bpf:pex:qres``, ``bpf:spec:qres_f_res``, ``bpf:spec:qres_ql``.
+   * - qres 3
+     - The stand-in run wrote the corner's rsh_tm2 and rsh_tm1 before the model files only, and
+       models/inductor.spice sets typical metal, which ngspice keeps as the last .param of the name:
+       at ss and ff the spiral had typical metal, and the loaded Q read +4.7 % and -4.8 % against the
+       network.
+     - medium
+     - The corner's parameters are given again after the model files, as signoff's own run deck does.
+     - tests/test_measure_zres.py holds the network to ngspice on the schematic at ss and ff through
+       tatra.checks.extracted (f_res within 1 %, QL within 1 %).
 
 The same run turned up two side findings. With skin effect the spiral's R(100 C)/R(-30 C) at tt is
 1.42 rather than the dc figure of 1.62, and the trim step must be finer than the narrowest window,

@@ -147,7 +147,9 @@ Two rows in signoff/bpf.toml hold the extracted qres to the network at tt 22 C: 
 resonance within -3 to +3.5 % of the network's, and qres_ql, the loaded Q within -1.5 to +10 %. Their
 reasons in the configuration give what each share does to bpf at its trim: a resonance 3 % low is about
 105 fF more at N, which takes ss's trim to about code 117 of 127 on the network, and a loaded Q 1.5 % low
-is about 6.5 % more loss in the spiral, which takes it to code 126. signoff doesn't simulate them
+is about 6.5 % more loss in the spiral, which takes it to code 126. Those figures come from the solver's
+network of bpf, perturbed and trimmed again by scratch scripts that are not kept in the repository, and
+not from ngspice, which trims ss some codes higher than the network. signoff doesn't simulate them
 (above), and `python -m tatra.checks.extracted` stands in. On the extracted netlist it reads +2.06 % and
 -1.38 %, so both rows are met there. The fallback's netlist reads +2.37 % and -1.11 %.
 
@@ -208,6 +210,10 @@ tolerances.
 | extracted negres | KLU | 10 ns | 2194 | 296.5 | 0.135 |
 | extracted negres, resistors merged | default | 30 ns | 6105 | 155.7 | 0.026 |
 
+The whole 30 ns with the extracted negres did not finish: with the schematic's qres (studies/qres_kick,
+Results) the run with KLU was stopped after 4711 s of CPU and the one with the default solver after 6005 s,
+so a 30 ns kick on the extracted negres costs more than 4711 s.
+
 The extracted qres costs nothing next to negres: with the schematic's negres the whole 30 ns kick takes
 under 5 s. The extracted negres makes every step a solve of a matrix with 373,000 non-zeros, and as the
 ring dies away ngspice needs more Newton iterations a step (4.7 on average up to 10 ns, against 2 on the
@@ -221,22 +227,22 @@ the trim search, takes 8.3 s on the extracted negres with KLU, 81.5 s with ngspi
 One sign-off run of bpf holds sp 39, kick 99 and 99 more in the two doubled-generator faults, kick_ports
 66, op 9, noise 9 and p1db 9 runs, each with a trim search of nine 121-point sweeps. A kick run is the
 5 ns scaling pass and the 30 ns run; p1db is eight levels of 16 ns. At the KLU figures above, with the
-cost a step of the first 10 ns held for the whole run (so the true figure is higher):
+30 ns kick at its lower bound of 4711 s and p1db's levels at the cost a step of the first 10 ns:
 
 | bench | runs | CPU s a run, extracted negres with KLU | CPU s a run, resistors merged |
 |---|---|---|---|
 | sp | 39 | 182 | 307 |
 | op | 9 | 76 | 127 |
-| kick | 198 | 1045 | 309 |
-| kick_ports | 66 | 1045 | 309 |
+| kick | 198 | more than 4868 | 309 |
+| kick_ports | 66 | more than 4868 | 309 |
 | noise | 9 | 92 | 155 |
 | p1db | 9 | 3864 | 791 |
-| all | | 88.7 CPU h, 11.1 h on 8 cores | 28.7 CPU h, 3.6 h on 8 cores |
+| all | | more than 369 CPU h, 46 h on 8 cores | 28.7 CPU h, 3.6 h on 8 cores |
 
 CI has 40 planned minutes on 8 cores, 320 CPU minutes, of which the rest of CI takes about 66 today, so
 bpf's benches may take about 250 CPU minutes (4.2 CPU hours). Neither column fits, and no change of counts
 alone can make it fit: the specification's own rows fix sp at 39 runs, kick at 99 and op at 9, and those
-alone take 31 CPU hours with the extracted negres and 12 with its resistors merged. Before bpf's
+alone take more than 136 CPU hours with the extracted negres and 12 with its resistors merged. Before bpf's
 post-layout rows land, two things must change:
 
 - The transient benches must run on a cheaper netlist of negres: its extraction with parasitics "c", or

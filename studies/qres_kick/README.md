@@ -21,4 +21,21 @@ The extracted negres comes from `signoff extract signoff/bpf.toml negres` (about
 
 ## Results
 
-RESULTS
+We ran it on the schematic qres and the extracted negres (parasitics "rc", 13,268 resistors) with
+ngspice-45. The whole 30 ns did not finish: the full runs were stopped unfinished, the one with ngspice's
+default solver after 6005 s of CPU and the one with KLU after 4711 s. The shorter runs below
+are the same folder with the stop time of `tran` cut, and for KLU `.options klu` added.
+
+| negres | solver | run | points | CPU s | s per point |
+|---|---|---|---|---|---|
+| schematic | default | 30 ns | 6024 | 4.56 | 0.0008 |
+| extracted | default | 0.5 ns | 124 | 117.2 | 0.94 |
+| extracted | KLU | 0.5 ns | 124 | 14.4 | 0.12 |
+| extracted | KLU | 3 ns | 630 | 50.0 | 0.079 |
+| extracted | KLU | 10 ns | 2116 | 268.7 | 0.127 |
+| extracted | default | 30 ns | unfinished | over 6005 | |
+| extracted | KLU | 30 ns | unfinished | over 4711 | |
+
+The steps stay near the 5 ps cap, but the Newton iterations a point rise as the ring dies away (2.5 up
+to 3 ns, 4.2 up to 10 ns), so the cost a point grows along the run, and the last 20 ns took more than
+4400 s with KLU. The default solver spends most of its time factoring (86.6 of 98.3 s in the 0.5 ns run).
