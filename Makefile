@@ -8,7 +8,7 @@ DESIGN := designs/negres.yaml
 LAYOUT_SOURCES := $(wildcard src/tatra/layout/*.py) src/tatra/design.py
 NETLIST_SOURCES := src/tatra/netlist/__init__.py src/tatra/netlist/templates/resonator.j2 src/tatra/passives/mim.py src/tatra/design.py
 
-.PHONY: all demo test pytest bpf qres bpf-design negres-design bpf-study bpf-trim-study bpf-pvt-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
+.PHONY: all demo test pytest bpf qres check-qres bpf-design negres-design bpf-study bpf-trim-study bpf-pvt-study negres nr2x negres-study crossings tracking-study check-rings signoff pending clean-build clean
 
 all: bpf
 
@@ -150,6 +150,10 @@ data/sg13_lv_nmos_gmid.csv: benches/nmos_gmid.sp build/negres/negres.spice
 check-rings: build/negres/negres.gds
 	$(RUN) -m tatra.checks.rings build/negres/negres.gds --cell negres
 
+# qres's rows on its extracted netlist, which signoff won't simulate (signoff/pending, bpf:pex:qres)
+check-qres: build/qres/qres.pex.spice
+	$(RUN) -m tatra.checks.extracted signoff/bpf.toml zres build/qres/qres.pex.spice --rows qres_f_res,qres_ql
+
 # pytest exits 5 when it collects no tests, which must fail here.
 pytest: $(VENV)/installed
 	$(RUN) -m pytest -q -p no:cacheprovider tests; status=$$?; \
@@ -168,6 +172,7 @@ pending:
 test: pytest clean-build
 	$(MAKE) bpf
 	$(MAKE) check-rings
+	$(MAKE) check-qres
 	signoff run signoff/bpf.toml -j $(JOBS)
 	$(RUN) -m tatra.checks.codes build/signoff/bpf/spec/values.csv
 

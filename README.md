@@ -45,6 +45,7 @@ Each sets itself up on a fresh machine (`.ci/run` also installs the system packa
     make bpf-pvt-study   # every bpf row on the schematic over corners, temperatures, port states, mismatch and crossings (doc/bpf.md)
     make bpf-trim-study  # the schematic over every code at 22 C, each corner at its trim code (doc/bpf_sizing.md)
     make check-rings     # the project's ring-continuity check on the built layout
+    make check-qres      # qres's rows on its own extracted netlist, which signoff does not simulate
     make nr2x            # the generator at twice its width (study DR-6), for -D build=build/nr2x
     make negres-study    # the corner table of doc/negres.md (rneg over the code, extracted)
     make crossings       # negres's tracking at the crossings, outside CI (studies/crossings/negres.toml)
