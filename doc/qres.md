@@ -116,7 +116,7 @@ count the turns as wiring, which the pi-model already holds. This stays open as 
   the turns (142.5 fF), and shows that the turns account for more than 100 fF of the 303 fF.
 - `python -m tatra.checks.extracted signoff/bpf.toml zres build/qres/qres.pex.spice --rows
   qres_f_res,qres_ql` runs bench zres on our netlist at tt 22 C as signoff's run deck would, and holds
-  the two rows to their limits.
+  the two rows to their limits (`make check-qres`, which `make test` runs).
 
 ## Bench zres and its rows
 
