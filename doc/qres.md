@@ -47,11 +47,15 @@ leads leave at the bottom edge on TopMetal1. N comes down from lead LA onto one 
 down from lead LB onto the sheet over the four 75 um decaps, and the rppd stands to the right of them,
 its upper end on the VR sheet and its lower end on the VDD pad. The bottom plates of Ct, Cp and the decaps
 meet a VSS bus down the left side and a bar along the bottom, both stacked from Metal5 to TopMetal2,
-with four ptap1 ties under the bar. VSS is labelled in the middle of the bar.
+with four ptap1 ties under the bar. Cp sits on a stacked bar of its own just under its plate, which runs
+on into the decaps' plate, and Ct's plate joins the decaps' plate on its right. VSS is labelled in the
+middle of the bottom bar.
 
-The ground started as a 5 um bar on Metal5 alone. After extraction it put several ohms in series with
-the decaps and the tank's ground, and the loaded Q fell from 4.40 to 3.53. Stacked to TopMetal2, the
-extraction costs 0.3 % of the loaded Q. bpf's ground will need the same care.
+The ground started as a 5 um bar on Metal5 alone, with the VSS label at its far end. After extraction
+its resistance sat in series with the decaps and the port tap's ground, and the loaded Q fell from 4.40
+(schematic) to 3.53. Stacked to TopMetal2 and labelled in the middle it read 4.385, and with Cp's own bar
+and Ct joined to the decaps 4.461. The port tap's ground carries most of the RF current, so bpf's ground
+will need the same care.
 
 The generators used (src/tatra/layout):
 
@@ -108,8 +112,8 @@ signoff takes a project's netlist for a cell only if it holds at least half of t
 own flat Magic run finds. On qres that run finds 303 fF, because Magic reads the spiral's TopMetal2 turns
 as a net joining LA and LB and gives them their capacitance to the substrate. The same run on the layout
 without the turns finds 142.5 fF. Our netlist holds 143 fF (Magic) or 90 fF (fallback), so signoff refuses
-it with "not an extraction of this cell" and then simulates none of qres's rows. The cure would be to
-count the turns as wiring, which the pi-model already holds. This stays open as a 'tool:' row
+it with "not an extraction of this cell" and then simulates none of qres's rows. Counting the turns as
+wiring would satisfy it but would count their capacitance twice, since the pi-model holds it. This stays open as a 'tool:' row
 (`bpf:pex:qres`). Two checks stand in for it:
 
 - tests/test_extract.py holds both of our netlists to half of Magic's flat figure on the layout without
