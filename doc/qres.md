@@ -216,7 +216,8 @@ tolerances.
 
 The whole 30 ns with the extracted negres did not finish: with the schematic's qres (studies/qres_kick,
 Results) the run with KLU was stopped after 4711 s of CPU and the one with the default solver after 6005 s,
-so a 30 ns kick on the extracted negres costs more than 4711 s.
+so a 30 ns kick on the extracted negres costs more than 4711 s. The same run on the extracted qres with
+KLU was stopped unfinished after 3637 s of CPU.
 
 The extracted qres costs nothing next to negres: with the schematic's negres the whole 30 ns kick takes
 under 5 s. The extracted negres makes every step a solve of a matrix with 373,000 non-zeros, and as the
