@@ -91,7 +91,7 @@ yet" stays open under the signoff/pending row named with it.
        ff (0.72, 0.87, 0.79), and no code reaches the need at ss. The faults nr_width_doubled and
        nr_width_doubled_mc are built (tests/faults/nr_width_doubled.py) and run the trim search as in
        production: on the schematic the doubled pair trims to code 66 at tt and 23 at ff, and the kick
-       reads at most 0.151 %, so neither row catches it; at ss no code reaches the target and the runs
+       reads at most 0.136 %, so neither row catches it; at ss no code reaches the target and the runs
        are voided, an error rather than a catch. Both are listed misses (``bpf:faults:nr_width_doubled``,
        ``bpf:faults:nr_width_doubled_mc``, doc/bpf.md).
    * - DR-7

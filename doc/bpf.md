@@ -179,15 +179,15 @@ the tester. The re-sized core runs in moderate to weak inversion, where twice th
 
 | corner | code (drawn) | code (doubled) | x at 22 C (drawn) | x at 22 C (doubled) | kick, worst (doubled) |
 |---|---|---|---|---|---|
-| tt | 39 | 66 | 0.93 | 1.03 | 0.127 % |
-| ss | 116 | none (-2.32 dB at code 127) | 1.02 | 0.96 at code 127 | no run |
-| ff | 6 | 23 | 0.87 | 0.95 | 0.151 % |
+| tt | 39 | 66 | 0.93 | 1.03 | 0.115 % |
+| ss | 116 | none (-2.29 dB at code 127) | 1.02 | 0.96 at code 127 | no run |
+| ff | 6 | 23 | 0.87 | 0.95 | 0.136 % |
 
 x is |Gneg| from bench rneg on the schematic (`signoff sim signoff/bpf.toml rneg --schematic --at
 sweep=1`, with `-D build=build/nr2x` for the doubled pair) over the spiral's Gloss with its decap; the
-kick from `signoff sim signoff/bpf.toml kick -D build=build/nr2x --schematic --samples 0`. In the 90
-mismatch runs of `signoff run signoff/bpf.toml --only faults` the doubled pair trims to codes 65 to 68
-and reads 0.055 to 0.136 %. No kick fails, so neither fault is caught by its row. At ss the search
+codes and kicks from the fault nr_width_doubled of `signoff run signoff/bpf.toml` (2026-12-24, the
+capacitors as unit arrays). In the 90 mismatch runs of its fault nr_width_doubled_mc the doubled pair
+trims to codes 65 to 68 and reads 0.048 to 0.118 %. No kick fails, so neither fault is caught by its row. At ss the search
 finds no code and the runs are voided; a tester would reject such a part, but signoff counts a run
 without a value as an error, not as a catch. Both faults stay on the pending list as misses. The trim
 range covers the corners' spread and is not narrowed to catch them.
