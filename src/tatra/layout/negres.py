@@ -70,10 +70,8 @@ reaches the left half along the track.
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 
@@ -1072,24 +1070,7 @@ def build(values: dict) -> kdb.Layout:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m tatra.layout.negres",
-                                     description="write the layout (GDS) of cell negres from its design file")
-    parser.add_argument("design", help="the design file (YAML), e.g. designs/negres.yaml")
-    parser.add_argument("-o", "--output", required=True, help="GDS to write, e.g. build/negres/negres.gds")
-    parser.add_argument("--force", action="store_true", help="overwrite an existing output")
-    args = parser.parse_args(argv)
-    out = Path(args.output)
-    try:
-        values = design.load_negres(args.design)
-        if out.exists() and not args.force:
-            raise design.DesignError(f"output: {out} exists; give --force to overwrite it")
-        layout = build(values)
-    except (design.DesignError, pcells.KitError) as error:
-        print(f"tatra layout negres: {error}", file=sys.stderr)
-        return 2
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return 0
+    return pcells.command(CELL, "designs/negres.yaml", design.load_negres, negres, (), argv)
 
 
 if __name__ == "__main__":

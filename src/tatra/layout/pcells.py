@@ -194,3 +194,31 @@ def label(cell: kdb.Cell, metal: str, text: str, where: kdb.DBox) -> None:
     centre = where.center()
     cell.shapes(layer(layout, metal, TEXT_DATATYPE)).insert(
         kdb.DText(text, kdb.DTrans(kdb.DVector(snap(centre.x), snap(centre.y)))))
+
+
+
+def command(cell: str, example: str, loader, draw, errors: tuple, argv: list[str] | None = None) -> int:
+    """The command line of a layout generator: read the design file with `loader`, draw the cell with
+    `draw(layout, values)` and write the GDS; status 2 with one line for a refused design or drawing."""
+    import argparse
+    from tatra import design
+
+    parser = argparse.ArgumentParser(prog=f"python -m tatra.layout.{cell}",
+                                     description=f"write the layout (GDS) of cell {cell} from its design file")
+    parser.add_argument("design", help=f"the design file (YAML), e.g. {example}")
+    parser.add_argument("-o", "--output", required=True, help=f"GDS to write, e.g. build/{cell}/{cell}.gds")
+    parser.add_argument("--force", action="store_true", help="overwrite an existing output")
+    args = parser.parse_args(argv)
+    out = Path(args.output)
+    try:
+        values = loader(args.design)
+        if out.exists() and not args.force:
+            raise design.DesignError(f"output: {out} exists; give --force to overwrite it")
+        layout = new_layout()
+        draw(layout, values)
+    except (design.DesignError, KitError, *errors) as error:
+        print(f"tatra layout {cell}: {error}", file=sys.stderr)
+        return 2
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return 0

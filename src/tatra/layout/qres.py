@@ -9,9 +9,7 @@ VDD pad up to the VR sheet.
 """
 from __future__ import annotations
 
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as kdb
 
@@ -196,24 +194,8 @@ def build(values: dict) -> kdb.Layout:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m tatra.layout.qres",
-                                     description="write the layout (GDS) of cell qres from bpf's design file")
-    parser.add_argument("design", help="the design file (YAML), e.g. designs/bpf.yaml")
-    parser.add_argument("-o", "--output", required=True, help="GDS to write, e.g. build/qres/qres.gds")
-    parser.add_argument("--force", action="store_true", help="overwrite an existing output")
-    args = parser.parse_args(argv)
-    out = Path(args.output)
-    try:
-        values = design.load_bpf(args.design)
-        if out.exists() and not args.force:
-            raise design.DesignError(f"output: {out} exists; give --force to overwrite it")
-        layout = build(values)
-    except (design.DesignError, pcells.KitError, mim.ArrayError, RouteError, SpiralError) as error:
-        print(f"tatra layout qres: {error}", file=sys.stderr)
-        return 2
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return 0
+    return pcells.command(CELL, "designs/bpf.yaml", design.load_bpf, qres,
+                          (mim.ArrayError, RouteError, SpiralError), argv)
 
 
 if __name__ == "__main__":
