@@ -333,11 +333,10 @@ yet" stays open under the signoff/pending row named with it.
        against 0.0008 s with negres's schematic, and a whole 30 ns kick did not finish in 4711 s of CPU:
        the 13,000 wiring resistors of negres's "rc" extraction set the cost, and at the plan's counts
        bpf's post-layout sign-off would take more than 46 hours on 8 cores (3.6 with those resistors
-       merged). The counts and
-       the netlist's resistance must change before the post-layout rows land (``brief:layout:bpf``).
-       CI took 16.7 min on 8 cores
-       and projects to about 45 min on 2 (doc/bpf.md, Sign-off time). A schematic sp run takes under a second, so the 384 runs of
-       ``make bpf-trim-study`` take 28 s on 8 cores.
+       merged). The counts and the netlist's resistance must change before the post-layout rows land
+       (``brief:layout:bpf``). CI took 17.1 min on 8 cores and projects to about 44 min on 2 (doc/bpf.md,
+       Sign-off time). A schematic sp run takes under a second, so the 384 runs of ``make
+       bpf-trim-study`` take 28 s on 8 cores.
    * - DR-25
      - ``tatra bench`` and ``tatra signoff`` read the checkout's decks and the 1.9 GHz rows, so they fail
        from an empty folder and hold a 2.4 GHz design to the 1.9 GHz limits.

@@ -196,10 +196,12 @@ range covers the corners' spread and is not narrowed to catch them.
 
 The table of seconds per run above counts CPU seconds on the schematic, each run with its trim search:
 one sign-off run holds 39 sp runs, 9 op, 99 kick and 66 kick_ports, and the two doubled-generator
-faults run the kick 99 times more. These bpf benches take about 21 CPU minutes. CI on a clean clone
-with an empty HOME (`.ci/run`, 8 cores, on 2026-12-23) took 16.7 min and 86.9 CPU minutes in all: pytest
-2.8 min, the sign-off run's spec 570 s and faults 213 s, most of the rest bench rneg on the extracted
-negres. On 2 cores that projects to about 45 min (pytest runs on one core, the rest splits over two),
+faults run the kick 99 times more. These bpf benches take about 23.5 CPU minutes. CI on a clean clone
+with an empty HOME (`.ci/run`, 8 cores, on 2026-12-24) took 17.1 min and 84.7 CPU minutes in all: pytest
+3.7 min, the sign-off run's spec 555 s and faults 195 s, most of the rest bench rneg on the extracted
+negres. On 2 cores that projects to about 44 min (pytest runs on one core, the rest splits over two),
 inside the 60 minutes that CI may take, and the 8-core run is inside the plan's 40. No count has to
-change for the schematic. The benches will slow down on the extracted block; the kick's seconds per
-step on the extracted qres (brief:cell:qres) will set the counts before the post-layout rows land.
+change for the schematic. On the extracted block it is another matter: the kick timed on two extracted
+qres with the extracted negres (doc/qres.md, Times) puts bpf's post-layout sign-off at more than 46 hours
+on 8 cores at the plan's counts, so the transient benches' netlist and the project's own counts must
+change before the post-layout rows land.
