@@ -1,11 +1,11 @@
 """Layout of cell qres, one resonator of bpf, from the design file (um, GDS).
 
-The spiral stands on top with its leads at its lower edge: N comes down from lead LA onto one TopMetal1
+The spiral stands on top with its leads at its lower edge. N comes down from lead LA onto one TopMetal1
 sheet over the tank Ct and the port tap's Ce, and the return VR from lead LB onto the sheet over the four
-decaps. Below the node's caps, Ce's bottom plate rises through a via row to the top plate of Cp, which is
-the RF port; the bottom plates of Ct, Cp and the decaps meet a Metal5 VSS bus that runs down the left side
-and along the bottom over the substrate ties. The rppd feed stands to the right of the decaps, from the
-VDD pad up to the VR sheet.
+decaps. Below Ce its bottom plate rises through a via row onto the top plate of Cp, which is the RF port.
+The ground (a bus down the left, a bar under Cp and one along the bottom, each stacked from Metal5 to
+TopMetal2) takes the bottom plates, and the rppd feed stands right of the decaps between the VDD pad and
+the VR sheet.
 """
 from __future__ import annotations
 
