@@ -241,7 +241,7 @@ def test_unread_lines_fail(tmp_path):
         magic.records(tmp_path / "qres.ext", magic.EXT_RECORDS)
     (tmp_path / "c.spice").write_text(".subckt qres a b\nX0 a b cap_cmim w=1u l=1u\nK1 a b 1\n.ends\n")
     with pytest.raises(ExtractError, match="a line that can't be read"):
-        magic.spice_lines(tmp_path / "c.spice")
+        magic.elements(tmp_path / "c.spice")
     (tmp_path / "qres_extracted.cir").write_text(".SUBCKT qres a b\n* device instance $1 r0 *1 0,0 sg13_lv_nmos\n"
                                                  "M$1 a b a b sg13_lv_nmos L=0.13u W=1u\n.ENDS qres\n")
     with pytest.raises(ExtractError, match="a device that tatra.extract can't write"):

@@ -19,13 +19,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-          "TopMetal1": (126, 0), "TopMetal2": (134, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
-          "MIM": (36, 0), "PolyRes": (128, 0), "IND": (27, 0), "TEXT": (63, 0)}
-PIN_DATATYPE = 2
-TEXT_DATATYPE = 25
-IND_TEXT = (27, 25)
+from tatra.layout import pcells, spiral as placed
+from tatra.layout.pcells import METALS, PIN_DATATYPE, TEXT_DATATYPE
+
+LAYERS = {**pcells.LAYERS, "IND": placed.MARKER, "TEXT": (63, 0)}
 SPIRAL_MARK = "inductor2"
 SPIRAL_SIZES = re.compile(r"width=([\d.]+)\s+space=([\d.]+)\s+diameter=([\d.]+)\s+turns=(\d+)")
 
@@ -128,17 +125,22 @@ def spice_name(text: str) -> str:
     return word or "net"
 
 
-def schematic_ports(path: Path, cell: str) -> tuple[str, list[str]]:
-    """The subcircuit's name as written and its ports in order, from the schematic's .subckt line."""
-    if not path.is_file():
-        raise ExtractError(f"schematic {path}: no such file")
-    lines, joined = path.read_text(errors="replace").splitlines(), []
-    for line in lines:
+def spice_lines(path: Path) -> list[str]:
+    """A SPICE file's lines with each '+' continuation joined to the line it continues."""
+    joined: list[str] = []
+    for line in path.read_text(errors="replace").splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
-    for line in joined:
+    return joined
+
+
+def schematic_ports(path: Path, cell: str) -> tuple[str, list[str]]:
+    """The subcircuit's name as written and its ports in order, from the schematic's .subckt line."""
+    if not path.is_file():
+        raise ExtractError(f"schematic {path}: no such file")
+    for line in spice_lines(path):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and plain(words[1]) == plain(cell):
             ports = [word for word in words[2:] if "=" not in word]
@@ -212,18 +214,12 @@ def spirals(drawn: Drawn) -> list[Spiral]:
             raise ExtractError(f"spiral cell {cell.name} has no single label 'width=.. space=.. diameter=.. turns=..'"
                                " on TEXT 63/0")
         w, s, d, turns = sizes[0].groups()
-        keepout = trans * cell.dbbox_per_layer(layout.find_layer(*LAYERS["IND"]))
-        pins = {}
-        pin_layer = layout.find_layer(LAYERS["TopMetal1"][0], PIN_DATATYPE)
-        names = texts(layout, cell, IND_TEXT)
-        for shape in cell.shapes(pin_layer).each() if pin_layer is not None else []:
-            box = shape.dbbox()
-            inside = [text.string for text in names if box.contains(point(text, layout.dbu))]
-            if len(inside) == 1:
-                pins[inside[0]] = trans * box
-        if sorted(pins) != ["LA", "LB"]:
-            raise ExtractError(f"spiral cell {cell.name} lacks its TopMetal1 pins LA and LB (found {sorted(pins)})")
-        result.append(Spiral("", float(w), float(s), float(d), int(turns), keepout, pins))
+        try:
+            own = placed.geometry(cell)
+        except placed.SpiralError as error:
+            raise ExtractError(f"spiral {error}") from None
+        pins = {name: trans * box for name, box in own.leads.items()}
+        result.append(Spiral("", float(w), float(s), float(d), int(turns), trans * own.keepout, pins))
     result.sort(key=lambda one: (one.keepout.left, one.keepout.bottom))
     for n, one in enumerate(result, 1):
         one.name = f"L{n}"

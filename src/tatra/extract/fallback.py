@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from tatra.extract import (LAYERS, METALS, TEXT_DATATYPE, Drawn, ExtractError, Extraction, Names, kit_root,
-                           number, rc, run, summed, tool)
+                           number, rc, run, spice_lines, summed, tool)
 
 LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
 VIAS = {"Via1": ((19, 0), "Metal1", "Metal2"), "Via2": ((29, 0), "Metal2", "Metal3"), "Via3": ((49, 0), "Metal3", "Metal4"),
@@ -90,14 +90,8 @@ def netlist(path: Path, cell: str) -> tuple[list[str], list[dict]]:
     """The deck's .cir: its top cell's pins, and each device as {name, model, nodes, values, place}."""
     if not path.is_file():
         raise ExtractError(f"the kit's deck wrote no {path.name}")
-    joined: list[str] = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
     pins, devices, place, inside = None, [], None, False
-    for line in joined:
+    for line in spice_lines(path):
         words = line.split()
         if not words:
             continue

@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from tatra.extract import (LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, Drawn, ExtractError, Extraction, Names,
-                           check_resistors, kit_root, number, plain, run, summed, tool)
+                           check_resistors, kit_root, number, plain, run, spice_lines, summed, tool)
 
 RC_FILE = "libs.tech/magic/ihp-sg13g2.magicrc"
 # Magic gives a cap_rfcmim no substrate terminal, so it is refused with the other devices.
@@ -154,18 +154,12 @@ def records(path: Path, kinds: set[str]) -> list[list[str]]:
     return found
 
 
-def spice_lines(path: Path) -> list[list[str]]:
+def elements(path: Path) -> list[list[str]]:
     """ext2spice's element lines, continuations joined; any line other than X, R or C fails."""
     if not path.is_file():
         raise ExtractError(f"Magic wrote no {path.name}")
-    joined: list[str] = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
     found, body = [], False
-    for line in joined:
+    for line in spice_lines(path):
         text = line.split("$")[0].strip()
         if not text or text.startswith("*"):
             continue
@@ -243,9 +237,9 @@ def extract(drawn: Drawn, ports: list[str], work: Path) -> Extraction:
     keys = flat_copy(drawn, folders["capacitance"] / "capacitance.gds")
     wall, cpu = magic_run(folders["capacitance"], "capacitance", cell, CAPACITANCE, kit)
     aliases, substrate, found_devices = nets(folders["capacitance"], cell, keys)
-    capacitances = [(words[1], words[2], value(words[3])) for words in spice_lines(folders["capacitance"] / "c.spice")
+    capacitances = [(words[1], words[2], value(words[3])) for words in elements(folders["capacitance"] / "c.spice")
                     if words[0][0] in "Cc"]
-    if sum(words[0][0] in "Xx" for words in spice_lines(folders["capacitance"] / "c.spice")) != found_devices:
+    if sum(words[0][0] in "Xx" for words in elements(folders["capacitance"] / "c.spice")) != found_devices:
         raise ExtractError(f"Magic's c.spice lacks some of the {found_devices} devices of {cell}.ext")
 
     # node names: ports by the schematic, other nets by the layout
@@ -279,8 +273,8 @@ def extract(drawn: Drawn, ports: list[str], work: Path) -> Extraction:
             pieces.setdefault(again.net(words[1]), []).append(words[1])
         elif words[0] == "resist":
             resistances.append((words[1], words[2], float(words[3])))
-    elements = [words for words in spice_lines(folders["resistance"] / "rc.spice") if words[0][0] in "Xx"]
-    if len(elements) != found_devices:
+    found = [words for words in elements(folders["resistance"] / "rc.spice") if words[0][0] in "Xx"]
+    if len(found) != found_devices:
         raise ExtractError(f"Magic's rc.spice lacks some of the {found_devices} devices of {cell}.ext")
 
     # Each net bears its name at its port label (or first label), extresist's other pieces as NET__k.
@@ -308,7 +302,7 @@ def extract(drawn: Drawn, ports: list[str], work: Path) -> Extraction:
             return f"{net_word(net)}__{pieces[base].index(name)}"
         return net_word(net)
 
-    devices = [device_line(words, node, n) for n, words in enumerate(elements, 1)]
+    devices = [device_line(words, node, n) for n, words in enumerate(found, 1)]
     substrate_node = net_word(aliases.find(substrate))
     for spiral in drawn.spirals:
         la, lb = (node(f"tatra_{spiral.name}_{lead}") for lead in ("LA", "LB"))
