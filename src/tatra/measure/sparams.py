@@ -60,15 +60,15 @@ def s21_peak_db(freq, s21) -> float:
     return float(db(s21)[peak_index(freq, s21)])
 
 
-def edge(freq, level_db, top: int, step: int) -> float:
+def edge(freq, level_db, top: int, step: int, what: str = "|S21|", error: type = MeasureError) -> float:
     # Walk out from the peak to the first point at or below the level, then interpolate in dB.
     i = top
     while 0 <= i + step < len(freq) and level_db[i + step] > 0:
         i += step
     if not 0 <= i + step < len(freq):
         side = "above" if step > 0 else "below"
-        raise MeasureError(f"no -3 dB crossing {side} the peak (|S21| is still within 3 dB of it at {freq[i] / 1e9:.4g} GHz, "
-                           "the end of the sweep)")
+        raise error(f"no -3 dB crossing {side} the peak ({what} is still within 3 dB of it at {freq[i] / 1e9:.4g} GHz, "
+                    "the end of the sweep)")
     inside, outside = level_db[i], level_db[i + step]
     return float(freq[i] + (freq[i + step] - freq[i]) * inside / (inside - outside))
 

@@ -20,7 +20,7 @@ import numpy as np
 
 from tatra import design
 from tatra.design import DesignError
-from tatra.measure import MeasureError, read_table, report
+from tatra.measure import MeasureError, read_table, report, sparams
 from tatra.synth import network
 
 DATA = "zres.data"
@@ -75,16 +75,8 @@ def peak(freq, z) -> tuple[float, float]:
 
 
 def crossing(freq, level, top: int, step: int) -> float:
-    """Walk from the peak to the first point at or below 0 dB of level, then interpolate in dB."""
-    i = top
-    while 0 <= i + step < len(freq) and level[i + step] > 0:
-        i += step
-    if not 0 <= i + step < len(freq):
-        side = "above" if step > 0 else "below"
-        raise ZresError(f"no -3 dB crossing {side} the peak (|Z| is still within 3 dB of it at "
-                        f"{freq[i] / 1e9:.4g} GHz, the end of the sweep)")
-    inside, outside = level[i], level[i + step]
-    return float(freq[i] + (freq[i + step] - freq[i]) * inside / (inside - outside))
+    """The -3 dB point on one side of the peak, as bench sp reads the band's edges."""
+    return sparams.edge(freq, level, top, step, "|Z|", ZresError)
 
 
 def figures(freq, z) -> dict[str, float]:
