@@ -415,7 +415,7 @@ yet" stays open under the signoff/pending row named with it.
      - doc/bpf_sizing.md (f_peak budget). tests/test_solver.py holds the schematic's peak at the
        solver's trim code to the solver's within 1 % (0.64 % apart).
    * - negres 1
-     - The drains see the supply lead. With VDD through 1 nH, |Gneg| at code 19 is 13 % above that
+     - The drains see the supply lead. With VDD through 1 nH, \|Gneg\| at code 19 is 13 % above that
        with an ideal supply (-4.14 against -3.66 mS, tt 22 C, schematic); 10 pF of decap at the drains
        makes it 20 % lower, 34 pF leaves 3 %. The sizer, which takes the drains as AC ground, reads
        the schematic's Gneg about 9 % low, so the trim code at tt 22 C is 19, not the predicted 23
@@ -492,6 +492,12 @@ yet" stays open under the signoff/pending row named with it.
      - low
      - One margin, the distance inside the nearer bound, picks the worst and sets the bold.
      - tests/test_pvt.py (each side of every limit, the worst sample in both orders, the code rows).
+   * - study 3
+     - bpf's misses were put down to its missing layout; with negres's extracted netlist ss can't be
+       trimmed, insertion loss fails there and the supply fails at 100 C.
+     - high
+     - None yet; listed.
+     - ``bpf:spec:insertion_loss``, ``bpf:spec:supply_current``.
    * - qres 1
      - qres's first ground was a 5 um Metal5 bar labelled VSS at its far end. After extraction it put
        several ohms in series with the spiral's return decaps and the port tap's Cp, and the loaded Q
